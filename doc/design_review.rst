@@ -1,0 +1,114 @@
+Design review
+=============
+
+The architecture of ocaromsizer was reviewed once before any design work, and the review was given only the requirements and the architecture. Findings R1 to R11 come from that review, and R12 was found while the architecture was being changed to fix them. The table keeps each finding with its fix and the test or run that covers it, and where the last column says Planned, you will find the test or run that the architecture names but that is not built yet.
+
+Findings
+--------
+
+The numbers in the failing cases come from the probes and counts of the review. They were not run again for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 34 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1 Read energy
+     - Word 0 read after word 15 at tt, 1.8 V drew 2.30 and 2.84 pJ in two device-level probes with the 20 fF loads included, against a 2 pJ limit. The allocation had left out the precharge gate line, the column select and the load of the Q drivers themselves.
+     - high
+     - The row counts energy as Liberty counts internal energy, less C V squared of the loads that the read charges, and the total is printed as a stretch row. The allocation is rebuilt from the probed parts, the wordline falls at SAE and one SAE gate drives each slice.
+     - Planned: the schematic energy bench, which prints the parts by supply group before layout of the read path, then the energy bench (``read_pj``, ``read_total_pj``) in sign-off.
+   * - R2 Wake
+     - At ss_hot, PD falls and EN rises together while VDDI is at 0.05 V. The control has no supply at the edge and its reset is released as VDDI ramps, so no read starts, or the latches power up at 1 and Q rises with VDDI.
+     - high
+     - An always-on request latch, VDDI-good detector and reset are placed on VDD. The read starts from the latched request once VDDI is good, and the Q clamps hold Q low until the first capture.
+     - Planned: the wake timing study (EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, ss_hot and ss, 1.62 V, -40 C, with mismatch samples) and the wake bench (``wake_ns``).
+   * - R3 Replica fault
+     - Four-cell bitlines discharge in 56 to 150 ps and a replica with the same load fires SAE on its delay chain, so a quarter replica moved SAE by 3 to 22 ps and left the margin at 0.4 to 0.8 V. The margin bench also could not reach SAE or the sense inputs, because sign-off probes only labelled nets of a layout under a planted fault.
+     - high
+     - The replica wordline is driven through a dummy decoder stage and dummy wordline, the replica bitline is loaded mainly by cell drains, and its detector fires SAE just after the slowest mux output crosses. SAE, the sense inputs, the replica bitline and VDDI are labelled in the top cell, and the fault is entered at the tightest corner.
+     - Planned: the schematic sweep of SAE time against replica cell count at the three corners, then the ``replica_quarter`` fault against the mean sense margin row.
+   * - R4 Budget scale
+     - The budget was the inverse normal CDF of eta times s_max, with s_max at 3 to 4 for 4 to 8 parameters, so eta = 0.99 protected 7 to 10 sigma. The ``cdf_for_inverse`` fault (0.84 s_max, still near 3 sigma) would then pass all 40 runs.
+     - high
+     - The budget is the inverse normal CDF of the per-row target in whitened sigma units. The largest sampled excursion only sets a ceiling above which a budget is refused, and eta must lie between 0.5 and 1.
+     - Planned: unit tests of the mapping at eta = 0.5, 0.99 and 0.9999, and the 40-run yield of the proof problem at 0.9 and 0.99.
+   * - R5 GP form
+     - A lower limit such as a margin of at least 50 mV gives a constraint that is not convex in log space, and a zero or negative sample has no finite logarithm. A flipped budget sign makes a negative coefficient, so the ``budget_sign`` fault would crash the solver instead of failing the yield check.
+     - medium
+     - Figures with a lower limit are fitted as reciprocals, and a non-positive or missing sample stops the fit with a count. Posynomial-at-most-posynomial constraints are solved by sequential condensation, so the flipped budget is solved and under-protects.
+     - Planned: a negative-sample test, the test that solves one problem with scipy and with cvxpy and compares the optima, and the ``budget_sign`` fault.
+   * - R6 CI image
+     - With bit b of word w at row w div 4 and column 4b + (w mod 4), a physical checkerboard makes every word 0xFFFF or 0x0000. Reversed Q order and swapped slices, rows or column selects then read zero errors, and LVS cannot tell two identical rows apart.
+     - medium
+     - Words 6 to 9 (0x00FF, 0x0F0F, 0x3333, 0x5555) give every bit a code of its own, words 0 and 15 are the corner words, and the rest are a checkerboard on word and bit. A test applies each permutation to the expected data and must find errors.
+     - ``tests/test_permutations.py`` (two Q bits swapped, bit order reversed, two rows swapped, two column selects swapped, each of which must give errors). The pattern bench is planned.
+   * - R7 Uncertainty size
+     - Whitening one threshold per transistor (about 1,000) needs more than 1,000 runs per design point and corner for the gradients. That comes to about 470 core-hours for the sizing at eta = 0.99.
+     - high
+     - A few device-group threshold offsets are fit variables, and their gradients come from the fitted posynomial. The engine prints the run count times the measured seconds of one run before it samples.
+     - Planned: a test that compares the group gradients with finite differences on the proof problem.
+   * - R8 CI time
+     - One read of a 917-transistor stand-in took 31 s on one core, and the planned benches came to 93 core-minutes of ngspice. With DRC, LVS, PEX, rebuilds and pytest added, CI would run past 60 minutes on two cores.
+     - high
+     - Each bench reads only what its figure needs (two reads for the margin, one sweep for all thresholds, each word once for the pattern), and the replica fault runs at one corner. The CI budget is kept in the README as runs times measured seconds.
+     - Planned: a timed whole run on two cores on the first extracted macro.
+   * - R9 Acceptance odds
+     - With each of m rows sized to 99%, all 40 runs at both ss and ff pass with probability 0.99 to the power 40m. For m = 2 that is 0.45.
+     - medium
+     - Eta is the joint target, split as (1 - eta)/m per row. The yield check prints the expected probability of zero failures, and a failing run is listed as a miss and not drawn again with another seed.
+     - Planned: the yield check of the proof problem, held within binomial bounds.
+   * - R10 Datasheet source
+     - The datasheet was to be made from the report.json of the same run. Sign-off empties that report when the run starts, so the datasheet would read an empty report.
+     - low
+     - The datasheet reads a committed record of the sign-off figures, written from report.json after a run.
+     - Planned: the ``[[rebuilt]]`` check in sign-off, which compares the committed datasheet with the rebuilt one.
+   * - R11 Covariance factor
+     - A Cholesky factor of the spatial covariance fails when two devices share a coordinate (for example every device of a standard cell placed at the cell origin).
+     - low
+     - Devices take the coordinates of their gate centres, and offsets are drawn through a symmetric square root from an eigendecomposition.
+     - Planned: a test with repeated coordinates and a test with two devices at a distance computed by hand.
+   * - R12 Shared drain
+     - The first bitcell let two rows share a drain contact, so one contact programmed both bits of the pair. A bit of word w could then not differ from the same bit of word w + 4.
+     - high
+     - Two adjacent rows share a source line, and every cell has a drain and a contact site of its own.
+     - The drain-contact count against programmed bits for every supported size in ``tests/test_array.py``, and the LVS of the array block in sign-off. The pattern bench is planned.
+
+Cases from a second reading of the architecture
+-----------------------------------------------
+
+The four cases below were found by reading the architecture and the specification only. Nothing has been simulated for them yet, so each severity is a judgement from that reading. When you build the control, the sense slice and the benches, each must keep the rule of its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule the design must keep
+     - Status
+   * - Output latches after wake
+     - PD falls after a long power-down and no EN follows. The output latches settle at random as VDDI ramps, because the reset covers only the control, and every latch at 1 turns on the pfet of its Q driver while the clamp holds Q low. A driver that moves 20 fF by 0.81 V in 0.4 ns supplies at least 40 uA, so sixteen can draw 0.65 mA or more until a read comes.
+     - high
+     - The always-on reset must also clear the output latches, or the Q drivers must stay off until the first capture. A bench checks the supply current after a wake with no EN.
+     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:wake_latch_reset``.
+   * - Request during power-down
+     - EN rises 20 ns after PD rises, while VDDI still holds its stored charge (with Q at 0x0000 no driver drains it through a clamp). The read runs on that charge with the header off and its capture clears the request, so no request is left when PD falls.
+     - high
+     - The control reset must be held while PD is high as well as until VDDI is good, and the request must not clear during reset. A wake run with a short power-down and EN inside it checks this.
+     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:request_during_pd``.
+   * - Stale request
+     - A read interrupted by PD leaves the always-on request set. At the next wake the stale request starts a read of the old address before the EN edge of the host, and that edge then adds nothing. Nothing puts the request latch in a known state at VDD power-up either.
+     - high
+     - The request latch must be cleared at VDD power-up and on the rising edge of PD, and later EN edges must still be accepted. Both sequences are simulated with EN after VDDI is good.
+     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:stale_request``.
+   * - Cycle time
+     - The datasheet states the least time between EN edges, but no bench measures it or reads at it, and sizing for least energy can shrink the precharge. Word 0 is read and then, one cycle later at ss, 1.62 V, -40 C, a word whose unprogrammed bits lie on bitlines that the read of word 0 discharged.
+     - medium
+     - Cycle time must be measured at every corner and at ss, 1.62 V, -40 C, and sizing must hold a cycle-time constraint. The pattern bench reads at that cycle, with a word read right after word 0 for which every bitline it leaves high must have been restored.
+     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:cycle_time``.

@@ -1,0 +1,42 @@
+"""Build the views of a ROM configuration"""
+
+from pathlib import Path
+
+from ocaromsizer.kit import load_kit
+
+from .config import load_config
+from .netlister import array_netlist
+from .tiler import Tiler, leaf_cells
+from .draw import new_layout
+
+
+def build_leaf_cells(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for leaf in leaf_cells(config, kit).values():
+        layout = new_layout()
+        leaf.draw(layout)
+        layout.write(str(folder / f"{leaf.name}.gds"))
+        (folder / f"{leaf.name}.spice").write_text(f"* {leaf.name}, written by its generator\n{leaf.spice()}\n")
+        print(f"  wrote {leaf.name}.gds and {leaf.name}.spice")
+
+
+def build_array(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tiler = Tiler(config, kit)
+    gds = folder / f"{tiler.name}.gds"
+    spice = folder / f"{tiler.name}.spice"
+    tiler.write(gds)
+    spice.write_text(array_netlist(config, kit))
+    plan = tiler.plan
+    print(f"  wrote {gds} and {spice} ({plan.width / 1000:g} x {plan.height / 1000:g} um)")
+    return gds, spice
+
+
+def build(config_path, folder, kit_name="sky130"):
+    kit = load_kit(kit_name)
+    config = load_config(config_path)
+    print(f"building {config.name} ({config.words} words of {config.bits} bits) into {folder}")
+    build_leaf_cells(config, kit, Path(folder) / "cells")
+    return build_array(config, kit, Path(folder) / "gds")
