@@ -96,7 +96,7 @@ class Floorplan:
 
     @property
     def height(self):
-        return self.bar_y + 230 + 200
+        return self.bar_y + 230
 
     @property
     def area_um2(self):
@@ -123,6 +123,20 @@ class Floorplan:
 
     def precharge_rows(self):
         return (self.out_precharge_y, self.precharge_y)
+
+
+def area_formula_um2(rows, columns, pitch, strap=Strap(), edge=1140, well_gap=460):
+    """Bounding box of the array block in closed form, for sizing."""
+    groups = columns // GROUP_COLUMNS
+    width = edge + groups * (strap.width + GROUP_COLUMNS * pitch.column) + strap.last_width
+    periphery = (
+        2 * PrechargeRow.height
+        + MuxRow.center(0) - MuxRow.center(3) + 2 * MuxRow.island_half
+        + 3 * well_gap
+        - pitch.diff_space // 2
+    )
+    height = periphery + (rows // 2) * pitch.pair + 200 + 230
+    return width * height / 1e6
 
 
 def floorplan_for(config, kit):

@@ -1,0 +1,34 @@
+# ocaromsizer: build the 16x16 views, test, and sign off
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGN := designs/rom16x16.toml
+
+.PHONY: all views test pytest signoff pending clean
+
+all: views
+
+$(BIN)/ocaromsizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+views: $(BIN)/ocaromsizer
+	$(BIN)/ocaromsizer build $(DESIGN) --out build
+
+test: views pytest signoff pending
+
+pytest: $(BIN)/ocaromsizer
+	$(BIN)/python -m pytest -q
+
+signoff: views
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/rom16x16.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build
