@@ -1,0 +1,89 @@
+# ocaromsizer
+
+ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
+
+This release builds the array block of a macro: bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps. The periphery (row decoder, replica, control, sense slices, header) and the sizing engine are not built yet. signoff/pending lists every open item.
+
+## Tools you need
+
+| Tool | Use |
+|---|---|
+| Python 3.11 | the compiler and its tests, in a virtual environment that `make` creates |
+| SKY130 process kit (sky130A) | layer numbers and rules come from it; `PDK_ROOT` must point at the folder that holds sky130A |
+| `signoff` | the project's sign-off command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the specification's benches |
+
+Only the last line of `signoff run`, when it reads SIGNOFF PASS, means that a design is signed off. SIGNOFF OPEN means that every failing item is on the open-items list.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make          # creates .venv and writes the 16x16 views into build/
+make test     # builds, runs pytest, runs signoff and prints the open items
+```
+
+`make` writes these files:
+
+| File | Contents |
+|---|---|
+| build/gds/rom16x16_array.gds | layout of the array block, drawn by the tiler |
+| build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
+| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it |
+
+The tiler and the netlister both start from the configuration and share only the leaf cells' device sizes, so LVS compares two independent descriptions of the block.
+
+## Configuration
+
+A configuration is a TOML file such as designs/rom16x16.toml:
+
+```
+[rom]
+name = "rom16x16"
+words = 16
+bits = 16
+image = "../tests/cases/rom16x16_ci.hex"
+
+[sizes]
+w_precharge_out = 0.84
+```
+
+The image path is relative to the configuration file. Word counts of 8, 16, 32 and 64 and word widths of 8, 16 and 32 bits are supported. A macro named WxB holds W words of B bits, and its array has W/4 rows and 4B columns because the column mux is always 4:1.
+
+The image file has the format that Verilog's `$readmemh` reads: one hexadecimal word per line, in word order, with as many digits as the word width needs, and `//` comments. A programmed bit reads as 1 on Q. Bit b of word w lies in row w div 4 and column 4b + (w mod 4).
+
+Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68.
+
+## The array block
+
+Each column holds one bitline on metal1. A bitcell is one nfet_01v8 whose drain contact is the programming layer, so every bit position has its transistor and the bitline load does not depend on the image. Two adjacent rows share a source line on local interconnect, and every cell has a drain of its own. Wordlines are poly, strapped on metal2. A strap column every 16 columns holds the substrate tap, the VSS track on metal1 and the poly contacts of every gate line.
+
+Below the array lie the bitline precharge row, the 4:1 mux and the mux output precharge row. Both precharge rows sit in their own nwell on VDDI, with well taps in the strap columns.
+
+| Port | Layer | Function |
+|---|---|---|
+| WL0 to WL(rows-1) | metal2, left edge | wordlines |
+| CS0 to CS3 | metal2, left edge | column selects |
+| PCHB | metal1, left edge | precharge control, active low |
+| MO0 to MO(bits-1) | metal1, bottom edge | mux outputs |
+| VDDI | metal1, left edge | switched supply of the precharge rows |
+| VSS | metal1, top edge | ground, sources and substrate |
+
+## Tests and sign-off
+
+pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
+
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. The specification's rows of the macro stay open until the read path and its benches exist.
+
+signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
+
+## CI
+
+.ci/run installs what is missing (make and Python 3.11 with venv), checks that `signoff` and the kit are installed, and calls `make test`. The budget of a CI run, on one run of this machine:
+
+| Stage | Measured |
+|---|---|
+| virtual environment | see the closing table below |
+| build | see the closing table below |
+| pytest | see the closing table below |
+| signoff run | see the closing table below |
