@@ -96,19 +96,19 @@ The four cases below were found by reading the architecture and the specificatio
      - PD falls after a long power-down and no EN follows. The output latches settle at random as VDDI ramps, because the reset covers only the control, and every latch at 1 turns on the pfet of its Q driver while the clamp holds Q low. A driver that moves 20 fF by 0.81 V in 0.4 ns supplies at least 40 uA, so sixteen can draw 0.65 mA or more until a read comes.
      - high
      - The always-on reset must also clear the output latches, or the Q drivers must stay off until the first capture. A bench checks the supply current after a wake with no EN.
-     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:wake_latch_reset``.
+     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
    * - Request during power-down
      - EN rises 20 ns after PD rises, while VDDI still holds its stored charge (with Q at 0x0000 no driver drains it through a clamp). The read runs on that charge with the header off and its capture clears the request, so no request is left when PD falls.
      - high
      - The control reset must be held while PD is high as well as until VDDI is good, and the request must not clear during reset. A wake run with a short power-down and EN inside it checks this.
-     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:request_during_pd``.
+     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
    * - Stale request
      - A read interrupted by PD leaves the always-on request set. At the next wake the stale request starts a read of the old address before the EN edge of the host, and that edge then adds nothing. Nothing puts the request latch in a known state at VDD power-up either.
      - high
      - The request latch must be cleared at VDD power-up and on the rising edge of PD, and later EN edges must still be accepted. Both sequences are simulated with EN after VDDI is good.
-     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:stale_request``.
+     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
    * - Cycle time
      - The datasheet states the least time between EN edges, but no bench measures it or reads at it, and sizing for least energy can shrink the precharge. Word 0 is read and then, one cycle later at ss, 1.62 V, -40 C, a word whose unprogrammed bits lie on bitlines that the read of word 0 discharged.
      - medium
      - Cycle time must be measured at every corner and at ss, 1.62 V, -40 C, and sizing must hold a cycle-time constraint. The pattern bench reads at that cycle, with a word read right after word 0 for which every bitline it leaves high must have been restored.
-     - Not built yet, because the control, sense slice and benches are later parts. The case stands as a row on the open-items list (signoff/pending) with this rule, under ``rom16x16:case:cycle_time``.
+     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:read_pattern`` in signoff/pending.

@@ -72,7 +72,7 @@ def test_array_block(words, bits, kit):
     # Check the bounding box against the closed-form area
     box = top.bbox()
     assert (box.left, box.bottom, box.right, box.top) == (0, 0, plan.width, plan.height)
-    assert plan.width * plan.height / 1e6 == pytest.approx(area_formula_um2(rows, columns, plan.pitch))
+    assert plan.width * plan.height / 1e6 == pytest.approx(area_formula_um2(rows, columns, kit))
 
     # Count gates in the drawn layout
     region = flat_regions(layout, top)

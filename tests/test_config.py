@@ -37,6 +37,8 @@ def test_undrawable_size():
     with pytest.raises(ConfigError, match="unknown size 'w_sense'"):
         config_for(16, 16, sizes={"w_sense": 0.42})
     assert config_for(16, 16, sizes={"w_precharge_out": 1.68}).sizes["w_precharge_out"] == 1.68
+    with pytest.raises(ConfigError, match="w_precharge_out = 2.1 um cannot be drawn"):
+        config_for(16, 16, sizes={"w_precharge_out": 2.1})
 
 
 @pytest.mark.parametrize("words, bits", [(4, 8), (128, 8), (16, 64), (12, 8), (16, 12)])

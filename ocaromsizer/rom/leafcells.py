@@ -9,9 +9,13 @@ def um(value_nm):
     return f"{value_nm / 1000:g}"
 
 
+def snap_up(value, grid):
+    return -(-int(value) // grid) * grid
+
+
 @dataclass(frozen=True)
 class Pitch:
-    """Column and row pitches derived from the kit's rules, in nm."""
+    """Pitches and contact sizes derived from the kit's rules, in nm."""
 
     width: int
     length: int
@@ -21,15 +25,26 @@ class Pitch:
     drain: int
     gate_space: int
     diff_space: int
+    track_half: int
+    li_half: int
+    pad_half: int
+    via_half: int
+    end: int
+    implant: int
 
     @classmethod
     def from_kit(cls, kit, width=420, length=150):
-        licon = kit.rule("licon.size")
-        gate_space = kit.rule("licon.gate_space")
-        diff_space = kit.rule("diff.space")
-        drain = kit.rule("licon.diff_enclosure_one") + licon + gate_space
+        rule = kit.rule
+        licon = rule("licon.size")
+        gate_space = rule("licon.gate_space")
+        diff_space = rule("diff.space")
+        drain = rule("licon.diff_enclosure_one") + licon + gate_space
         source_half = gate_space + licon // 2
         row = diff_space // 2 + drain + length + source_half
+
+        # Widen li pads past the minimum area, by two grid steps
+        li_width = max(snap_up(rule("li.area") / licon, rule("grid")) + 4 * rule("grid"),
+                       licon + 2 * rule("li.licon_enclosure_one"))
         return cls(
             width=width,
             length=length,
@@ -39,6 +54,12 @@ class Pitch:
             drain=drain,
             gate_space=gate_space,
             diff_space=diff_space,
+            track_half=rule("mcon.size") // 2 + rule("met1.mcon_enclosure"),
+            li_half=li_width // 2,
+            pad_half=rule("via.size") // 2 + rule("met1.via_enclosure"),
+            via_half=rule("via.size") // 2,
+            end=rule("met1.mcon_enclosure_one"),
+            implant=rule("implant.diff_enclosure"),
         )
 
     @property
@@ -51,15 +72,15 @@ class Pitch:
 
 
 # Contact stacks drawn inside the cells
-def drain_contact(canvas, cx, y1, pitch, li_half=175):
+def drain_contact(canvas, cx, y1, pitch):
     licon = pitch.licon
     canvas.box("licon", cx - licon // 2, y1, cx + licon - licon // 2, y1 + licon)
-    canvas.box("li", cx - li_half, y1, cx + li_half, y1 + licon)
+    canvas.box("li", cx - pitch.li_half, y1, cx + pitch.li_half, y1 + licon)
     canvas.box("mcon", cx - licon // 2, y1, cx + licon - licon // 2, y1 + licon)
 
 
-def metal_track(canvas, cx, y1, y2, half=115):
-    canvas.box("met1", cx - half, y1, cx + half, y2)
+def metal_track(canvas, pitch, cx, y1, y2):
+    canvas.box("met1", cx - pitch.track_half, y1, cx + pitch.track_half, y2)
 
 
 class Bitcell:
@@ -104,20 +125,54 @@ class Bitcell:
         if self.contacted:
             drain_contact(canvas, cx, gate_y2 + p.gate_space, p)
 
-        metal_track(canvas, cx, 0, p.row)
+        metal_track(canvas, p, cx, 0, p.row)
         return canvas
 
 
+@dataclass(frozen=True)
 class PrechargeRow:
     """Geometry shared by the two precharge rows, in nm from the row's bottom."""
 
-    height = 1200
-    diff_y1 = 240
-    source_y1 = 300
-    gate_y1 = 525
-    drain_y1 = 730
-    diff_y2 = 960
-    implant_margin = 125
+    diff_y1: int
+    source_y1: int
+    source_center: int
+    gate_y1: int
+    drain_y1: int
+    diff_y2: int
+    height: int
+    contact_y: int
+
+    @classmethod
+    def from_kit(cls, kit, pitch, length=150):
+        rule = kit.rule
+        enclosure = rule("licon.diff_enclosure_one")
+
+        # Leave room below the source contact for the well tap and its well
+        diff_y1 = rule("nwell.ntap_enclosure") + rule("licon.tap_enclosure_one") - enclosure
+        source_y1 = diff_y1 + enclosure
+        gate_y1 = source_y1 + pitch.licon + pitch.gate_space
+        drain_y1 = gate_y1 + length + pitch.gate_space
+        diff_y2 = drain_y1 + pitch.licon + enclosure
+
+        # Put the gate contact one met2 space above the VDDI landing
+        source_center = source_y1 + pitch.licon // 2
+        contact_y = source_center + 2 * pitch.pad_half + rule("met2.space") + 2 * rule("grid")
+        return cls(diff_y1, source_y1, source_center, gate_y1, drain_y1, diff_y2,
+                   diff_y2 + diff_y1, contact_y)
+
+
+def draw_pfet_slot(canvas, p, row, x0, width):
+    cx = x0 + p.center
+    half = p.licon // 2
+    canvas.box("diff", cx - width // 2, row.diff_y1, cx + width - width // 2, row.diff_y2)
+    canvas.box("licon", cx - half, row.source_y1, cx + half, row.source_y1 + p.licon)
+    drain_contact(canvas, cx, row.drain_y1, p)
+
+
+def draw_precharge_lines(canvas, p, row, span, length):
+    canvas.box("li", 0, row.source_y1, span, row.source_y1 + p.licon)
+    canvas.box("poly", 0, row.gate_y1, span, row.gate_y1 + length)
+    canvas.box("psdm", 0, row.diff_y1 - p.implant, span, row.diff_y2 + p.implant)
 
 
 class Precharge:
@@ -131,6 +186,7 @@ class Precharge:
         self.pitch = pitch
         self.width = width
         self.length = length
+        self.row = PrechargeRow.from_kit(kit, pitch, length)
 
     def spice(self):
         pfet = self.kit.devices["pfet"]
@@ -141,23 +197,12 @@ class Precharge:
         ])
 
     def draw(self, layout):
-        p, row = self.pitch, PrechargeRow
+        p, row = self.pitch, self.row
         canvas = Canvas(layout, self.kit, self.name)
-        draw_pfet_slot(canvas, p, 0, self.width, self.length)
-        canvas.box("li", 0, row.source_y1, p.column, row.source_y1 + p.licon)
-        canvas.box("poly", 0, row.gate_y1, p.column, row.gate_y1 + self.length)
-        canvas.box("psdm", 0, row.diff_y1 - row.implant_margin, p.column, row.diff_y2 + row.implant_margin)
-        metal_track(canvas, p.center, 0, row.height)
+        draw_pfet_slot(canvas, p, row, 0, self.width)
+        draw_precharge_lines(canvas, p, row, p.column, self.length)
+        metal_track(canvas, p, p.center, 0, row.height)
         return canvas
-
-
-def draw_pfet_slot(canvas, p, x0, width, length):
-    row = PrechargeRow
-    cx = x0 + p.center
-    half = p.licon // 2
-    canvas.box("diff", cx - width // 2, row.diff_y1, cx + width - width // 2, row.diff_y2)
-    canvas.box("licon", cx - half, row.source_y1, cx + half, row.source_y1 + p.licon)
-    drain_contact(canvas, cx, row.drain_y1, p)
 
 
 class OutputPrecharge:
@@ -176,6 +221,7 @@ class OutputPrecharge:
         self.length = length
         self.finger = finger
         self.fingers = fingers
+        self.row = PrechargeRow.from_kit(kit, pitch, length)
 
     def spice(self):
         pfet = self.kit.devices["pfet"]
@@ -186,39 +232,54 @@ class OutputPrecharge:
         ])
 
     def draw(self, layout):
-        p, row = self.pitch, PrechargeRow
+        p, row = self.pitch, self.row
         canvas = Canvas(layout, self.kit, self.name)
-        span = 4 * p.column
         for slot in range(self.fingers):
             x0 = slot * p.column
-            draw_pfet_slot(canvas, p, x0, self.finger, self.length)
+            draw_pfet_slot(canvas, p, row, x0, self.finger)
 
             # Run the drain up to the mux collector; slot 0 also runs down to the port
-            bottom = 0 if slot == 0 else row.drain_y1 - 60
-            metal_track(canvas, x0 + p.center, bottom, row.height)
+            bottom = 0 if slot == 0 else row.drain_y1 - p.end
+            metal_track(canvas, p, x0 + p.center, bottom, row.height)
 
-        canvas.box("li", 0, row.source_y1, span, row.source_y1 + p.licon)
-        canvas.box("poly", 0, row.gate_y1, span, row.gate_y1 + self.length)
-        canvas.box("psdm", 0, row.diff_y1 - row.implant_margin, span, row.diff_y2 + row.implant_margin)
+        draw_precharge_lines(canvas, p, row, 4 * p.column, self.length)
         return canvas
 
 
+@dataclass(frozen=True)
 class MuxRow:
     """Geometry of the 4:1 mux, in nm from the collector's bottom edge."""
 
-    collector = 230
-    last_center = 640
-    pitch = 520
-    island_half = 360
-    implant_margin = 125
+    collector: int
+    island_half: int
+    reach: int
+    pitch: int
+    last_center: int
+    implant: int
 
     @classmethod
-    def center(cls, select):
-        return cls.last_center + (3 - select) * cls.pitch
+    def from_kit(cls, kit, pitch, length=150):
+        rule = kit.rule
+        reach = pitch.gate_space + length // 2
+        island_half = rule("licon.diff_enclosure_one") + pitch.licon + reach
 
-    @classmethod
-    def height(cls):
-        return cls.center(0) + cls.island_half + cls.implant_margin
+        # Keep each select line off the other selects' islands
+        row_pitch = island_half + rule("poly.diff_space") + length // 2 + 2 * rule("grid")
+        return cls(
+            collector=2 * pitch.track_half,
+            island_half=island_half,
+            reach=reach,
+            pitch=row_pitch,
+            last_center=island_half + pitch.implant,
+            implant=pitch.implant,
+        )
+
+    def center(self, select):
+        return self.last_center + (3 - select) * self.pitch
+
+    @property
+    def height(self):
+        return self.center(0) + self.island_half + self.implant
 
 
 class ColumnMux:
@@ -232,6 +293,7 @@ class ColumnMux:
         self.pitch = pitch
         self.width = width
         self.length = length
+        self.row = MuxRow.from_kit(kit, pitch, length)
 
     def spice(self):
         nfet = self.kit.devices["nfet"]
@@ -243,11 +305,10 @@ class ColumnMux:
         return "\n".join(lines)
 
     def draw(self, layout):
-        p, mux = self.pitch, MuxRow
+        p, mux = self.pitch, self.row
         canvas = Canvas(layout, self.kit, self.name)
         span = 4 * p.column
-        top = mux.height()
-        reach = p.gate_space + self.length // 2
+        top = mux.height
         for select in range(4):
             y = mux.center(select)
             cx = select * p.column + p.center
@@ -256,13 +317,13 @@ class ColumnMux:
             canvas.box("diff", cx - self.width // 2, y - mux.island_half,
                        cx + self.width - self.width // 2, y + mux.island_half)
             canvas.box("poly", 0, y - self.length // 2, span, y + self.length - self.length // 2)
-            drain_contact(canvas, cx, y + reach, p)
-            drain_contact(canvas, cx, y - reach - p.licon, p)
+            drain_contact(canvas, cx, y + mux.reach, p)
+            drain_contact(canvas, cx, y - mux.reach - p.licon, p)
 
             # Split the column's track into bitline and output
-            metal_track(canvas, cx, y + reach - 60, top)
-            metal_track(canvas, cx, 0, y - reach + 60)
+            metal_track(canvas, p, cx, y + mux.reach - p.end, top)
+            metal_track(canvas, p, cx, 0, y - mux.reach + p.end)
 
-        canvas.box("met1", p.center - 115, 0, 3 * p.column + p.center + 115, mux.collector)
-        canvas.box("nsdm", 0, mux.center(3) - mux.island_half - mux.implant_margin, span, top)
+        canvas.box("met1", p.center - p.track_half, 0, 3 * p.column + p.center + p.track_half, mux.collector)
+        canvas.box("nsdm", 0, mux.center(3) - mux.island_half - p.implant, span, top)
         return canvas

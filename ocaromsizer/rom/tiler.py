@@ -12,15 +12,18 @@ GROUP_COLUMNS = 16
 
 @dataclass(frozen=True)
 class Strap:
-    """A tap and contact column between column groups, in nm from its left edge."""
+    """A tap and contact column between column groups, in nm from its left edge.
+
+    The tap sits 285 nm from the last diffusion of the group on its left, and
+    the poly contact 255 nm from the first diffusion on its right, past the
+    235 nm that Magic asks between a poly contact and p diffusion.
+    """
 
     width: int = 960
     last_width: int = 640
     implant: int = 565
     tap_x1: int = 150
     tap_x2: int = 440
-    track_x1: int = 180
-    track_x2: int = 410
     contact_center: int = 765
     pad_x1: int = 600
     pad_x2: int = 930
@@ -42,9 +45,13 @@ class Floorplan:
     columns: int
     bits: int
     pitch: Pitch
+    precharge: PrechargeRow
+    mux: MuxRow
+    li_space: int
     strap: Strap = Strap()
     edge: int = 1140
     well_gap: int = 460
+    bar_gap: int = 200
 
     @property
     def groups(self):
@@ -76,15 +83,15 @@ class Floorplan:
 
     @property
     def mux_y(self):
-        return PrechargeRow.height + self.well_gap - (MuxRow.center(3) - MuxRow.island_half)
+        return self.precharge.height + self.well_gap - (self.mux.center(3) - self.mux.island_half)
 
     @property
     def precharge_y(self):
-        return self.mux_y + MuxRow.center(0) + MuxRow.island_half + self.well_gap
+        return self.mux_y + self.mux.center(0) + self.mux.island_half + self.well_gap
 
     @property
     def array_y(self):
-        return self.precharge_y + PrechargeRow.height + self.well_gap - self.pitch.diff_space // 2
+        return self.precharge_y + self.precharge.height + self.well_gap - self.pitch.diff_space // 2
 
     @property
     def array_top(self):
@@ -92,11 +99,11 @@ class Floorplan:
 
     @property
     def bar_y(self):
-        return self.array_top + 200
+        return self.array_top + self.bar_gap
 
     @property
     def height(self):
-        return self.bar_y + 230
+        return self.bar_y + 2 * self.pitch.track_half
 
     @property
     def area_um2(self):
@@ -105,10 +112,14 @@ class Floorplan:
     def pair_mid(self, pair):
         return self.array_y + pair * self.pitch.pair + self.pitch.row
 
+    @property
+    def wordline_offset(self):
+        """Wordline contacts sit one li space past the source line."""
+        return self.pitch.licon + self.li_space
+
     def wordline_contact_y(self, row):
-        offset = 340
         mid = self.pair_mid(row // 2)
-        return mid + offset if row % 2 else mid - offset
+        return mid + self.wordline_offset if row % 2 else mid - self.wordline_offset
 
     def wordline_poly(self, row):
         p = self.pitch
@@ -119,39 +130,50 @@ class Floorplan:
         return mid - gate_y1 - p.length, mid - gate_y1
 
     def select_y(self, select):
-        return self.mux_y + MuxRow.center(select)
+        return self.mux_y + self.mux.center(select)
 
     def precharge_rows(self):
         return (self.out_precharge_y, self.precharge_y)
 
 
-def area_formula_um2(rows, columns, pitch, strap=Strap(), edge=1140, well_gap=460):
-    """Bounding box of the array block in closed form, for sizing."""
-    groups = columns // GROUP_COLUMNS
-    width = edge + groups * (strap.width + GROUP_COLUMNS * pitch.column) + strap.last_width
-    periphery = (
-        2 * PrechargeRow.height
-        + MuxRow.center(0) - MuxRow.center(3) + 2 * MuxRow.island_half
-        + 3 * well_gap
-        - pitch.diff_space // 2
+def floorplan(rows, columns, bits, kit, lengths=(150, 150)):
+    pitch = Pitch.from_kit(kit)
+    precharge_length, mux_length = lengths
+    return Floorplan(
+        rows=rows,
+        columns=columns,
+        bits=bits,
+        pitch=pitch,
+        precharge=PrechargeRow.from_kit(kit, pitch, precharge_length),
+        mux=MuxRow.from_kit(kit, pitch, mux_length),
+        li_space=kit.rule("li.space"),
     )
-    height = periphery + (rows // 2) * pitch.pair + 200 + 230
-    return width * height / 1e6
 
 
 def floorplan_for(config, kit):
-    return Floorplan(
-        rows=config.rows,
-        columns=config.columns,
-        bits=config.bits,
-        pitch=Pitch.from_kit(kit),
+    lengths = tuple(round(config.sizes[key] * 1000) for key in ("l_precharge", "l_mux"))
+    return floorplan(config.rows, config.columns, config.bits, kit, lengths)
+
+
+def area_formula_um2(rows, columns, kit):
+    """Bounding box of the array block in closed form, for sizing."""
+    plan = floorplan(2, GROUP_COLUMNS, 4, kit)
+    p, s = plan.pitch, plan.strap
+    groups = columns // GROUP_COLUMNS
+    width = plan.edge + groups * (s.width + GROUP_COLUMNS * p.column) + s.last_width
+    periphery = (
+        2 * plan.precharge.height
+        + 3 * plan.mux.pitch + 2 * plan.mux.island_half
+        + 3 * plan.well_gap
+        - p.diff_space // 2
     )
+    height = periphery + (rows // 2) * p.pair + plan.bar_gap + 2 * p.track_half
+    return width * height / 1e6
 
 
 def leaf_cells(config, kit):
     pitch = Pitch.from_kit(kit)
-    sizes = config.sizes
-    nm = lambda key: round(sizes[key] * 1000)
+    nm = lambda key: round(config.sizes[key] * 1000)
     return {
         "contacted": Bitcell(kit, pitch, True),
         "open": Bitcell(kit, pitch, False),
@@ -167,19 +189,18 @@ class Tiler:
         self.kit = kit
         self.plan = floorplan_for(config, kit)
         self.name = f"{config.name}_array"
+        self.leaves = leaf_cells(config, kit)
 
     def build(self):
         layout = new_layout()
-        cells = {key: leaf.draw(layout) for key, leaf in leaf_cells(self.config, self.kit).items()}
-        self.leaves = leaf_cells(self.config, self.kit)
-        top = Canvas(layout, self.kit, self.name)
-        self.top = top
+        cells = {key: leaf.draw(layout) for key, leaf in self.leaves.items()}
+        self.top = Canvas(layout, self.kit, self.name)
 
-        self._place_array(top, cells)
-        self._place_periphery(top, cells)
-        self._draw_straps(top)
-        self._draw_rails(top)
-        self._draw_edge(top)
+        self._place_array(cells)
+        self._place_periphery(cells)
+        self._draw_straps()
+        self._draw_rails()
+        self._draw_edge()
         return layout
 
     def write(self, path):
@@ -187,178 +208,192 @@ class Tiler:
         layout.write(str(path))
         return layout
 
+    def _track(self, cx, y1, y2):
+        half = self.plan.pitch.track_half
+        self.top.box("met1", cx - half, y1, cx + half, y2)
+
     # Cells
-    def _place_array(self, top, cells):
+    def _place_array(self, cells):
         plan, config = self.plan, self.config
         for row in range(config.rows):
             mid = plan.pair_mid(row // 2)
             for column in range(config.columns):
                 key = "contacted" if config.programmed(row, column) else "open"
-                top.place(cells[key], plan.column_x(column), mid, mirror_y=(row % 2 == 0))
+                self.top.place(cells[key], plan.column_x(column), mid, mirror_y=(row % 2 == 0))
 
-    def _place_periphery(self, top, cells):
+    def _place_periphery(self, cells):
         plan, p = self.plan, self.plan.pitch
-        fingers = self.leaves["outprecharge"].fingers
         for column in range(plan.columns):
             x = plan.column_x(column)
-            top.place(cells["precharge"], x, plan.precharge_y)
+            self.top.place(cells["precharge"], x, plan.precharge_y)
 
             # Bridge the bitline across the well gaps
             cx = x + p.center
-            top.box("met1", cx - 115, plan.mux_y + MuxRow.height(), cx + 115, plan.precharge_y)
-            top.box("met1", cx - 115, plan.precharge_y + PrechargeRow.height, cx + 115, plan.array_y)
+            self._track(cx, plan.mux_y + plan.mux.height, plan.precharge_y)
+            self._track(cx, plan.precharge_y + plan.precharge.height, plan.array_y)
 
         for bit in range(plan.bits):
             x = plan.column_x(4 * bit)
-            top.place(cells["colmux"], x, plan.mux_y)
-            top.place(cells["outprecharge"], x, plan.out_precharge_y)
-            for slot in range(fingers):
+            self.top.place(cells["colmux"], x, plan.mux_y)
+            self.top.place(cells["outprecharge"], x, plan.out_precharge_y)
+            for slot in range(self.leaves["outprecharge"].fingers):
                 cx = x + slot * p.column + p.center
-                top.box("met1", cx - 115, PrechargeRow.height, cx + 115, plan.mux_y + MuxRow.collector)
+                self._track(cx, plan.precharge.height, plan.mux_y + plan.mux.collector)
 
     # Straps
-    def _draw_straps(self, top):
+    def _draw_straps(self):
         plan = self.plan
         for group in range(plan.groups + 1):
             x = plan.group_x(group)
-            self._draw_taps(top, x)
+            self._draw_taps(x)
             if group < plan.groups:
-                self._draw_gate_contacts(top, x)
+                self._draw_gate_contacts(x)
 
         # Tie the VSS tracks together above the array
         s = plan.strap
-        top.box("met1", plan.group_x(0) + s.track_x1, plan.bar_y,
-                plan.last_strap_x + s.track_x2, plan.bar_y + 230)
+        self.top.box("met1", plan.group_x(0) + s.tap_center - plan.pitch.track_half, plan.bar_y,
+                     plan.last_strap_x + s.tap_center + plan.pitch.track_half, plan.height)
 
-    def _draw_taps(self, top, x):
+    def _contact(self, layers, cx, cy):
+        half = self.plan.pitch.licon // 2
+        for layer in layers:
+            self.top.box(layer, cx - half, cy - half, cx + half, cy + half)
+
+    def _draw_taps(self, x):
         plan, s, p = self.plan, self.plan.strap, self.plan.pitch
-        half = p.licon // 2
+        top = self.top
         tap_cx = x + s.tap_center
+        margin = p.implant
 
         # Array substrate taps on every source line
         y1, y2 = plan.array_y + p.diff_space // 2, plan.array_top - p.diff_space // 2
         top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
-        top.box("psdm", x, y1 - 125, x + s.implant, y2 + 125)
+        top.box("psdm", x, y1 - margin, x + s.implant, y2 + margin)
         for pair in range(plan.rows // 2):
-            mid = plan.pair_mid(pair)
-            top.box("licon", tap_cx - half, mid - half, tap_cx + half, mid + half)
-            top.box("mcon", tap_cx - half, mid - half, tap_cx + half, mid + half)
+            self._contact(("licon", "mcon"), tap_cx, plan.pair_mid(pair))
 
-        # Mux substrate taps between the selects' contacts
-        y1 = plan.mux_y + MuxRow.center(3) - MuxRow.island_half
-        y2 = plan.mux_y + MuxRow.center(0) + MuxRow.island_half
+        # Mux substrate taps beside the selects' contacts
+        y1 = plan.mux_y + plan.mux.center(3) - plan.mux.island_half
+        y2 = plan.mux_y + plan.mux.center(0) + plan.mux.island_half
         top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
-        top.box("psdm", x, y1 - 125, x + s.implant, y2 + 125)
+        top.box("psdm", x, y1 - margin, x + s.implant, y2 + margin)
+        extra = self.kit.rule("li.licon_enclosure_one") + self.kit.rule("grid")
         for select in range(4):
             y = plan.select_y(select)
-            top.box("licon", tap_cx - half, y - half, tap_cx + half, y + half)
-            top.box("li", tap_cx - half, y - half - 85, tap_cx + half, y + half + 85)
-            top.box("mcon", tap_cx - half, y - half, tap_cx + half, y + half)
+            self._contact(("licon", "mcon"), tap_cx, y)
+            top.box("li", tap_cx - p.licon // 2, y - p.licon // 2 - extra, tap_cx + p.licon // 2, y + p.licon // 2 + extra)
 
         # Well taps of both precharge rows on VDDI
+        row = plan.precharge
         for base in plan.precharge_rows():
-            row = PrechargeRow
-            y1 = base + row.source_y1 - 120
-            top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, base + row.diff_y2)
-            top.box("nsdm", x, y1 - 125, x + s.implant, base + row.diff_y2 + 125)
-            top.box("licon", tap_cx - half, base + row.source_y1, tap_cx + half, base + row.source_y1 + p.licon)
+            y1 = base + row.source_y1 - self.kit.rule("licon.tap_enclosure_one")
+            y2 = base + row.diff_y2
+            top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
+            top.box("nsdm", x, y1 - margin, x + s.implant, y2 + margin)
+            self._contact(("licon",), tap_cx, base + row.source_center)
 
         # Run the VSS track from the mux to the bar
-        top.box("met1", x + s.track_x1, plan.mux_y, x + s.track_x2, plan.bar_y + 230)
+        self._track(tap_cx, plan.mux_y, plan.height)
 
-    def _gate_contact(self, top, x, y, poly_y1, poly_y2, with_npc=True):
+    def _gate_contact(self, x, y, poly_y1, poly_y2, with_npc=True):
         s, p = self.plan.strap, self.plan.pitch
+        rule = self.kit.rule
         half = p.licon // 2
+        top = self.top
         cx = x + s.contact_center
+        enclosure = rule("licon.poly_enclosure")
+
+        # Poly pad, joined to the gate line of the group on the right
         top.box("licon", cx - half, y - half, cx + half, y + half)
-        top.box("poly", x + s.pad_x1, min(y - half - 50, poly_y1), x + s.pad_x2, max(y + half + 50, poly_y2))
-        top.box("poly", x + s.pad_x2 - 10, poly_y1, x + s.width, poly_y2)
+        top.box("poly", x + s.pad_x1, min(y - half - enclosure, poly_y1),
+                x + s.pad_x2, max(y + half + enclosure, poly_y2))
+        top.box("poly", x + s.pad_x2 - 2 * rule("grid"), poly_y1, x + s.width, poly_y2)
         if with_npc:
-            top.box("npc", x + s.npc_x1, y - half - 100, x + s.npc_x2, y + half + 100)
+            margin = rule("licon.npc_enclosure")
+            top.box("npc", x + s.npc_x1, y - half - margin, x + s.npc_x2, y + half + margin)
         top.box("li", x + s.li_x1, y - half, x + s.li_x2, y + half)
-        self._metal_landing(top, x, y)
+        self._landing(x, y)
 
-    def _metal_landing(self, top, x, y):
+    def _landing(self, x, y):
         s, p = self.plan.strap, self.plan.pitch
-        half = p.licon // 2
         cx = x + s.contact_center
-        top.box("mcon", cx - half, y - half, cx + half, y + half)
-        top.box("met1", x + s.pad_x1, y - 130, x + s.pad_x2, y + 130)
-        top.box("via", cx - 75, y - 75, cx + 75, y + 75)
+        self._contact(("mcon",), cx, y)
+        self.top.box("met1", x + s.pad_x1, y - p.pad_half, x + s.pad_x2, y + p.pad_half)
+        self.top.box("via", cx - p.via_half, y - p.via_half, cx + p.via_half, y + p.via_half)
 
-    def _draw_gate_contacts(self, top, x):
-        plan, p = self.plan, self.plan.pitch
+    def _draw_gate_contacts(self, x):
+        plan, p, s = self.plan, self.plan.pitch, self.plan.strap
 
         # Wordlines
         for row in range(plan.rows):
             poly_y1, poly_y2 = plan.wordline_poly(row)
-            self._gate_contact(top, x, plan.wordline_contact_y(row), poly_y1, poly_y2)
+            self._gate_contact(x, plan.wordline_contact_y(row), poly_y1, poly_y2)
 
-        # Column selects share one npc box
-        s = plan.strap
+        # Column selects, closer than the npc space, so under one npc box
         half = p.licon // 2
+        margin = self.kit.rule("licon.npc_enclosure")
         for select in range(4):
             y = plan.select_y(select)
-            self._gate_contact(top, x, y, y - 75, y + 75, with_npc=False)
-        top.box("npc", x + s.npc_x1, plan.select_y(3) - half - 100,
-                x + s.npc_x2, plan.select_y(0) + half + 100)
+            self._gate_contact(x, y, y - p.length // 2, y + p.length - p.length // 2, with_npc=False)
+        self.top.box("npc", x + s.npc_x1, plan.select_y(3) - half - margin,
+                     x + s.npc_x2, plan.select_y(0) + half + margin)
 
         # Precharge gates and VDDI landings
-        row = PrechargeRow
+        row = plan.precharge
         for base in plan.precharge_rows():
             gate_y1 = base + row.gate_y1
-            self._gate_contact(top, x, base + 795, gate_y1, gate_y1 + 150)
-            self._metal_landing(top, x, base + row.source_y1 + half)
+            self._gate_contact(x, base + row.contact_y, gate_y1, gate_y1 + p.length)
+            self._landing(x, base + row.source_center)
 
     # Rails
-    def _draw_rails(self, top):
+    def _draw_rails(self):
         plan, p = self.plan, self.plan.pitch
-        width = plan.width
+        top = self.top
         half = p.licon // 2
 
         def rail(y):
-            top.box("met2", 0, y - 130, width, y + 130)
+            top.box("met2", 0, y - p.pad_half, plan.width, y + p.pad_half)
 
         for row in range(plan.rows):
             rail(plan.wordline_contact_y(row))
         for select in range(4):
             rail(plan.select_y(select))
-        for base in plan.precharge_rows():
-            rail(base + 795)
-            rail(base + PrechargeRow.source_y1 + half)
 
-            # VDDI and source lines run the whole width in li
-            y = base + PrechargeRow.source_y1
-            top.box("li", plan.group_x(0) + plan.strap.tap_x1 - 20, y,
-                    plan.last_strap_x + plan.strap.tap_x2 + 20, y + p.licon)
+        # VDDI and source lines run the whole width in li
+        x1 = plan.group_x(0) + plan.strap.tap_x1 - 20
+        x2 = plan.last_strap_x + plan.strap.tap_x2 + 20
+        for base in plan.precharge_rows():
+            rail(base + plan.precharge.contact_y)
+            rail(base + plan.precharge.source_center)
+            y = base + plan.precharge.source_center
+            top.box("li", x1, y - half, x2, y + half)
         for pair in range(plan.rows // 2):
             mid = plan.pair_mid(pair)
-            top.box("li", plan.group_x(0) + plan.strap.tap_x1 - 20, mid - half,
-                    plan.last_strap_x + plan.strap.tap_x2 + 20, mid + half)
+            top.box("li", x1, mid - half, x2, mid + half)
 
         # Wells of the precharge rows
         for base in plan.precharge_rows():
-            top.box("nwell", plan.group_x(0) - 40, base, plan.width, base + PrechargeRow.height)
+            top.box("nwell", plan.group_x(0) - 40, base, plan.width, base + plan.precharge.height)
 
     # Left edge: joins and port labels
-    def _draw_edge(self, top):
+    def _draw_edge(self):
         plan, p = self.plan, self.plan.pitch
-        half = p.licon // 2
+        top = self.top
         low, high = plan.precharge_rows()
+        row = plan.precharge
         vddi_x, pchb_x = 365, 835
 
-        for cx, offset in ((vddi_x, PrechargeRow.source_y1 + half), (pchb_x, 795)):
-            top.box("met1", cx - 165, low + offset - 130, cx + 165, high + offset + 130)
+        for cx, offset in ((vddi_x, row.source_center), (pchb_x, row.contact_y)):
+            top.box("met1", cx - 165, low + offset - p.pad_half, cx + 165, high + offset + p.pad_half)
             for base in (low, high):
-                top.box("via", cx - 75, base + offset - 75, cx + 75, base + offset + 75)
+                top.box("via", cx - p.via_half, base + offset - p.via_half, cx + p.via_half, base + offset + p.via_half)
 
-        top.label("met1", "VDDI", vddi_x, low + PrechargeRow.source_y1 + half)
-        top.label("met1", "PCHB", pchb_x, low + 795)
-        for row in range(plan.rows):
-            top.label("met2", f"WL{row}", 100, plan.wordline_contact_y(row))
+        top.label("met1", "VDDI", vddi_x, low + row.source_center)
+        top.label("met1", "PCHB", pchb_x, low + row.contact_y)
+        for wordline in range(plan.rows):
+            top.label("met2", f"WL{wordline}", 100, plan.wordline_contact_y(wordline))
         for select in range(4):
             top.label("met2", f"CS{select}", 100, plan.select_y(select))
         for bit in range(plan.bits):
             top.label("met1", f"MO{bit}", plan.column_x(4 * bit) + p.center, 100)
-        s = plan.strap
-        top.label("met1", "VSS", plan.group_x(0) + (s.track_x1 + s.track_x2) // 2, plan.bar_y + 115)
+        top.label("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, plan.bar_y + p.track_half)
