@@ -60,7 +60,7 @@ def netlist_devices(text):
 
 @pytest.mark.parametrize("words,bits", SIZES)
 def test_array_block(words, bits, kit):
-    fingers = 1 + (words + bits) % 4
+    fingers = 1 + SIZES.index((words, bits)) % 4
     config = config_for(words, bits, sizes={"w_precharge_out": 0.42 * fingers})
     tiler = Tiler(config, kit)
     layout = tiler.build()

@@ -49,8 +49,8 @@ def main():
     # Build every size with a varied output precharge
     rows = []
     config_text = [CORNERS]
-    for words, bits in product(SUPPORTED_WORDS, SUPPORTED_BITS):
-        fingers = 1 + (words + bits) % 4
+    for index, (words, bits) in enumerate(product(SUPPORTED_WORDS, SUPPORTED_BITS)):
+        fingers = 1 + index % 4
         config = config_for(words, bits, sizes={"w_precharge_out": 0.42 * fingers})
         build_array(config, kit, folder / "gds")
         plan = floorplan_for(config, kit)
