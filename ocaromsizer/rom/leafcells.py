@@ -176,47 +176,17 @@ def draw_precharge_lines(canvas, p, row, span, length):
 
 
 class Precharge:
-    """One pfet from VDDI to a bitline, one column wide."""
+    """A pfet from VDDI to a bitline or mux output, drawn as parallel fingers, one per column slot."""
 
-    name = "rom_precharge"
-    ports = ["BL", "PCHB", "VDDI"]
-
-    def __init__(self, kit, pitch, width=420, length=150):
-        self.kit = kit
-        self.pitch = pitch
-        self.width = width
-        self.length = length
-        self.row = PrechargeRow.from_kit(kit, pitch, length)
-
-    def spice(self):
-        pfet = self.kit.devices["pfet"]
-        return "\n".join([
-            f".subckt {self.name} {' '.join(self.ports)}",
-            f"X0 BL PCHB VDDI VDDI {pfet} w={um(self.width)} l={um(self.length)}",
-            ".ends",
-        ])
-
-    def draw(self, layout):
-        p, row = self.pitch, self.row
-        canvas = Canvas(layout, self.kit, self.name)
-        draw_pfet_slot(canvas, p, row, 0, self.width)
-        draw_precharge_lines(canvas, p, row, p.column, self.length)
-        metal_track(canvas, p, p.center, 0, row.height)
-        return canvas
-
-
-class OutputPrecharge:
-    """The mux output's pfet as parallel fingers, one per column slot of a bit."""
-
-    name = "rom_outprecharge"
-    ports = ["MO", "PCHB", "VDDI"]
-
-    def __init__(self, kit, pitch, width=840, length=150, finger=420):
+    def __init__(self, kit, pitch, name, drain, slots, width, length, finger=420):
         fingers = round(width / finger)
-        if fingers < 1 or fingers > 4 or fingers * finger != width:
-            raise ValueError(f"output precharge width {width} nm is not one to four {finger} nm fingers")
+        if fingers < 1 or fingers > slots or fingers * finger != width:
+            raise ValueError(f"{name}: width {width} nm is not one to {slots} fingers of {finger} nm")
         self.kit = kit
         self.pitch = pitch
+        self.name = name
+        self.ports = [drain, "PCHB", "VDDI"]
+        self.slots = slots
         self.width = width
         self.length = length
         self.finger = finger
@@ -225,9 +195,10 @@ class OutputPrecharge:
 
     def spice(self):
         pfet = self.kit.devices["pfet"]
+        drain = self.ports[0]
         return "\n".join([
             f".subckt {self.name} {' '.join(self.ports)}",
-            f"X0 MO PCHB VDDI VDDI {pfet} w={um(self.width)} l={um(self.length)}",
+            f"X0 {drain} PCHB VDDI VDDI {pfet} w={um(self.width)} l={um(self.length)}",
             ".ends",
         ])
 
@@ -238,11 +209,11 @@ class OutputPrecharge:
             x0 = slot * p.column
             draw_pfet_slot(canvas, p, row, x0, self.finger)
 
-            # Run the drain up to the mux collector; slot 0 also runs down to the port
+            # Run every drain up; slot 0 also runs down through the row
             bottom = 0 if slot == 0 else row.drain_y1 - p.end
             metal_track(canvas, p, x0 + p.center, bottom, row.height)
 
-        draw_precharge_lines(canvas, p, row, 4 * p.column, self.length)
+        draw_precharge_lines(canvas, p, row, self.slots * p.column, self.length)
         return canvas
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .draw import Canvas, new_layout
 from .leafcells import (
-    Bitcell, ColumnMux, MuxRow, OutputPrecharge, Pitch, Precharge, PrechargeRow,
+    Bitcell, ColumnMux, MuxRow, Pitch, Precharge, PrechargeRow,
 )
 
 GROUP_COLUMNS = 16
@@ -177,8 +177,8 @@ def leaf_cells(config, kit):
     return {
         "contacted": Bitcell(kit, pitch, True),
         "open": Bitcell(kit, pitch, False),
-        "precharge": Precharge(kit, pitch, nm("w_precharge"), nm("l_precharge")),
-        "outprecharge": OutputPrecharge(kit, pitch, nm("w_precharge_out"), nm("l_precharge")),
+        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm("w_precharge"), nm("l_precharge")),
+        "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm("w_precharge_out"), nm("l_precharge")),
         "colmux": ColumnMux(kit, pitch, nm("w_mux"), nm("l_mux")),
     }
 
