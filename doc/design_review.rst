@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of ocaromsizer was reviewed once before any design work, and the review was given only the requirements and the architecture. Findings R1 to R11 come from that review, and R12 was found while the architecture was being changed to fix them. The table keeps each finding with its fix and the test or run that covers it, and where the last column says Planned, you will find the test or run that the architecture names but that is not built yet.
+Before any design work, three reviewers who had no part in the architecture, and who got only the requirements and the architecture, worked failing cases through it. Findings R1 to R11 come from them, and R12 was found while the architecture was being changed to fix those findings. The table keeps each finding with its fix and the test or run that covers it. Where the last column says Planned, the architecture names a test or run that is not built yet.
 
 Findings
 --------

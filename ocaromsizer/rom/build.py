@@ -6,7 +6,8 @@ from ocaromsizer.kit import load_kit
 
 from .config import load_config
 from .netlister import array_netlist
-from .tiler import Tiler, leaf_cells
+from .leafcells import leaf_cells
+from .tiler import Tiler
 from .draw import new_layout
 
 

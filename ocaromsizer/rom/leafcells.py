@@ -298,3 +298,20 @@ class ColumnMux:
         canvas.box("met1", p.center - p.track_half, 0, 3 * p.column + p.center + p.track_half, mux.collector)
         canvas.box("nsdm", 0, mux.center(3) - mux.island_half - p.implant, span, top)
         return canvas
+
+
+def nm_sizes(config):
+    return {key: round(value * 1000) for key, value in config.sizes.items()}
+
+
+def leaf_cells(config, kit):
+    sizes = nm_sizes(config)
+    nm = sizes.__getitem__
+    pitch = Pitch.from_kit(kit, nm("w_cell"), nm("l_cell"))
+    return {
+        "contacted": Bitcell(kit, pitch, True),
+        "open": Bitcell(kit, pitch, False),
+        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm("w_precharge"), nm("l_precharge")),
+        "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm("w_precharge_out"), nm("l_precharge")),
+        "colmux": ColumnMux(kit, pitch, nm("w_mux"), nm("l_mux")),
+    }

@@ -1,6 +1,6 @@
 """Netlister of the ROM array block"""
 
-from .tiler import leaf_cells
+from .leafcells import leaf_cells
 
 
 def block_ports(config):

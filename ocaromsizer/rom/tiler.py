@@ -3,9 +3,7 @@
 from dataclasses import dataclass
 
 from .draw import Canvas, new_layout
-from .leafcells import (
-    Bitcell, ColumnMux, MuxRow, Pitch, Precharge, PrechargeRow,
-)
+from .leafcells import MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
 
 GROUP_COLUMNS = 16
 
@@ -136,8 +134,8 @@ class Floorplan:
         return (self.out_precharge_y, self.precharge_y)
 
 
-def floorplan(rows, columns, bits, kit, lengths=(150, 150)):
-    pitch = Pitch.from_kit(kit)
+def floorplan(rows, columns, bits, kit, cell=(420, 150), lengths=(150, 150)):
+    pitch = Pitch.from_kit(kit, *cell)
     precharge_length, mux_length = lengths
     return Floorplan(
         rows=rows,
@@ -151,8 +149,10 @@ def floorplan(rows, columns, bits, kit, lengths=(150, 150)):
 
 
 def floorplan_for(config, kit):
-    lengths = tuple(round(config.sizes[key] * 1000) for key in ("l_precharge", "l_mux"))
-    return floorplan(config.rows, config.columns, config.bits, kit, lengths)
+    sizes = nm_sizes(config)
+    cell = (sizes["w_cell"], sizes["l_cell"])
+    lengths = (sizes["l_precharge"], sizes["l_mux"])
+    return floorplan(config.rows, config.columns, config.bits, kit, cell, lengths)
 
 
 def area_formula_um2(rows, columns, kit):
@@ -169,18 +169,6 @@ def area_formula_um2(rows, columns, kit):
     )
     height = periphery + (rows // 2) * p.pair + plan.bar_gap + 2 * p.track_half
     return width * height / 1e6
-
-
-def leaf_cells(config, kit):
-    pitch = Pitch.from_kit(kit)
-    nm = lambda key: round(config.sizes[key] * 1000)
-    return {
-        "contacted": Bitcell(kit, pitch, True),
-        "open": Bitcell(kit, pitch, False),
-        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm("w_precharge"), nm("l_precharge")),
-        "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm("w_precharge_out"), nm("l_precharge")),
-        "colmux": ColumnMux(kit, pitch, nm("w_mux"), nm("l_mux")),
-    }
 
 
 class Tiler:

@@ -31,7 +31,7 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 | build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
 | build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it |
 
-The tiler and the netlister both start from the configuration and share only the leaf cells' device sizes, so LVS compares two independent descriptions of the block.
+The tiler and the netlister both start from the configuration and share only the leaf cell generators. The tiler places and wires the cells, and the netlister connects the same cells by net name, so LVS compares two independent descriptions of the block's wiring.
 
 ## Configuration
 
