@@ -42,7 +42,7 @@ class Pitch:
         source_half = gate_space + licon // 2
         row = diff_space // 2 + drain + length + source_half
 
-        # Widen li pads past the minimum area, by two grid steps
+        # Make li pads 20 nm longer than the minimum area needs
         li_width = max(snap_up(rule("li.area") / licon, rule("grid")) + 4 * rule("grid"),
                        licon + 2 * rule("li.licon_enclosure_one"))
         return cls(
@@ -141,6 +141,7 @@ class PrechargeRow:
     diff_y2: int
     height: int
     contact_y: int
+    length: int
 
     @classmethod
     def from_kit(cls, kit, pitch, length=150):
@@ -158,7 +159,7 @@ class PrechargeRow:
         source_center = source_y1 + pitch.licon // 2
         contact_y = source_center + 2 * pitch.pad_half + rule("met2.space") + 2 * rule("grid")
         return cls(diff_y1, source_y1, source_center, gate_y1, drain_y1, diff_y2,
-                   diff_y2 + diff_y1, contact_y)
+                   diff_y2 + diff_y1, contact_y, length)
 
 
 def draw_pfet_slot(canvas, p, row, x0, width):
@@ -227,6 +228,7 @@ class MuxRow:
     pitch: int
     last_center: int
     implant: int
+    length: int
 
     @classmethod
     def from_kit(cls, kit, pitch, length=150):
@@ -243,6 +245,7 @@ class MuxRow:
             pitch=row_pitch,
             last_center=island_half + pitch.implant,
             implant=pitch.implant,
+            length=length,
         )
 
     def center(self, select):

@@ -322,7 +322,8 @@ class Tiler:
         margin = self.kit.rule("licon.npc_enclosure")
         for select in range(4):
             y = plan.select_y(select)
-            self._gate_contact(x, y, y - p.length // 2, y + p.length - p.length // 2, with_npc=False)
+            length = plan.mux.length
+            self._gate_contact(x, y, y - length // 2, y + length - length // 2, with_npc=False)
         self.top.box("npc", x + s.npc_x1, plan.select_y(3) - half - margin,
                      x + s.npc_x2, plan.select_y(0) + half + margin)
 
@@ -330,7 +331,7 @@ class Tiler:
         row = plan.precharge
         for base in plan.precharge_rows():
             gate_y1 = base + row.gate_y1
-            self._gate_contact(x, base + row.contact_y, gate_y1, gate_y1 + p.length)
+            self._gate_contact(x, base + row.contact_y, gate_y1, gate_y1 + row.length)
             self._landing(x, base + row.source_center)
 
     # Rails
