@@ -46,16 +46,22 @@ def main():
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
     kit = load_kit()
 
-    # Build every size with a varied output precharge
-    rows = []
-    config_text = [CORNERS]
+    # Build every size with a varied output precharge, and two extreme images
+    configs = []
     for index, (words, bits) in enumerate(product(SUPPORTED_WORDS, SUPPORTED_BITS)):
         fingers = 1 + index % 4
-        config = config_for(words, bits, sizes={"w_precharge_out": 0.42 * fingers})
+        configs.append((config_for(words, bits, sizes={"w_precharge_out": 0.42 * fingers}), "CI image"))
+    configs.append((config_for(16, 16, image=[0] * 16, name="rom16x16_zeros"), "no bit programmed"))
+    configs.append((config_for(16, 16, image=[0xFFFF] * 16, name="rom16x16_ones"), "every bit programmed"))
+
+    rows = []
+    config_text = [CORNERS]
+    for config, image in configs:
+        fingers = round(config.sizes["w_precharge_out"] / 0.42)
         build_array(config, kit, folder / "gds")
         plan = floorplan_for(config, kit)
         name = f"{config.name}_array"
-        rows.append((name, fingers, plan.width / 1000, plan.height / 1000))
+        rows.append((name, image, fingers, plan.width / 1000, plan.height / 1000))
         config_text.append(
             f'[[cell]]\nname = "{name}"\nlayout = "gds/{name}.gds"\nschematic = "gds/{name}.spice"\n'
         )
@@ -82,13 +88,14 @@ def main():
         f"Written by `python doc/studies/array_sizes.py` at commit {commit}, with signoff {report['version']}.",
         "The script builds the array block for each supported size, lists them as cells of a sign-off",
         "configuration of their own in build/sizes, and runs `signoff run signoff/sizes.toml --only drc,lvs`.",
-        "The output precharge is drawn with one to four fingers, varied with the size.",
+        "The output precharge is drawn with one to four fingers, varied with the size, and the 16x16 block",
+        "is also built with no bit and with every bit programmed.",
         "",
-        "| Block | Output precharge fingers | Width (um) | Height (um) | drc | lvs |",
-        "|---|---|---|---|---|---|",
+        "| Block | Image | Output precharge fingers | Width (um) | Height (um) | drc | lvs |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for name, fingers, width, height in rows:
-        lines.append(f"| {name} | {fingers} | {width:g} | {height:g} | "
+    for name, image, fingers, width, height in rows:
+        lines.append(f"| {name} | {image} | {fingers} | {width:g} | {height:g} | "
                      f"{status.get(('drc', name), 'not run')} | {status.get(('lvs', name), 'not run')} |")
     report_path = root / "doc" / "studies" / "array_sizes.md"
     report_path.write_text("\n".join(lines) + "\n")
