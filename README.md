@@ -73,7 +73,7 @@ Below the array lie the bitline precharge row, the 4:1 mux and the mux output pr
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. The specification's rows of the macro stay open until the read path and its benches exist.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. The specification's rows of the macro stay open until the read path and its benches exist. The block's area figure from signoff (457.73 um2 for `rom16x16_array`, in the run of the CI budget below) equals the tiler's closed-form area of 49.78 um by 9.195 um.
 
 signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
 
@@ -93,4 +93,4 @@ No bench runs in CI yet, so ngspice takes no time in this budget.
 
 ## Studies
 
-doc/studies/array_sizes.py builds the array block at all twelve sizes and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took 29 s on two cores.
+doc/studies/array_sizes.py builds the array block at all twelve sizes, and the 16x16 block also with no bit and with every bit programmed, and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took about 30 s on two cores.
