@@ -47,11 +47,11 @@ def netlist_devices(text):
     def count(name):
         total = {"nfet": 0, "pfet": 0}
         for words in bodies[name]:
-            model = words[-1] if words[-1] in bodies else next(w for w in words if w.startswith("sky130_fd_pr__"))
-            if model in bodies:
-                inner = count(model)
+            if words[-1] in bodies:
+                inner = count(words[-1])
                 total = {kind: total[kind] + inner[kind] for kind in total}
             else:
+                model = next(word for word in words if word.startswith("sky130_fd_pr__"))
                 total["pfet" if "pfet" in model else "nfet"] += 1
         return total
 
@@ -72,7 +72,7 @@ def test_array_block(words, bits, kit):
     # Check the bounding box against the closed-form area
     box = top.bbox()
     assert (box.left, box.bottom, box.right, box.top) == (0, 0, plan.width, plan.height)
-    assert plan.width * plan.height / 1e6 == pytest.approx(area_formula_um2(rows, columns, kit))
+    assert plan.area_um2 == pytest.approx(area_formula_um2(rows, columns, kit))
 
     # Count gates in the drawn layout
     region = flat_regions(layout, top)

@@ -31,10 +31,6 @@ class Canvas:
             raise DrawError(f"{self.cell.name}: empty {layer} box {(x1, y1, x2, y2)}")
         self.cell.shapes(self._index(layer)).insert(db.Box(x1, y1, x2, y2))
 
-    def square(self, layer, cx, cy, size):
-        half = size // 2
-        self.box(layer, cx - half, cy - half, cx + size - half, cy + size - half)
-
     def label(self, metal, text, x, y):
         self._check(x, y)
         spec = self.kit.labels[metal]

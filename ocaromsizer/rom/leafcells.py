@@ -1,5 +1,6 @@
 """Leaf cells of the ROM array block"""
 
+import math
 from dataclasses import dataclass
 
 from .draw import Canvas
@@ -10,7 +11,7 @@ def um(value_nm):
 
 
 def snap_up(value, grid):
-    return -(-int(value) // grid) * grid
+    return math.ceil(value / grid) * grid
 
 
 @dataclass(frozen=True)
@@ -308,13 +309,12 @@ def nm_sizes(config):
 
 
 def leaf_cells(config, kit):
-    sizes = nm_sizes(config)
-    nm = sizes.__getitem__
-    pitch = Pitch.from_kit(kit, nm("w_cell"), nm("l_cell"))
+    nm = nm_sizes(config)
+    pitch = Pitch.from_kit(kit, nm["w_cell"], nm["l_cell"])
     return {
         "contacted": Bitcell(kit, pitch, True),
         "open": Bitcell(kit, pitch, False),
-        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm("w_precharge"), nm("l_precharge")),
-        "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm("w_precharge_out"), nm("l_precharge")),
-        "colmux": ColumnMux(kit, pitch, nm("w_mux"), nm("l_mux")),
+        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm["w_precharge"], nm["l_precharge"]),
+        "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm["w_precharge_out"], nm["l_precharge"]),
+        "colmux": ColumnMux(kit, pitch, nm["w_mux"], nm["l_mux"]),
     }

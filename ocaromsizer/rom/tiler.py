@@ -320,9 +320,9 @@ class Tiler:
         # Column selects, closer than the npc space, so under one npc box
         half = p.licon // 2
         margin = self.kit.rule("licon.npc_enclosure")
+        length = plan.mux.length
         for select in range(4):
             y = plan.select_y(select)
-            length = plan.mux.length
             self._gate_contact(x, y, y - length // 2, y + length - length // 2, with_npc=False)
         self.top.box("npc", x + s.npc_x1, plan.select_y(3) - half - margin,
                      x + s.npc_x2, plan.select_y(0) + half + margin)
