@@ -34,8 +34,8 @@ def test_unknown_key(tmp_path):
 def test_undrawable_size():
     with pytest.raises(ConfigError, match="w_cell = 0.5 um cannot be drawn: use 0.42 um"):
         config_for(16, 16, sizes={"w_cell": 0.5})
-    with pytest.raises(ConfigError, match="unknown size 'w_sense'"):
-        config_for(16, 16, sizes={"w_sense": 0.42})
+    with pytest.raises(ConfigError, match="unknown size 'w_pass'"):
+        config_for(16, 16, sizes={"w_pass": 0.42})
     assert config_for(16, 16, sizes={"w_precharge_out": 1.68}).sizes["w_precharge_out"] == 1.68
     with pytest.raises(ConfigError, match="w_precharge_out = 2.1 um cannot be drawn"):
         config_for(16, 16, sizes={"w_precharge_out": 2.1})

@@ -5,7 +5,7 @@ from pathlib import Path
 from ocaromsizer.kit import load_kit
 
 from .config import load_config
-from .netlister import array_netlist
+from .netlister import array_netlist, macro_netlist, periphery_cells
 from .leafcells import leaf_cells
 from .tiler import Tiler
 from .draw import new_layout
@@ -20,6 +20,23 @@ def build_leaf_cells(config, kit, folder):
         layout.write(str(folder / f"{leaf.name}.gds"))
         (folder / f"{leaf.name}.spice").write_text(f"* {leaf.name}, written by its generator\n{leaf.spice()}\n")
         print(f"  wrote {leaf.name}.gds and {leaf.name}.spice")
+
+
+def build_periphery(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in periphery_cells(config, kit).values():
+        (folder / f"{cell.name}.spice").write_text(f"* {cell.name}, written by its generator\n{cell.spice()}\n")
+        print(f"  wrote {cell.name}.spice")
+
+
+def build_macro(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = folder / f"{config.name}.spice"
+    spice.write_text(macro_netlist(config, kit))
+    print(f"  wrote {spice} (schematic only, the periphery has no layout yet)")
+    return spice
 
 
 def build_array(config, kit, folder):
@@ -40,4 +57,6 @@ def build(config_path, folder, kit_name="sky130"):
     config = load_config(config_path)
     print(f"building {config.name} ({config.words} words of {config.bits} bits) into {folder}")
     build_leaf_cells(config, kit, Path(folder) / "cells")
+    build_periphery(config, kit, Path(folder) / "cells")
+    build_macro(config, kit, Path(folder) / "spice")
     return build_array(config, kit, Path(folder) / "gds")

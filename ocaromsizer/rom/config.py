@@ -15,7 +15,7 @@ SUPPORTED_WORDS = (8, 16, 32, 64)
 SUPPORTED_BITS = (8, 16, 32)
 MUX = 4
 
-# Device sizes in um
+# Device sizes in um, and the count of replica pull-down cells
 DEFAULT_SIZES = {
     "w_cell": 0.42,
     "l_cell": 0.15,
@@ -24,7 +24,25 @@ DEFAULT_SIZES = {
     "w_mux": 0.42,
     "l_precharge": 0.15,
     "l_mux": 0.15,
+    "w_wordline": 1.26,
+    "replica_cells": 8,
+    "w_sense": 0.84,
+    "w_q": 1.68,
+    "w_header": 30.0,
+    "l_header": 0.16,
 }
+
+# Periphery sizes the sizing engine may choose, in um, on the 5 nm grid
+SIZE_BOUNDS = {
+    "w_wordline": (0.84, 4.2),
+    "w_sense": (0.42, 2.1),
+    "w_q": (0.84, 4.2),
+    "w_header": (2.0, 40.0),
+    "l_header": (0.15, 0.5),
+}
+
+# Replica pull-down cells, a count
+REPLICA_CELLS = (1, 8)
 
 # Sizes the array layout can draw, in nm
 DRAWABLE_SIZES = {
@@ -51,10 +69,24 @@ def check_size(words, bits):
 
 def check_sizes(sizes):
     for key, value in sizes.items():
-        if key not in DRAWABLE_SIZES:
+        if key not in DEFAULT_SIZES:
             raise ConfigError(f"unknown size '{key}': known sizes are {', '.join(DEFAULT_SIZES)}")
+        if key == "replica_cells":
+            low, high = REPLICA_CELLS
+            if type(value) is not int or not low <= value <= high:
+                raise ConfigError(f"replica_cells = {value!r} must be a whole number from {low} to {high}")
+            continue
         if type(value) not in (int, float):
             raise ConfigError(f"size {key} = {value!r} is not a number")
+
+        # Periphery sizes lie within bounds on the 5 nm grid
+        if key in SIZE_BOUNDS:
+            low, high = SIZE_BOUNDS[key]
+            if not low <= value <= high:
+                raise ConfigError(f"size {key} = {value:g} um is outside {low:g} to {high:g} um")
+            if round(value * 1000) % 5:
+                raise ConfigError(f"size {key} = {value:g} um is off the 5 nm grid")
+            continue
 
         # Compare on the 1 nm grid
         allowed = DRAWABLE_SIZES[key]

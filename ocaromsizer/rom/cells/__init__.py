@@ -1,0 +1,1 @@
+"""Periphery cells of the ROM macro"""

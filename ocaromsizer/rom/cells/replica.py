@@ -1,0 +1,47 @@
+"""Replica column: dummy decoder stage, dummy wordline, replica bitline and detector"""
+
+from .circuit import Circuit
+
+# Detector pfet width, four times its nfet's
+DETECTOR_P = 1.68
+
+
+class Replica:
+    name = "rom_replica"
+    ports = ["WLEN", "PCHB", "RBL", "DET", "VDDI", "VSS"]
+
+    def __init__(self, kit, sizes, columns, decoder_inputs, length):
+        self.kit = kit
+        self.columns = columns
+        self.decoder_inputs = decoder_inputs
+        self.length = length
+        self.cells = sizes["replica_cells"]
+        self.w_wordline = sizes["w_wordline"]
+        self.w_sense = sizes["w_sense"]
+        if not 1 <= self.cells <= length:
+            raise ValueError(f"{self.cells} replica cells do not fit a column of {length}")
+
+    def circuit(self):
+        c = Circuit(self.kit, self.name, self.ports)
+
+        # Dummy decoder stage, its unused inputs tied high
+        inputs = ["VDDI"] * (self.decoder_inputs - 1) + ["WLEN"]
+        c.nand(inputs, "RWLB", "VDDI", wn=0.84, wp=0.42)
+        c.inverter("RWLB", "RWL", "VDDI", wn=max(0.42, self.w_wordline / 2), wp=self.w_wordline)
+
+        # Dummy wordline loaded by a full row of open cells
+        for _ in range(self.columns - self.cells):
+            c.nfet(f"RD{c.count}", "RWL", "VSS", 0.42)
+
+        # Replica bitline: every cell's drain contacted, k of them on the replica wordline
+        for index in range(self.length):
+            gate = "RWL" if index < self.cells else "VSS"
+            c.nfet("RBL", gate, "VSS", 0.42)
+        c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
+
+        # Detect early on the replica bitline with a high-threshold inverter
+        c.inverter("RBL", "DET", "VDDI", wn=0.42, wp=DETECTOR_P)
+        return c
+
+    def spice(self):
+        return self.circuit().spice()

@@ -1,0 +1,65 @@
+"""Row decoder: address predecode, wordline and column select drivers on VDDI"""
+
+from .circuit import Circuit
+
+
+def predecode(c, bits, prefix):
+    """One-hot lines of two or one address bits, as (line name, list of lines)."""
+    for bit in bits:
+        c.inverter(f"A{bit}", f"A{bit}B", "VDDI")
+        c.inverter(f"A{bit}B", f"A{bit}T", "VDDI")
+    if len(bits) == 1:
+        return [f"A{bits[0]}B", f"A{bits[0]}T"]
+    lines = []
+    for value in range(4):
+        low = f"A{bits[0]}{'T' if value & 1 else 'B'}"
+        high = f"A{bits[1]}{'T' if value & 2 else 'B'}"
+        line = f"{prefix}{value}"
+        c.nand([low, high], f"{line}B", "VDDI", wn=0.84, wp=0.42)
+        c.inverter(f"{line}B", line, "VDDI", wn=0.42, wp=0.84)
+        lines.append(line)
+    return lines
+
+
+def select_lines(groups):
+    """Every combination of one line from each group, lowest group fastest."""
+    combos = [[]]
+    for group in groups:
+        combos = [combo + [line] for line in group for combo in combos]
+    return combos
+
+
+class RowDecoder:
+    name = "rom_rowdec"
+
+    def __init__(self, kit, sizes, rows, address_bits):
+        self.kit = kit
+        self.rows = rows
+        self.address_bits = address_bits
+        self.w_wordline = sizes["w_wordline"]
+        self.ports = ([f"A{bit}" for bit in range(address_bits)] + ["WLEN"]
+                      + [f"WL{row}" for row in range(rows)] + [f"CS{select}" for select in range(4)]
+                      + ["VDDI", "VSS"])
+
+    def circuit(self):
+        c = Circuit(self.kit, self.name, self.ports)
+
+        # Predecode the column bits and the row bits in pairs
+        columns = predecode(c, [0, 1], "PC")
+        row_bits = list(range(2, self.address_bits))
+        groups = [predecode(c, row_bits[i:i + 2], f"PR{i // 2}_") for i in range(0, len(row_bits), 2)]
+
+        # Drive the wordlines
+        for row, lines in enumerate(select_lines(groups)):
+            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.42)
+            c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=max(0.42, self.w_wordline / 2),
+                       wp=self.w_wordline)
+
+        # Drive the column selects
+        for select, line in enumerate(columns):
+            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
+            c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
+        return c
+
+    def spice(self):
+        return self.circuit().spice()
