@@ -1,0 +1,1 @@
+"""ngspice runs of the project's own checks"""

@@ -1,0 +1,48 @@
+"""Tests of the ngspice runner"""
+
+import pytest
+
+from ocaromsizer.spice.runner import SpiceError, figures, run
+
+DIVIDER = """divider
+V1 a 0 2
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let half_v = v(b)
+{extra}
+print half_v
+.endc
+.end
+"""
+
+
+def test_figures_are_parsed():
+    parsed = figures("Circuit: divider\nhalf_v = 1.0e+00\nnoise line\nx = 2\n")
+    assert parsed == {"half_v": 1.0, "x": 2.0}
+
+
+def test_a_good_run_prints_its_figures(tmp_path):
+    assert run(DIVIDER.format(extra=""), tmp_path, ["half_v"])["half_v"] == pytest.approx(1.0)
+
+
+def test_a_missing_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="not printed"):
+        run(DIVIDER.format(extra=""), tmp_path, ["other"])
+
+
+def test_an_error_line_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        run(DIVIDER.format(extra="let broken = v(nowhere)"), tmp_path, ["half_v"])
+
+
+def test_a_non_finite_figure_fails(tmp_path):
+    deck = DIVIDER.replace("let half_v = v(b)", "let half_v = 0/0")
+    with pytest.raises(SpiceError):
+        run(deck, tmp_path, ["half_v"])
+
+
+def test_a_broken_deck_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        run("broken\nR1 a\n.end\n", tmp_path, ["half_v"])
