@@ -21,17 +21,17 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - Word 0 read after word 15 at tt, 1.8 V drew 2.30 and 2.84 pJ in two device-level probes with the 20 fF loads included, against a 2 pJ limit. The allocation had left out the precharge gate line, the column select and the load of the Q drivers themselves.
      - high
      - The row counts energy as Liberty counts internal energy, less C V squared of the loads that the read charges, and the total is printed as a stretch row. The allocation is rebuilt from the probed parts, the wordline falls at SAE and one SAE gate drives each slice.
-     - Planned: the schematic energy bench, which prints the parts by supply group before layout of the read path, then the energy bench (``read_pj``, ``read_total_pj``) in sign-off.
+     - ``test_one_sae_gate_drives_each_slice`` in ``tests/test_macro.py`` holds the sense slice to one SAE-gated device. Planned: the schematic energy bench, which prints the parts by supply group before layout of the read path, then the energy bench (``read_pj``, ``read_total_pj``) in sign-off.
    * - R2 Wake
      - At ss_hot, PD falls and EN rises together while VDDI is at 0.05 V. The control has no supply at the edge and its reset is released as VDDI ramps, so no read starts, or the latches power up at 1 and Q rises with VDDI.
      - high
      - An always-on request latch, VDDI-good detector and reset are placed on VDD. The read starts from the latched request once VDDI is good, and the Q clamps hold Q low until the first capture.
-     - Planned: the wake timing study (EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, ss_hot and ss, 1.62 V, -40 C, with mismatch samples) and the wake bench (``wake_ns``).
+     - Built in the macro's schematic (``rom_control``): the request flip-flop, the VDDI-good latch and the reset sit on VDD. Not yet simulated. Planned: the wake timing study (EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, ss_hot and ss, 1.62 V, -40 C, with mismatch samples) and the wake bench (``wake_ns``).
    * - R3 Replica fault
      - Four-cell bitlines discharge in 56 to 150 ps and a replica with the same load fires SAE on its delay chain, so a quarter replica moved SAE by 3 to 22 ps and left the margin at 0.4 to 0.8 V. The margin bench also could not reach SAE or the sense inputs, because sign-off probes only labelled nets of a layout under a planted fault.
      - high
      - The replica wordline is driven through a dummy decoder stage and dummy wordline, the replica bitline is loaded mainly by cell drains, and its detector fires SAE just after the slowest mux output crosses. SAE, the sense inputs, the replica bitline and VDDI are labelled in the top cell, and the fault is entered at the tightest corner.
-     - Planned: the schematic sweep of SAE time against replica cell count at the three corners, then the ``replica_quarter`` fault against the mean sense margin row.
+     - Built in the macro's schematic (``rom_replica``): a 48-cell replica bitline with 8 cells on the replica wordline, a copy of the last decoder stage and a full row of gate load. ``tests/test_macro.py`` checks the cell counts and that SAE, the mux outputs, RBL and VDDI are named at the top level. Planned: the schematic sweep of SAE time against replica cell count at the three corners, then the ``replica_quarter`` fault against the mean sense margin row.
    * - R4 Budget scale
      - The budget was the inverse normal CDF of eta times s_max, with s_max at 3 to 4 for 4 to 8 parameters, so eta = 0.99 protected 7 to 10 sigma. The ``cdf_for_inverse`` fault (0.84 s_max, still near 3 sigma) would then pass all 40 runs.
      - high
@@ -46,7 +46,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - With bit b of word w at row w div 4 and column 4b + (w mod 4), a physical checkerboard makes every word 0xFFFF or 0x0000. Reversed Q order and swapped slices, rows or column selects then read zero errors, and LVS cannot tell two identical rows apart.
      - medium
      - Words 6 to 9 (0x00FF, 0x0F0F, 0x3333, 0x5555) give every bit a code of its own, words 0 and 15 are the corner words, and the rest are a checkerboard on word and bit. A test applies each permutation to the expected data and must find errors.
-     - ``tests/test_permutations.py`` (two Q bits swapped, bit order reversed, two rows swapped, two column selects swapped, each of which must give errors). The pattern bench is planned.
+     - ``tests/test_permutations.py`` (two Q bits swapped, bit order reversed, two rows swapped, two column selects swapped, each of which must give errors). The pattern bench reads every word with no error on the schematic at the three corners, and ``test_pattern_finds_two_swapped_q_bits`` in ``tests/test_read_checks.py`` counts 26 errors on a copy of the macro with Q[0] and Q[1] exchanged.
    * - R7 Uncertainty size
      - Whitening one threshold per transistor (about 1,000) needs more than 1,000 runs per design point and corner for the gradients. That comes to about 470 core-hours for the sizing at eta = 0.99.
      - high
@@ -76,12 +76,12 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - The first bitcell let two rows share a drain contact, so one contact programmed both bits of the pair. A bit of word w could then not differ from the same bit of word w + 4.
      - high
      - Two adjacent rows share a source line, and every cell has a drain and a contact site of its own.
-     - The drain-contact count against programmed bits for every supported size in ``tests/test_array.py``, and the LVS of the array block in sign-off. The pattern bench is planned.
+     - The drain-contact count against programmed bits for every supported size in ``tests/test_array.py``, the LVS of the array block in sign-off, and the pattern bench on the macro's schematic.
 
 Cases from a second reading of the architecture
 -----------------------------------------------
 
-The four cases below were found by reading the architecture and the specification only. Nothing has been simulated for them yet, so each severity is a judgement from that reading. When you build the control, the sense slice and the benches, each must keep the rule of its row.
+The four cases below were found by reading the architecture and the specification only, so each severity is a judgement from that reading. The control and the sense slice now keep each rule in the macro's schematic. The wake sequences have not been simulated yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,19 +96,19 @@ The four cases below were found by reading the architecture and the specificatio
      - PD falls after a long power-down and no EN follows. The output latches settle at random as VDDI ramps, because the reset covers only the control, and every latch at 1 turns on the pfet of its Q driver while the clamp holds Q low. A driver that moves 20 fF by 0.81 V in 0.4 ns supplies at least 40 uA, so sixteen can draw 0.65 mA or more until a read comes.
      - high
      - The always-on reset must also clear the output latches, or the Q drivers must stay off until the first capture. A bench checks the supply current after a wake with no EN.
-     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
+     - Built in schematic: the reset (RST) clears each output latch through an nfet on its latch node in ``rom_sense``. The run with no EN after a wake waits on the wake bench, and the rule stands in the reason of the open row ``rom16x16:spec:wake_time``.
    * - Request during power-down
      - EN rises 20 ns after PD rises, while VDDI still holds its stored charge (with Q at 0x0000 no driver drains it through a clamp). The read runs on that charge with the header off and its capture clears the request, so no request is left when PD falls.
      - high
      - The control reset must be held while PD is high as well as until VDDI is good, and the request must not clear during reset. A wake run with a short power-down and EN inside it checks this.
-     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
+     - Built in schematic: the VDDI-good latch in ``rom_control`` is cleared while PD is high, reset holds until it is set again, and the done signal clears the request only out of reset. The wake run waits on the wake bench, and the rule stands in the reason of the open row ``rom16x16:spec:wake_time``.
    * - Stale request
      - A read interrupted by PD leaves the always-on request set. At the next wake the stale request starts a read of the old address before the EN edge of the host, and that edge then adds nothing. Nothing puts the request latch in a known state at VDD power-up either.
      - high
      - The request latch must be cleared at VDD power-up and on the rising edge of PD, and later EN edges must still be accepted. Both sequences are simulated with EN after VDDI is good.
-     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:wake_time`` in signoff/pending.
+     - Built in schematic: a power-on reset and a pulse on PD's rising edge clear the request flip-flop, which takes EN edges after the pulse. The sequences wait on the wake bench, and the rule stands in the reason of the open row ``rom16x16:spec:wake_time``.
    * - Cycle time
      - The datasheet states the least time between EN edges, but no bench measures it or reads at it, and sizing for least energy can shrink the precharge. Word 0 is read and then, one cycle later at ss, 1.62 V, -40 C, a word whose unprogrammed bits lie on bitlines that the read of word 0 discharged.
      - medium
      - Cycle time must be measured at every corner and at ss, 1.62 V, -40 C, and sizing must hold a cycle-time constraint. The pattern bench reads at that cycle, with a word read right after word 0 for which every bitline it leaves high must have been restored.
-     - Not built yet, because the control, sense slice and benches are later parts. The rule stands in the reason of the open row ``rom16x16:spec:read_pattern`` in signoff/pending.
+     - Partly built: the pattern bench reads at the stated 5 ns cycle with word 12 right after word 0, with no error at the three corners on the schematic. The cycle bench and the sizing constraint are not built, and the rule stands in the reason of the open row ``rom16x16:spec:read_pattern``.

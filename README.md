@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release builds the array block of a macro: bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps. The periphery (row decoder, replica, control, sense slices, header) and the sizing engine are not built yet. signoff/pending lists every open item.
+This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps) and writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The periphery has no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
 
 ## Tools you need
 
@@ -29,7 +29,8 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 |---|---|
 | build/gds/rom16x16_array.gds | layout of the array block, drawn by the tiler |
 | build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
-| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it |
+| build/spice/rom16x16.spice | the macro's schematic: the array block and the periphery, written by the netlister |
+| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS yet) |
 
 The tiler and the netlister both start from the configuration and share only the leaf cell generators. The tiler places and wires the cells, and the netlister connects the same cells by net name, so LVS compares two independent descriptions of the block's wiring.
 
@@ -52,7 +53,7 @@ The image path is relative to the configuration file. Word counts of 8, 16, 32 a
 
 The image file has the format that Verilog's `$readmemh` reads: one hexadecimal word per line, in word order, with as many digits as the word width needs, and `//` comments. A programmed bit reads as 1 on Q. Bit b of word w lies in row w div 4 and column 4b + (w mod 4).
 
-Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68.
+Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68. The periphery sizes (`w_wordline`, `replica_cells`, `w_sense`, `w_q`, `w_header`, `l_header`) must lie within the bounds that doc/read_path.md lists, on the 5 nm grid; designs/rom16x16.toml sets them by hand until the sizing engine writes them.
 
 ## The array block
 
@@ -73,7 +74,11 @@ Below the array lie the bitline precharge row, the 4:1 mux and the mux output pr
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. The specification's rows of the macro stay open until the read path and its benches exist. The block's area figure from signoff (457.73 um2 for `rom16x16_array`, in the run of the CI budget below) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
+
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern and leak benches (benches/) on the macro's schematic at the corners of their rows. Those rows stay open until the macro is laid out, and the other rows of the specification until their benches exist. The block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+
+While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
 signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
 
