@@ -185,13 +185,11 @@ class Network:
 
     def time_constant(self, stage):
         paths = self.paths(stage.net, stage.edge, stage.source)
-        if stage.parallel:
-            # Identical chains in parallel share the load
-            chain, nodes = paths[0]
-            return max(self.elmore(*path) for path in paths) / len(paths) + stage.load * sum(
-                self.constants.resistance(device) for device in chain) / len(paths)
         chain, nodes = max(paths, key=lambda path: self.elmore(*path))
-        return self.elmore(chain, nodes) + stage.load * sum(self.constants.resistance(device) for device in chain)
+        driven = self.elmore(chain, nodes) + stage.load * sum(self.constants.resistance(device) for device in chain)
+
+        # Identical chains in parallel share the load
+        return driven / len(paths) if stage.parallel else driven
 
 
 def stage_delay(time_constant, input_transition):

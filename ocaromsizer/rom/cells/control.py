@@ -91,9 +91,9 @@ class Control:
         c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=1.68, wp=1.68)
         c.inverter("SAEB", "SAE", "VDDI", wn=2.52, wp=5.04)
 
-        # Wordline enable, dropped at the detector's edge
-        c.nand(["START", "DETB", "DONEB"], "WLENB", "VDDI")
-        c.inverter("WLENB", "WLEN", "VDDI", wn=0.84, wp=1.68)
+        # Wordline enable, dropped with SAE
+        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI")
+        c.inverter("WLENB", "WLEN", "VDDI", wn=1.68, wp=2.52)
 
         # Precharge off from START until well after SAE has fallen
         delayed = "DONEB"

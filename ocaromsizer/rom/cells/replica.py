@@ -26,8 +26,8 @@ class Replica:
 
         # Dummy decoder stage, its unused inputs tied high
         inputs = ["VDDI"] * (self.decoder_inputs - 1) + ["WLEN"]
-        c.nand(inputs, "RWLB", "VDDI", wn=0.84, wp=0.42)
-        c.inverter("RWLB", "RWL", "VDDI", wn=max(0.42, self.w_wordline / 2), wp=self.w_wordline)
+        c.nand(inputs, "RWLB", "VDDI", wn=0.84, wp=0.84)
+        c.inverter("RWLB", "RWL", "VDDI", wn=self.w_wordline, wp=self.w_wordline)
 
         # Dummy wordline loaded by a full row of open cells
         for _ in range(self.columns - self.cells):

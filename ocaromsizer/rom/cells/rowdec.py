@@ -51,13 +51,13 @@ class RowDecoder:
 
         # Drive the wordlines
         for row, lines in enumerate(select_lines(groups)):
-            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.42)
-            c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=max(0.42, self.w_wordline / 2),
+            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.84)
+            c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=self.w_wordline,
                        wp=self.w_wordline)
 
         # Drive the column selects
         for select, line in enumerate(columns):
-            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
+            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.84)
             c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
         return c
 
