@@ -46,7 +46,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - With bit b of word w at row w div 4 and column 4b + (w mod 4), a physical checkerboard makes every word 0xFFFF or 0x0000. Reversed Q order and swapped slices, rows or column selects then read zero errors, and LVS cannot tell two identical rows apart.
      - medium
      - Words 6 to 9 (0x00FF, 0x0F0F, 0x3333, 0x5555) give every bit a code of its own, words 0 and 15 are the corner words, and the rest are a checkerboard on word and bit. A test applies each permutation to the expected data and must find errors.
-     - ``tests/test_permutations.py`` (two Q bits swapped, bit order reversed, two rows swapped, two column selects swapped, each of which must give errors). The pattern bench reads every word with no error on the schematic at the three corners, and ``test_pattern_finds_two_swapped_q_bits`` in ``tests/test_read_checks.py`` counts 26 errors on a copy of the macro with Q[0] and Q[1] exchanged.
+     - ``tests/test_permutations.py`` (two Q bits swapped, bit order reversed, two rows swapped, two column selects swapped, each of which must give errors). The pattern bench reads every word with no error on the schematic at the three corners, and ``test_pattern_finds_two_swapped_q_bits`` in ``tests/test_read_checks.py`` counts 22 errors on a copy of the macro with Q[0] and Q[1] exchanged, twice the 11 words whose bits 0 and 1 differ.
    * - R7 Uncertainty size
      - Whitening one threshold per transistor (about 1,000) needs more than 1,000 runs per design point and corner for the gradients. That comes to about 470 core-hours for the sizing at eta = 0.99.
      - high

@@ -28,8 +28,8 @@ In idle, PCHB is low, so the bitlines, the mux outputs and the replica bitline a
 1. A rising EN sets the request flip-flop on VDD.
 2. Once reset is released and the replica bitline is restored, the request sets the start latch. PCHB rises, and WLEN raises the addressed wordline, the column select and the replica wordline together. The replica wordline runs through a copy of the last decoder stage and a full row of gate load.
 3. The selected cells pull their bitlines and mux outputs down, and eight replica cells pull down the replica bitline, which carries 48 cell drains.
-4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice latches its sense inverter's output through one SAE-gated foot device, and WLEN falls with the detector, which ends the wordline.
-5. The done latch sets about two gate delays after SAE and ends the SAE pulse. Four gate delays later precharge starts again, and the done signal clears the request.
+4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice latches its sense inverter's output through one SAE-gated foot device. WLEN falls with the SAE predriver, and the wordline follows a few gate delays later.
+5. The done latch sets a few gate delays after SAE and ends the SAE pulse. Precharge starts again two gate delays after SAE falls, and the done signal clears the request.
 6. Clearing the request resets the start latch and the done latch. The next request waits until the replica bitline is restored.
 
 A programmed bit pulls its mux output low, and the slice's latch and Q driver then drive Q high. Q changes only when the latch captures.
@@ -54,7 +54,7 @@ The first sizes are set by hand in designs/rom16x16.toml. The sizing engine will
 
 | Size | Meaning | First value | Bounds |
 |---|---|---|---|
-| w_wordline | wordline driver pfet width (its nfet is half as wide, at least 0.42 um) | 1.26 um | 0.84 to 4.2 um |
+| w_wordline | wordline driver width, pfet and nfet alike | 1.26 um | 0.84 to 4.2 um |
 | replica_cells | replica cells on the replica wordline | 8 | 1 to 8 |
 | w_sense | sense inverter width, nfet and pfet alike | 0.84 um | 0.42 to 2.1 um |
 | w_q | Q driver pfet width (its nfet is half as wide, at least 0.42 um) | 1.68 um | 0.84 to 4.2 um |
@@ -62,7 +62,7 @@ The first sizes are set by hand in designs/rom16x16.toml. The sizing engine will
 | l_header | header length | 0.16 um | 0.15 to 0.5 um |
 | w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.84 um | 0.42, 0.84, 1.26, 1.68 |
 
-The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. These two are fixed in the generators. Widths lie on the 5 nm grid. A header length of 0.16 um rather than 0.15 um leaks about a fifth as much in the kit's typical models, and 30 um of it keeps VDDI's droop during a read of sixteen rising Q bits to a few hundred millivolts.
+The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. These two are fixed in the generators. Widths lie on the 5 nm grid. The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
 
 ## Benches
 
@@ -76,27 +76,27 @@ Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}
 
 ## Figures on the schematic
 
-Each corner was run with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER` at commit f71e0ee. The specification holds access time at ss_hot and leakage at tt; the other corners are printed for reference.
+Each corner was run with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER` at commit 5502611. The specification holds access time at ss_hot and leakage at tt; the other corners are printed for reference.
 
 | Corner | access_ns | errors | pd_na |
 |---|---|---|---|
-| tt | 1.461 | 0 | 0.938 |
-| ss_hot | 2.086 | 0 | 29.96 |
-| ff_cold | 1.070 | 0 | 0.274 |
+| tt | 1.499 | 0 | 0.938 |
+| ss_hot | 2.144 | 0 | 30.02 |
+| ff_cold | 1.097 | 0 | 0.274 |
 
-Every figure meets its row at the row's corner: 2.086 ns against 4 ns at ss_hot, 1.461 ns against the 2 ns stretch row at tt, no error at any corner, and 0.938 nA against 10 nA at tt. At ss_hot the header leaks 30 nA, which the specification does not bound.
+Every figure meets its row at the row's corner: 2.144 ns against 4 ns at ss_hot, 1.499 ns against the 2 ns stretch row at tt, no error at any corner, and 0.938 nA against 10 nA at tt. At ss_hot the header leaks 30 nA, which the specification does not bound.
 
 ## Checks of the figures
 
 tests/test_read_checks.py runs the macro at tt with the project's own ngspice runner and the kit's typical models.
 
-| Check | Result at commit f71e0ee |
+| Check | Result at commit 5502611 |
 |---|---|
-| Access time against a sum of stage delays | The read bench gives 1.461 ns and the stage sum 1.376 ns, 6% apart (allowed 30%). |
+| Access time against a sum of stage delays | The read bench gives 1.499 ns and the stage sum 1.412 ns, 6% apart (allowed 30%). |
 | Leakage against the header's off-current | The leak bench gives 0.938 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 11% lower (allowed 30%). The rest is the always-on part. |
-| Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 26 errors, twice the 13 words of the image whose bits 0 and 1 differ. |
+| Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
 
-The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance and came to 1.112 ns, 31% below the bench, so the Miller term was added before the check was committed.
+The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
 
 tests/test_benches.py checks what each bench measures on stand-ins of known behaviour made of sources: the read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches; the pattern bench must count no error on the image and exactly the expected count with two bits exchanged; the leak bench must read a 1.8 GOhm load as 1.0 nA.
 
