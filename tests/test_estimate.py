@@ -55,7 +55,7 @@ def test_the_weaker_chain_sets_the_delay(first, second):
     ]
     network = Network(devices, constants)
 
-    # Hand value: the narrower nfet's resistance times both drains and the pfet gate
+    # Expected: the narrower nfet's resistance times both drains and the pfet gate
     load = (0.5e-15 + 2 * 0.1e-15) * (first + second) + 1e-15 * 4.0
     expected = 0.75 * 1.8 / (5e-4 * min(first, second)) * load
     assert network.time_constant(Stage("Y", "fall", "A")) == pytest.approx(expected)
@@ -69,7 +69,7 @@ def test_a_net_with_no_driver_fails():
         network.time_constant(Stage("Y", "fall", "B"))
 
 
-def test_ramp_delay_by_hand():
+def test_ramp_delay_in_closed_form():
     # 1 ps time constant after a 10 ps input edge: hypot(0.693, 5) ps
     delay, transition = stage_delay(1e-12, 10e-12)
     assert delay == pytest.approx(math.hypot(math.log(2), 5) * 1e-12)

@@ -1,4 +1,4 @@
-"""The macro's read path at tt, against a hand sum, a one-device run and a swapped copy"""
+"""The macro's read path at tt, against a stage-delay sum, a one-device run and a swapped copy"""
 
 import re
 from pathlib import Path

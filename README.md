@@ -53,7 +53,7 @@ The image path is relative to the configuration file. Word counts of 8, 16, 32 a
 
 The image file has the format that Verilog's `$readmemh` reads: one hexadecimal word per line, in word order, with as many digits as the word width needs, and `//` comments. A programmed bit reads as 1 on Q. Bit b of word w lies in row w div 4 and column 4b + (w mod 4).
 
-Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68. The periphery sizes (`w_wordline`, `replica_cells`, `w_sense`, `w_q`, `w_header`, `l_header`) must lie within the bounds that doc/read_path.md lists, on the 5 nm grid; designs/rom16x16.toml sets them by hand until the sizing engine writes them.
+Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68. The periphery sizes (`w_wordline`, `replica_cells`, `w_sense`, `w_q`, `w_header`, `l_header`) must lie within the bounds that doc/read_path.md lists, on the 5 nm grid; designs/rom16x16.toml holds first values, written directly, until the sizing engine writes them.
 
 ## The array block
 

@@ -50,7 +50,7 @@ The always-on part on VDD holds the request flip-flop, a power-on reset, a pulse
 
 ## Sizes
 
-The first sizes are set by hand in designs/rom16x16.toml. The sizing engine will replace them within these bounds:
+The first sizes are written directly in designs/rom16x16.toml. The sizing engine will replace them within these bounds:
 
 | Size | Meaning | First value | Bounds |
 |---|---|---|---|
