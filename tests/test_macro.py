@@ -133,3 +133,11 @@ def test_sizes_outside_bounds_fail(key, value):
 ])
 def test_sizes_at_bounds_pass(key, value):
     assert config_for(16, 16, sizes={key: value}).sizes[key] == value
+
+
+def test_cell_drains_load_the_replica_bitline(kit, design):
+    devices = flatten(macro_netlist(design, kit), "rom16x16")
+    drains = sum(d.width for d in devices if "RBL" in (d.drain, d.source))
+    gates = sum(d.width for d in devices if d.gate == "RBL")
+    print(f"  RBL: {drains:.2f} um of drains, {gates:.2f} um of gates")
+    assert drains > 4 * gates

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ocaromsizer.spice.runner import SpiceError, figures, run
+from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, figures, run
 
 DIVIDER = """divider
 V1 a 0 2
@@ -46,3 +46,18 @@ def test_a_non_finite_figure_fails(tmp_path):
 def test_a_broken_deck_fails(tmp_path):
     with pytest.raises(SpiceError):
         run("broken\nR1 a\n.end\n", tmp_path, ["half_v"])
+
+
+def test_a_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        compose("title\n.end\n", CORNERS["tt"])
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(SpiceError, match="not found"):
+        compose("title\n.end\n", CORNERS["tt"])
+
+
+def test_a_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        run(DIVIDER.format(extra=""), tmp_path / "run", ["half_v"])

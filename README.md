@@ -11,6 +11,7 @@ This release draws the array block of a macro (bitcells, the bitline precharge r
 | Python 3.11 | the compiler and its tests, in a virtual environment that `make` creates |
 | SKY130 process kit (sky130A) | layer numbers and rules come from it; `PDK_ROOT` must point at the folder that holds sky130A |
 | `signoff` | the project's sign-off command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the specification's benches |
+| ngspice | the project's own checks of the benches and the read path, one thread a run |
 
 Only the last line of `signoff run`, when it reads SIGNOFF PASS, means that a design is signed off. SIGNOFF OPEN means that every failing item is on the open-items list.
 
@@ -84,17 +85,24 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make and Python 3.11 with venv), checks that `signoff` and the kit are installed, and calls `make test`. The whole run must end within 60 minutes on two cores. The times below were measured on a clean clone with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. The whole run must end within 60 minutes on two cores. The times below were measured on a clean clone with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), at the commit that added this table's ngspice rows.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment and package install | 1 | 28 s |
-| build of the 16x16 views | 1 | 0.3 s |
-| pytest | 173 tests | 1.5 s |
-| `signoff run signoff/rom16x16.toml` (drc 4 s, lvs 2 s, pex 2 s, one fault 2 s) | 1 | 8 s |
-| whole `.ci/run` | 1 | 36 s |
+| virtual environment, package install and build of the 16x16 views | 1 | 25 s (the build alone 0.25 s) |
+| pytest | 259 tests, 17 of which run ngspice | 161 s |
+| `signoff run signoff/rom16x16.toml` (drc 4 s, lvs 2 s, pex 2 s, spec 146 s, one fault 2 s) | 1 | about 155 s |
+| whole `.ci/run` | 1 | 335 s |
 
-No bench runs in CI yet, so ngspice takes no time in this budget.
+The spec check runs six ngspice runs of the macro's schematic, two at a time on two cores:
+
+| Bench | Runs | Measured on one core |
+|---|---|---|
+| read | 2 (ss_hot, tt) | 43 s and 40 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 46 s, 58 s and 69 s |
+| leak | 1 (tt) | 5 s |
+
+The heaviest pytest modules are tests/test_read_checks.py (the macro at tt: about 130 s) and tests/test_benches.py (stand-ins: about 35 s).
 
 ## Studies
 
