@@ -48,6 +48,12 @@ image = "../tests/cases/rom16x16_ci.hex"
 
 [sizes]
 w_precharge_out = 0.84
+w_wordline = 1.26
+replica_cells = 8
+w_sense = 0.84
+w_q = 1.68
+w_header = 30.0
+l_header = 0.16
 ```
 
 The image path is relative to the configuration file. Word counts of 8, 16, 32 and 64 and word widths of 8, 16 and 32 bits are supported. A macro named WxB holds W words of B bits, and its array has W/4 rows and 4B columns because the column mux is always 4:1.
