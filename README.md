@@ -91,24 +91,24 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. The whole run must end within 60 minutes on two cores. The times below were measured on a clean clone with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), at the commit that added this table's ngspice rows.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. The whole run must end within 60 minutes on two cores. The times below were measured on a clean clone of commit 2327c63 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | 25 s (the build alone 0.25 s) |
-| pytest | 259 tests, 17 of which run ngspice | 161 s |
-| `signoff run signoff/rom16x16.toml` (drc 4 s, lvs 2 s, pex 2 s, spec 146 s, one fault 2 s) | 1 | about 155 s |
-| whole `.ci/run` | 1 | 335 s |
+| virtual environment, package install and build of the 16x16 views | 1 | about 14 s (the rest of the whole run) |
+| pytest | 262 tests, 15 of which run ngspice | 106 s |
+| `signoff run signoff/rom16x16.toml` (drc 4 s, lvs 1 s, pex 1 s, spec 107 s, one fault 2 s) | 1 | about 115 s |
+| whole `.ci/run` | 1 | 235 s |
 
-The spec check runs six ngspice runs of the macro's schematic, two at a time on two cores:
+The spec check runs six ngspice runs of the macro's schematic, two at a time on two cores; each time is from its run folder's file times:
 
-| Bench | Runs | Measured on one core |
+| Bench | Runs | Measured |
 |---|---|---|
-| read | 2 (ss_hot, tt) | 43 s and 40 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 46 s, 58 s and 69 s |
+| read | 2 (ss_hot, tt) | 31 s and 30 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 26 s, 45 s and 50 s |
 | leak | 1 (tt) | 5 s |
 
-The heaviest pytest modules are tests/test_read_checks.py (the macro at tt: about 130 s) and tests/test_benches.py (stand-ins: about 35 s).
+The heaviest pytest module is tests/test_read_checks.py, which runs the macro at tt.
 
 ## Studies
 
