@@ -65,6 +65,3 @@ class Circuit:
 
     def spice(self):
         return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, ".ends"])
-
-    def devices(self):
-        return self.count

@@ -17,7 +17,6 @@ class Replica:
         self.length = length
         self.cells = sizes["replica_cells"]
         self.w_wordline = sizes["w_wordline"]
-        self.w_sense = sizes["w_sense"]
         if not 1 <= self.cells <= length:
             raise ValueError(f"{self.cells} replica cells do not fit a column of {length}")
 
