@@ -5,6 +5,11 @@ from .circuit import Circuit
 # Always-on pfets are drawn longer, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C
 AON_LP = 0.25
 
+# Narrow pfets in the gates that switch on every read, to save read energy
+AON_WP = 0.42
+AON_NOR_WP = 0.84
+SEQ_WP = 0.42
+
 
 class Control:
     name = "rom_control"
@@ -44,26 +49,26 @@ class Control:
         c.inverter("RST", "RSTB", "VDD", lp=lp)
 
         # Clear the request at power-up, on PD rising, and on a capture out of reset
-        c.inverter("DONE", "DONEV", "VDD", lp=lp)
-        c.nor(["DONEV", "RST"], "DONEG", "VDD", lp=lp)
-        c.nor(["POR", "PDP", "DONEG"], "CLRB", "VDD", lp=lp)
-        c.inverter("CLRB", "CLR", "VDD", lp=lp)
+        c.inverter("DONE", "DONEV", "VDD", wp=AON_WP, lp=lp)
+        c.nor(["DONEV", "RST"], "DONEG", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.nor(["POR", "PDP", "DONEG"], "CLRB", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.inverter("CLRB", "CLR", "VDD", wp=AON_WP, lp=lp)
 
         # Request flip-flop: D high, clocked by EN, cleared by CLR
-        c.inverter("EN", "ENB", "VDD", lp=lp)
-        c.inverter("ENB", "ENI", "VDD", lp=lp)
+        c.inverter("EN", "ENB", "VDD", wp=AON_WP, lp=lp)
+        c.inverter("ENB", "ENI", "VDD", wp=AON_WP, lp=lp)
         c.pfet("M", "ENI", "VDD", 0.42, lp, body="VDD")
-        c.nand(["M", "CLRB"], "MB", "VDD", lp=lp)
-        c.inverter("MB", "MF", "VDD", lp=lp)
+        c.nand(["M", "CLRB"], "MB", "VDD", wn=0.42, wp=AON_WP, lp=lp)
+        c.inverter("MB", "MF", "VDD", wp=AON_WP, lp=lp)
         c.transmission("MF", "M", "ENI", "ENB", "VDD", lp=lp)
         c.transmission("MB", "S", "ENI", "ENB", "VDD", lp=lp)
-        c.nor(["S", "CLR"], "REQ", "VDD", lp=lp)
-        c.inverter("REQ", "REQB", "VDD", lp=lp)
+        c.nor(["S", "CLR"], "REQ", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.inverter("REQ", "REQB", "VDD", wp=AON_WP, lp=lp)
         c.transmission("REQB", "S", "ENB", "ENI", "VDD", lp=lp)
 
         # Q clamp latch: set in reset, cleared by the first SAE after it
-        c.inverter("SAE", "SAEV", "VDD", lp=lp)
-        c.nor(["SAEV", "RST"], "SAEG", "VDD", lp=lp)
+        c.inverter("SAE", "SAEV", "VDD", wp=AON_WP, lp=lp)
+        c.nor(["SAEV", "RST"], "SAEG", "VDD", wp=AON_NOR_WP, lp=lp)
         c.nor(["SAEG", "CQB"], "CQ", "VDD", lp=lp)
         c.nor(["RST", "CQ"], "CQB", "VDD", lp=lp)
         c.inverter("CQ", "CLAMPB", "VDD", lp=lp)
@@ -71,36 +76,36 @@ class Control:
 
     def sequencer(self, c):
         # Start latch: set by a request once the replica bitline is restored
-        c.inverter("DET", "DETB", "VDDI")
-        c.nand(["REQ", "RSTB", "DETB"], "SETB", "VDDI")
-        c.nand(["REQ", "RSTB"], "HOLDB", "VDDI")
-        c.inverter("HOLDB", "HOLD", "VDDI")
-        c.nand(["SETB", "STARTB"], "START", "VDDI")
-        c.nand(["HOLD", "START"], "STARTB", "VDDI")
+        c.inverter("DET", "DETB", "VDDI", wp=SEQ_WP)
+        c.nand(["REQ", "RSTB", "DETB"], "SETB", "VDDI", wp=SEQ_WP)
+        c.nand(["REQ", "RSTB"], "HOLDB", "VDDI", wp=SEQ_WP)
+        c.inverter("HOLDB", "HOLD", "VDDI", wp=SEQ_WP)
+        c.nand(["SETB", "STARTB"], "START", "VDDI", wp=SEQ_WP)
+        c.nand(["HOLD", "START"], "STARTB", "VDDI", wp=SEQ_WP)
 
         # Done latch: set shortly after SAE, cleared with START
-        c.inverter("SAE", "SAED1", "VDDI")
-        c.inverter("SAED1", "SAED", "VDDI")
-        c.nand(["SAED", "START"], "DSETB", "VDDI")
-        c.nand(["DSETB", "DONEB"], "DONE", "VDDI")
-        c.nand(["START", "DONE"], "DONEB", "VDDI")
+        c.inverter("SAE", "SAED1", "VDDI", wp=SEQ_WP)
+        c.inverter("SAED1", "SAED", "VDDI", wp=SEQ_WP)
+        c.nand(["SAED", "START"], "DSETB", "VDDI", wp=SEQ_WP)
+        c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wp=SEQ_WP)
+        c.nand(["START", "DONE"], "DONEB", "VDDI", wp=SEQ_WP)
 
         # Sense enable from the detector, ended by DONE
-        c.nand(["START", "DONEB"], "ARMB", "VDDI")
-        c.inverter("ARMB", "ARM", "VDDI")
-        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=1.68, wp=1.68)
-        c.inverter("SAEB", "SAE", "VDDI", wn=2.52, wp=5.04)
+        c.nand(["START", "DONEB"], "ARMB", "VDDI", wp=SEQ_WP)
+        c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
+        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
+        c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
 
         # Wordline enable, dropped with SAE
-        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI")
-        c.inverter("WLENB", "WLEN", "VDDI", wn=1.68, wp=2.52)
+        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wp=SEQ_WP)
+        c.inverter("WLENB", "WLEN", "VDDI", wn=1.26, wp=1.68)
 
         # Precharge off from START until well after SAE has fallen
         delayed = "DONEB"
         for stage in range(4):
-            c.inverter(delayed, f"DONED{stage}", "VDDI")
+            c.inverter(delayed, f"DONED{stage}", "VDDI", wp=SEQ_WP)
             delayed = f"DONED{stage}"
-        c.nand(["START", delayed], "PCHBB", "VDDI")
+        c.nand(["START", delayed], "PCHBB", "VDDI", wp=SEQ_WP)
         c.inverter("PCHBB", "PCHB", "VDDI", wn=1.26, wp=2.52)
 
     def circuit(self):

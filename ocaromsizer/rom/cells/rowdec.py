@@ -6,8 +6,8 @@ from .circuit import Circuit
 def predecode(c, bits, prefix):
     """One-hot lines of two or one address bits, as (line name, list of lines)."""
     for bit in bits:
-        c.inverter(f"A{bit}", f"A{bit}B", "VDDI")
-        c.inverter(f"A{bit}B", f"A{bit}T", "VDDI")
+        c.inverter(f"A{bit}", f"A{bit}B", "VDDI", wp=0.42)
+        c.inverter(f"A{bit}B", f"A{bit}T", "VDDI", wp=0.42)
     if len(bits) == 1:
         return [f"A{bits[0]}B", f"A{bits[0]}T"]
     lines = []
@@ -16,7 +16,7 @@ def predecode(c, bits, prefix):
         high = f"A{bits[1]}{'T' if value & 2 else 'B'}"
         line = f"{prefix}{value}"
         c.nand([low, high], f"{line}B", "VDDI", wn=0.84, wp=0.42)
-        c.inverter(f"{line}B", line, "VDDI", wn=0.42, wp=0.84)
+        c.inverter(f"{line}B", line, "VDDI", wn=0.42, wp=0.42)
         lines.append(line)
     return lines
 
@@ -51,13 +51,13 @@ class RowDecoder:
 
         # Drive the wordlines
         for row, lines in enumerate(select_lines(groups)):
-            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.84)
+            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.42)
             c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=self.w_wordline,
                        wp=self.w_wordline)
 
         # Drive the column selects
         for select, line in enumerate(columns):
-            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.84)
+            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
             c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
         return c
 

@@ -20,16 +20,16 @@ class SenseSlice:
 
         # Sense the mux output against the inverter's own threshold
         c.inverter("MO", "SN", "VDDI", wn=self.w_sense, wp=SENSE_RATIO * self.w_sense)
-        c.inverter("SN", "SNB", "VDDI", wn=0.42, wp=0.84)
+        c.inverter("SN", "SNB", "VDDI", wn=0.42, wp=0.42)
 
         # Write the latch through one SAE foot
-        c.nfet("LB", "SN", "F", 1.26)
-        c.nfet("L", "SNB", "F", 1.26)
+        c.nfet("LB", "SN", "F", 0.42)
+        c.nfet("L", "SNB", "F", 0.42)
         c.nfet("F", "SAE", "VSS", 0.84)
 
         # Hold the result; the write stack overpowers these pfets
-        c.inverter("L", "LB", "VDDI", wn=0.42, wp=0.84)
-        c.inverter("LB", "L", "VDDI", wn=0.42, wp=0.84)
+        c.inverter("L", "LB", "VDDI", wn=0.42, wp=0.42)
+        c.inverter("LB", "L", "VDDI", wn=0.42, wp=0.42)
         c.nfet("L", "RST", "VSS", 0.42)
 
         # Drive Q, clamped low from the always-on side
