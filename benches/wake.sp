@@ -1,0 +1,54 @@
+rom16x16 wake bench: PD falling to the last Q bit valid, for a read requested at PD's release
+* Power up, read word 15, power down from 25 ns to 45 ns, then wake with EN rising at PD's release
+* and read word 0 (0xFFFF), so every Q rises from its clamped low level
+Vdd vdd 0 pwl(0 0 1n {vdd})
+Vpd pd 0 pwl(0 0 25n 0 25.05n {vdd} 44.975n {vdd} 45.025n 0)
+Ven en 0 pwl(0 0 20n 0 20.05n {vdd} 22n {vdd} 22.05n 0 44.975n 0 45.025n {vdd} 47n {vdd} 47.05n 0)
+Va0 a0 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+Va1 a1 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+Va2 a2 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+Va3 a3 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+Xdut a0 a1 a2 a3 en pd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 rom16x16
+C0 q0 0 20f
+C1 q1 0 20f
+C2 q2 0 20f
+C3 q3 0 20f
+C4 q4 0 20f
+C5 q5 0 20f
+C6 q6 0 20f
+C7 q7 0 20f
+C8 q8 0 20f
+C9 q9 0 20f
+C10 q10 0 20f
+C11 q11 0 20f
+C12 q12 0 20f
+C13 q13 0 20f
+C14 q14 0 20f
+C15 q15 0 20f
+.control
+tran 20p 60n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+
+* VDDI must have fallen below 0.1 V before the release
+meas tran vddi_release find v(xdut.vddi) at=45n
+let vddi_mv = vddi_release*1e3
+
+* the last Q to rise after PD falls, each Q's last rise so that a glitch cannot count
+meas tran release when v(pd)=half fall=1 from=40n
+let last = 0
+let settled = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran valid when v(q$bit)=half rise=last from=45n
+  meas tran final find v(q$bit) at=60n
+  let last = max(last, valid)
+  let settled = settled and (final gt half)
+end
+if (vddi_release lt 0.1) and settled
+  let wake_ns = (last - release)*1e9
+  print wake_ns vddi_mv
+else
+  echo VDDI was not below 0.1 V when PD fell, or a Q did not end high
+  print vddi_mv
+end
+.endc
+.end
