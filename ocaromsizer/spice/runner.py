@@ -30,6 +30,11 @@ CORNERS = {
     "ff_cold": Corner("ff_cold", "ff", 1.98, -40),
 }
 
+# Corners that studies add to the specification's
+STUDY_CORNERS = {
+    "ss_cold": Corner("ss_cold", "ss", 1.62, -40),
+}
+
 
 def model_library():
     root = os.environ.get("PDK_ROOT")
@@ -41,19 +46,23 @@ def model_library():
     return library
 
 
-def header(corner):
-    return "\n".join([
-        f".lib {model_library()} {corner.process}",
+def header(corner, seed=None):
+    """Models, temperature and supply of a corner; with a seed, the kit's mismatch models drawn from it."""
+    lines = [
+        f".lib {model_library()} {corner.process if seed is None else corner.process + '_mm'}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-    ])
+    ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines)
 
 
-def compose(bench, corner, includes=()):
+def compose(bench, corner, includes=(), seed=None):
     """A bench's deck with the corner's models and the cells it instantiates."""
     lines = bench.splitlines()
     title, body = lines[0], lines[1:]
-    parts = [title, header(corner)] + [f".include {Path(path).resolve()}" for path in includes]
+    parts = [title, header(corner, seed)] + [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(parts + body) + "\n"
 
 
