@@ -2,6 +2,7 @@
 """Wake timing: EN before, at and after PD's release, with mismatch samples"""
 
 import argparse
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -123,13 +124,19 @@ def main():
     parser.add_argument("--report", default=str(ROOT / "doc/studies/wake_timing.md"))
     args = parser.parse_args()
 
+    # Copy the netlist, so that a rebuild during the runs cannot change it
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = out / "rom16x16.spice"
+    shutil.copyfile(args.netlist, netlist)
+
     corners = {**CORNERS, **STUDY_CORNERS}
     jobs = [(corners[name], word, offset, seed) for name in STUDY for word in WORDS for offset in OFFSETS
             for seed in SEEDS]
     print(f"{len(jobs)} runs, about 40 s each on one core, on {args.workers} workers")
     with ThreadPoolExecutor(args.workers) as pool:
-        futures = [pool.submit(one, Path(args.netlist).resolve(), corner, word, offset, seed,
-                               Path(args.out) / f"{corner.name}_w{word}_en{offset:+g}_s{seed}")
+        futures = [pool.submit(one, netlist.resolve(), corner, word, offset, seed,
+                               out / f"{corner.name}_w{word}_en{offset:+g}_s{seed}")
                    for corner, word, offset, seed in jobs]
         rows = [future.result() for future in futures]
 
