@@ -19,11 +19,10 @@ LIMIT = 2.0
 CHANGES = """\
 ## What the design changed
 
-The first periphery drew 2.63 pJ in the first form of the energy bench, whose window started at the
-address change, 1 ns before EN. Two parts were far over their allocation: the sense slices (0.83 pJ against
-0.18) and the decoder, replica and control (0.97 pJ against 0.20). The time-resolved meters showed that
-neither was short-circuit current from slow edges: both were the switching of wide gates that every read
-toggles twice. The design was changed as follows, and the column headed "now" is the result.
+The column headed with the earlier commit is the first periphery, which the energy bench held over the
+2 pJ limit. Two parts were far over their allocation there: the sense slices and the decoder, replica and
+control. Both hold many wide gates that every read toggles twice, so the design narrowed the devices that
+switch on every read where timing allows it. The column headed "now" is the result.
 
 | Where | Change |
 |---|---|
@@ -34,9 +33,10 @@ toggles twice. The design was changed as follows, and the column headed "now" is
 | always-on part | pfets of the EN buffers, the request flip-flop and the clear logic 0.84 to 0.42 um (NOR pfets 1.26 to 0.84 um) |
 | decoder | address buffer and predecode inverter pfets 0.84 to 0.42 um, wordline and column select NAND pfets 0.84 to 0.42 um |
 
-The bench now follows the specification's definition and starts each window at EN rising, and it prints
-the address change's energy on its own (address_pj). Read access time rose from 2.14 ns to 2.40 ns at
-ss_hot against the 4 ns limit, and the read, pattern, wake and margin rows still hold on the schematic.
+The bench starts each window at EN rising, as the specification's bench table defines the read cycle, and
+prints the energy that the address change draws in the nanosecond before EN on its own (address_pj), so
+both readings are visible. The narrower devices make the read slower, and doc/read_path.md gives the
+access time and the other figures of the changed design.
 
 The sense slices and the control remain over their allocations. The rest of the allocation's held-back
 0.82 pJ covers them on the schematic, but the extracted wiring of the layout will add to every part.
@@ -55,9 +55,24 @@ def parts(netlist, corner, folder):
     return figures
 
 
+def build_at(commit, folder):
+    """The macro netlist of an earlier commit, built with that commit's own generators."""
+    source = folder / "source"
+    subprocess.run(["git", "worktree", "add", "--detach", str(source), commit], cwd=ROOT, check=True,
+                   capture_output=True)
+    try:
+        script = ("import sys; sys.path.insert(0, sys.argv[1]); from ocaromsizer.rom.build import build; "
+                  "build(sys.argv[1] + '/designs/rom16x16.toml', sys.argv[2], 'sky130')")
+        subprocess.run([sys.executable, "-c", script, str(source), str(folder / "views")], check=True,
+                       capture_output=True)
+    finally:
+        subprocess.run(["git", "worktree", "remove", "--force", str(source)], cwd=ROOT, check=True)
+    return folder / "views/spice/rom16x16.spice"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--before", help="netlist of the design before the energy changes")
+    parser.add_argument("--before", help="commit of the design before the energy changes")
     parser.add_argument("--netlist", default=str(ROOT / "build/spice/rom16x16.spice"))
     parser.add_argument("--out", default=str(ROOT / "build/studies/energy_parts"))
     parser.add_argument("--report", default=str(ROOT / "doc/studies/energy_parts.md"))
@@ -66,7 +81,7 @@ def main():
     corner = CORNERS["tt"]
     jobs = {"now": args.netlist}
     if args.before:
-        jobs["before"] = args.before
+        jobs["before"] = build_at(args.before, Path(args.out) / "before")
     print(f"{len(jobs)} runs of the energy bench on the split view, about 90 s each on one core")
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {label: pool.submit(parts, netlist, corner, Path(args.out) / label) for label, netlist in jobs.items()}
@@ -87,7 +102,7 @@ def main():
         "word 0 right after word 15, in which every Q rises, from EN rising until the next address change 9 ns later,",
         "with the idle current taken off. The Q drivers' part leaves out C V squared of the sixteen 20 fF loads.",
         "",
-        "| Part | Allocation (pJ) |" + (" Before (pJ) |" if before else "") + " Now (pJ) | Now against allocation |",
+        "| Part | Allocation (pJ) |" + (f" At {args.before} (pJ) |" if before else "") + " Now (pJ) | Now against allocation |",
         "|---|---|" + ("---|" if before else "") + "---|---|",
     ]
     for part in PARTS:
