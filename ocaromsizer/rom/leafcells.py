@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from .cells.circuit import diffusion
 from .draw import Canvas
 
 
@@ -97,7 +98,7 @@ class Bitcell:
     def spice(self):
         nfet = self.kit.devices["nfet"]
         drain = "BL" if self.contacted else "D"
-        size = f"w={um(self.pitch.width)} l={um(self.pitch.length)}"
+        size = f"w={um(self.pitch.width)} l={um(self.pitch.length)} {diffusion(self.pitch.width / 1000)}"
         return "\n".join([
             f".subckt {self.name} {' '.join(self.ports)}",
             f"X0 {drain} WL VSS VSS {nfet} {size}",
@@ -200,7 +201,7 @@ class Precharge:
         drain = self.ports[0]
         return "\n".join([
             f".subckt {self.name} {' '.join(self.ports)}",
-            f"X0 {drain} PCHB VDDI VDDI {pfet} w={um(self.width)} l={um(self.length)}",
+            f"X0 {drain} PCHB VDDI VDDI {pfet} w={um(self.width)} l={um(self.length)} {diffusion(self.width / 1000)}",
             ".ends",
         ])
 
@@ -272,7 +273,7 @@ class ColumnMux:
 
     def spice(self):
         nfet = self.kit.devices["nfet"]
-        size = f"w={um(self.width)} l={um(self.length)}"
+        size = f"w={um(self.width)} l={um(self.length)} {diffusion(self.width / 1000)}"
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for select in range(4):
             lines.append(f"X{select} BL{select} CS{select} MO VSS {nfet} {size}")

@@ -8,6 +8,13 @@ def fmt(value):
     return f"{value:.4g}"
 
 
+def diffusion(width):
+    """Drain and source areas and perimeters of a device of the given width in um, each side contacted."""
+    area = fmt(width * DIFFUSION)
+    perimeter = fmt(2 * (width + DIFFUSION))
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
 class Circuit:
     """Collects the devices of one subcircuit; every gate helper adds static CMOS."""
 
@@ -20,11 +27,8 @@ class Circuit:
 
     def mos(self, kind, drain, gate, source, body, width, length=0.15):
         model = self.kit.devices[kind]
-        area = width * DIFFUSION
-        perimeter = 2 * (width + DIFFUSION)
         self.lines.append(
-            f"X{self.count} {drain} {gate} {source} {body} {model} w={fmt(width)} l={fmt(length)} "
-            f"ad={fmt(area)} as={fmt(area)} pd={fmt(perimeter)} ps={fmt(perimeter)}"
+            f"X{self.count} {drain} {gate} {source} {body} {model} w={fmt(width)} l={fmt(length)} {diffusion(width)}"
         )
         self.count += 1
 
