@@ -29,9 +29,14 @@ switch on every read where timing allows it. The column headed "now" is the resu
 | sense slice | sense inverter 0.84 to 0.42 um (w_sense), SNB inverter pfet 0.84 to 0.42 um, latch write nfets 1.26 to 0.42 um, latch pfets 0.84 to 0.42 um |
 | Q driver | w_q 1.68 to 0.84 um |
 | mux output precharge | w_precharge_out 0.84 to 0.42 um |
-| sequencer | NAND pfets 0.84 to 0.42 um, inverter pfets 0.84 to 0.42 um, SAE predriver 1.68/1.68 to 0.84/0.42 um, SAE driver 2.52/5.04 to 1.26/2.52 um, WLEN driver 1.68/2.52 to 1.26/1.68 um |
-| always-on part | pfets of the EN buffers, the request flip-flop and the clear logic 0.84 to 0.42 um (NOR pfets 1.26 to 0.84 um) |
+| sense latch | LB's pfet drawn 0.3 um long, so a write of a 1 fights it for less time |
+| sequencer | NAND pfets 0.84 to 0.42 um, NAND nfets off the request path 0.84 to 0.42 um, inverter pfets 0.84 to 0.42 um, SAE predriver 1.68/1.68 to 0.84/0.42 um, SAE driver 2.52/5.04 to 1.26/2.52 um, WLEN driver 1.68/2.52 to 1.26/1.68 um |
+| always-on part | pfets of the EN buffers, the request flip-flop and the clear logic 0.84 to 0.42 um, their NOR pfets 1.26 to 0.42 um |
 | decoder | address buffer and predecode inverter pfets 0.84 to 0.42 um, wordline and column select NAND pfets 0.84 to 0.42 um |
+
+The netlist of the earlier commit gave the array's devices no drain and source areas, so its bitlines
+carried no junction capacitance. The array's devices now carry the same areas as the periphery's, which
+adds to the bitlines' part, and the earlier commit's column is without them.
 
 The bench starts each window at EN rising, as the specification's bench table defines the read cycle, and
 prints the energy that the address change draws in the nanosecond before EN on its own (address_pj), so

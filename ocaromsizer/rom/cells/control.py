@@ -7,8 +7,9 @@ AON_LP = 0.25
 
 # Narrow pfets in the gates that switch on every read, to save read energy
 AON_WP = 0.42
-AON_NOR_WP = 0.84
+AON_NOR_WP = 0.42
 SEQ_WP = 0.42
+SEQ_WN = 0.42
 
 
 class Control:
@@ -78,20 +79,20 @@ class Control:
         # Start latch: set by a request once the replica bitline is restored
         c.inverter("DET", "DETB", "VDDI", wp=SEQ_WP)
         c.nand(["REQ", "RSTB", "DETB"], "SETB", "VDDI", wp=SEQ_WP)
-        c.nand(["REQ", "RSTB"], "HOLDB", "VDDI", wp=SEQ_WP)
+        c.nand(["REQ", "RSTB"], "HOLDB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.inverter("HOLDB", "HOLD", "VDDI", wp=SEQ_WP)
-        c.nand(["SETB", "STARTB"], "START", "VDDI", wp=SEQ_WP)
-        c.nand(["HOLD", "START"], "STARTB", "VDDI", wp=SEQ_WP)
+        c.nand(["SETB", "STARTB"], "START", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nand(["HOLD", "START"], "STARTB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
 
         # Done latch: set shortly after SAE, cleared with START
         c.inverter("SAE", "SAED1", "VDDI", wp=SEQ_WP)
         c.inverter("SAED1", "SAED", "VDDI", wp=SEQ_WP)
-        c.nand(["SAED", "START"], "DSETB", "VDDI", wp=SEQ_WP)
-        c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wp=SEQ_WP)
-        c.nand(["START", "DONE"], "DONEB", "VDDI", wp=SEQ_WP)
+        c.nand(["SAED", "START"], "DSETB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nand(["START", "DONE"], "DONEB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
 
         # Sense enable from the detector, ended by DONE
-        c.nand(["START", "DONEB"], "ARMB", "VDDI", wp=SEQ_WP)
+        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
         c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
         c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
@@ -105,7 +106,7 @@ class Control:
         for stage in range(4):
             c.inverter(delayed, f"DONED{stage}", "VDDI", wp=SEQ_WP)
             delayed = f"DONED{stage}"
-        c.nand(["START", delayed], "PCHBB", "VDDI", wp=SEQ_WP)
+        c.nand(["START", delayed], "PCHBB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.inverter("PCHBB", "PCHB", "VDDI", wn=1.26, wp=2.52)
 
     def circuit(self):

@@ -27,8 +27,9 @@ class SenseSlice:
         c.nfet("L", "SNB", "F", 0.42)
         c.nfet("F", "SAE", "VSS", 0.84)
 
-        # Hold the result; the write stack overpowers these pfets
-        c.inverter("L", "LB", "VDDI", wn=0.42, wp=0.42)
+        # Hold the result; the write stack overpowers these pfets. LB's pfet is drawn long, because
+        # a read that writes a 1 pulls LB down against it, and a short one wastes that fight's charge
+        c.inverter("L", "LB", "VDDI", wn=0.42, wp=0.42, lp=0.3)
         c.inverter("LB", "L", "VDDI", wn=0.42, wp=0.42)
         c.nfet("L", "RST", "VSS", 0.42)
 
