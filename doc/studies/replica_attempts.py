@@ -90,14 +90,15 @@ def margin(name, corner, seed, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--samples", type=int, default=16, help="mismatch samples of the margin bench for the last attempt")
+    parser.add_argument("--samples", type=int, default=16, help="mismatch samples of the margin bench for the first attempt")
     parser.add_argument("--out", default=str(ROOT / "build/studies/replica_attempts"))
     parser.add_argument("--report", default=str(ROOT / "doc/studies/replica_attempts.md"))
     args = parser.parse_args()
     out = Path(args.out)
 
     jobs = [(name, cells, corner) for name in ATTEMPTS for corner in CORNERS for cells in COUNTS]
-    samples = [("3", corner, seed) for corner in CORNERS for seed in range(1, args.samples + 1)]
+    # Draw mismatch for the first attempt only: the later ones fire SAE earlier still
+    samples = [("1", corner, seed) for corner in CORNERS for seed in range(1, args.samples + 1)]
     print(f"{len(jobs)} timing runs of about 20 s and {len(samples)} margin runs of about 40 s on one core, "
           f"on {args.workers} workers")
     with ThreadPoolExecutor(args.workers) as pool:
@@ -128,8 +129,8 @@ def main():
             lines.append(f"| {name} | {change} | {corner} | {quarter:.1f} | {whole:.1f} |")
     lines += [
         "",
-        f"The last attempt's 48-cell design, run through the margin bench with the kit's mismatch (seeds 1 to "
-        f"{args.samples}):",
+        f"The first attempt's 48-cell design, run through the margin bench with the kit's mismatch (seeds 1 to "
+        f"{args.samples}). The later attempts fire SAE earlier still, so their margins can only be lower:",
         "",
         "| Corner | Mean margin (mV) | Sigma (mV) | Least (mV) |",
         "|---|---|---|---|",
