@@ -61,3 +61,33 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="ngspice is not on PATH"):
         run(DIVIDER.format(extra=""), tmp_path / "run", ["half_v"])
+
+
+DEVICE = """one nfet with the kit's models
+Vg g 0 {vdd}
+Vd d 0 {vdd}
+X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.control
+op
+let on_ua = -i(vd)*1e6
+print on_ua
+.endc
+.end
+"""
+
+
+def test_a_seed_selects_the_mismatch_models():
+    plain = compose(DEVICE, CORNERS["ss_hot"])
+    drawn = compose(DEVICE, CORNERS["ss_hot"], seed=7)
+    assert " ss\n" in plain and ".option seed" not in plain
+    assert " ss_mm\n" in drawn and ".option seed=7\n" in drawn
+
+
+def test_seeds_repeat_and_differ(tmp_path):
+    currents = {}
+    for label, seed in (("first", 1), ("again", 1), ("other", 2)):
+        deck = compose(DEVICE, CORNERS["tt"], seed=seed)
+        currents[label] = run(deck, tmp_path / label, ["on_ua"])["on_ua"]
+    print(f"  on-current {currents['first']:.3f} uA with seed 1 twice, {currents['other']:.3f} uA with seed 2")
+    assert currents["first"] == currents["again"]
+    assert currents["first"] != currents["other"]
