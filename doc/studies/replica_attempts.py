@@ -130,7 +130,8 @@ def main():
     lines += [
         "",
         f"The first attempt's 48-cell design, run through the margin bench with the kit's mismatch (seeds 1 to "
-        f"{args.samples}). The later attempts fire SAE earlier still, so their margins can only be lower:",
+        f"{args.samples}). The later attempts fire SAE earlier still, so their margins are expected to be lower; they "
+        "were not drawn:",
         "",
         "| Corner | Mean margin (mV) | Sigma (mV) | Least (mV) |",
         "|---|---|---|---|",
