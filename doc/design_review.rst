@@ -21,17 +21,17 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - Word 0 read after word 15 at tt, 1.8 V drew 2.30 and 2.84 pJ in two device-level probes with the 20 fF loads included, against a 2 pJ limit. The allocation had left out the precharge gate line, the column select and the load of the Q drivers themselves.
      - high
      - The row counts energy as Liberty counts internal energy, less C V squared of the loads that the read charges, and the total is printed as a stretch row. The allocation is rebuilt from the probed parts, the wordline falls at SAE and one SAE gate drives each slice.
-     - ``test_one_sae_gate_drives_each_slice`` in ``tests/test_macro.py`` holds the sense slice to one SAE-gated device. Planned: the schematic energy bench, which prints the parts by supply group before layout of the read path, then the energy bench (``read_pj``, ``read_total_pj``) in sign-off.
+     - ``test_one_sae_gate_drives_each_slice`` in ``tests/test_macro.py`` holds the sense slice to one SAE-gated device. The energy bench (``read_pj``, ``read_total_pj``) runs in sign-off on the schematic. The study Read energy by part prints each part by supply group against the allocation. The first periphery drew 2.47 pJ in that study and the narrowed design draws 1.88 pJ, under the specification's 2 pJ, with the sense slices and the control still over their own allocations. ``tests/test_energy_checks.py`` compares the parts with a hand count of C V squared.
    * - R2 Wake
      - At ss_hot, PD falls and EN rises together while VDDI is at 0.05 V. The control has no supply at the edge and its reset is released as VDDI ramps, so no read starts, or the latches power up at 1 and Q rises with VDDI.
      - high
      - An always-on request latch, VDDI-good detector and reset are placed on VDD. The read starts from the latched request once VDDI is good, and the Q clamps hold Q low until the first capture.
-     - Built in the macro's schematic (``rom_control``): the request flip-flop, the VDDI-good latch and the reset sit on VDD. Not yet simulated. Planned: the wake timing study (EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, ss_hot and ss, 1.62 V, -40 C, with mismatch samples) and the wake bench (``wake_ns``).
+     - The wake bench (``wake_ns``) runs in sign-off on the schematic at ss_hot. The study Wake timing with EN before, at and after PD's release runs EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each. In all 96 runs word 0 and word 15 read right with no second read, the worst wake was 4.365 ns (ss, 1.62 V, -40 C, EN 1 ns after the release) and the worst capture 3.086 ns. The three wake sequence runs (no EN, an EN inside a short power-down, a read cut off by PD) are not built and stand in the reason of the open row ``rom16x16:spec:wake_time``.
    * - R3 Replica fault
      - Four-cell bitlines discharge in 56 to 150 ps and a replica with the same load fires SAE on its delay chain, so a quarter replica moved SAE by 3 to 22 ps and left the margin at 0.4 to 0.8 V. The margin bench also could not reach SAE or the sense inputs, because sign-off probes only labelled nets of a layout under a planted fault.
      - high
      - The replica wordline is driven through a dummy decoder stage and dummy wordline, the replica bitline is loaded mainly by cell drains, and its detector fires SAE just after the slowest mux output crosses. SAE, the sense inputs, the replica bitline and VDDI are labelled in the top cell, and the fault is entered at the tightest corner.
-     - Built in the macro's schematic (``rom_replica``): a 48-cell replica bitline with 8 cells on the replica wordline, a copy of the last decoder stage and a full row of gate load. ``tests/test_macro.py`` checks the cell counts and that SAE, the mux outputs, RBL and VDDI are named at the top level. Planned: the schematic sweep of SAE time against replica cell count at the three corners, then the ``replica_quarter`` fault against the mean sense margin row.
+     - Built in the macro's schematic (``rom_replica``): a 48-cell replica bitline with 8 cells on the replica wordline, a copy of the last decoder stage and a full row of gate load. ``tests/test_macro.py`` checks the cell counts and that SAE, the mux outputs, RBL and VDDI are named at the top level. The study SAE time against replica cell count shows that a quarter replica still fires SAE 9 to 17 ps after the slowest mux output crosses its threshold, and the study of attempts at a quarter-sensitive replica shows that the one attempt that moved it ahead of the crossing made the design's own mean margin miss its rows. Both stand on ``signoff/pending`` as a listed miss, and the ``replica_quarter`` fault is not planted yet.
    * - R4 Budget scale
      - The budget was the inverse normal CDF of eta times s_max, with s_max at 3 to 4 for 4 to 8 parameters, so eta = 0.99 protected 7 to 10 sigma. The ``cdf_for_inverse`` fault (0.84 s_max, still near 3 sigma) would then pass all 40 runs.
      - high
@@ -56,7 +56,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - One read of a 917-transistor stand-in took 31 s on one core, and the planned benches came to 93 core-minutes of ngspice. With DRC, LVS, PEX, rebuilds and pytest added, CI would run past 60 minutes on two cores.
      - high
      - Each bench reads only what its figure needs (two reads for the margin, one sweep for all thresholds, each word once for the pattern), and the replica fault runs at one corner. The CI budget is kept in the README as runs times measured seconds.
-     - Planned: a timed whole run on two cores on the first extracted macro.
+     - The margin bench reads two words and takes all sixteen thresholds from one sweep in the same run. The README's CI budget gives each bench's runs times its measured seconds, measured on a clean clone on two cores with 16 margin samples at each corner. Planned: the timed whole run on the first extracted macro.
    * - R9 Acceptance odds
      - With each of m rows sized to 99%, all 40 runs at both ss and ff pass with probability 0.99 to the power 40m. For m = 2 that is 0.45.
      - medium
@@ -112,3 +112,33 @@ The four cases below were found by reading the architecture and the specificatio
      - medium
      - Cycle time must be measured at every corner and at ss, 1.62 V, -40 C, and sizing must hold a cycle-time constraint. The pattern bench reads at that cycle, with a word read right after word 0 for which every bitline it leaves high must have been restored.
      - Partly built: the pattern bench reads at the stated 5 ns cycle with word 12 right after word 0, with no error at the three corners on the schematic. The cycle bench and the sizing constraint are not built, and the rule stands in the reason of the open row ``rom16x16:spec:read_pattern``.
+
+Cases found while building the benches
+--------------------------------------
+
+The wake, energy and margin benches and their studies turned up the cases below. Each was simulated on the macro's schematic, and each study names the command and commit that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Array without junctions
+     - The netlister wrote the bitcells, the precharge pfets and the mux devices with width and length only, so the kit's models gave the bitlines and mux outputs no junction capacitance. The schematic's read energy came out low and its bitlines fell faster than a drawn array's will.
+     - medium
+     - The array's devices carry the same drain and source areas as the periphery's. The read energy rose over the limit with them, and the control and the output latch were narrowed again to bring it back under.
+     - The hand count of the bitlines' energy in ``tests/test_energy_checks.py`` (now within 6%), and the LVS of the array block in sign-off.
+   * - Margin taken at the wrong instant
+     - The specification takes the sense margin at the SAE edge, but the output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, several gate delays later. With SAE forced early, word 0 still reads right with the margin at the SAE edge near -1 V, so the margin method's zero is not where a bit flips.
+     - medium
+     - None yet. The margin at the SAE edge understates what the read can stand, so the rows err on the safe side. For the method to agree within 20 mV, the sense input must be cut off at the SAE edge (the column select or a pass gate dropped by SAE itself), and even then the mux output falls so steeply in the schematic that 20 mV is a matter of picoseconds. The case stays a listed miss.
+     - The study Margin method against advancing SAE, and ``miss:margin_method_check`` on ``signoff/pending``.
+   * - Quarter replica against the margin rows
+     - A quarter replica (12 cells, 8 on the replica wordline) still fires SAE after the slowest mux output crosses its threshold at every corner, so the planned ``replica_quarter`` fault would leave the mean margin above 50 mV. Three attempts sped up the SAE path. The one that moved the quarter replica ahead of the crossing at all three corners also moved the design's own SAE so close to the crossing that the mismatch samples put the mean margin below 50 mV at every corner.
+     - high
+     - None found. The replica's share of the SAE time (30 to 63 ps between a quarter and a whole replica) is about the spread that mismatch puts between the replica and the slowest bitline, and the mux outputs fall steeply, so a replica sensitive enough to be caught at a quarter is too close for the margin rows. The case stays a listed miss, and the fault is planted with the replica's layout.
+     - The studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing, and ``miss:replica_quarter_schematic`` on ``signoff/pending``.

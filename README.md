@@ -83,9 +83,11 @@ pytest builds the array block at all twelve supported sizes. For each it counts 
 
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern and leak benches (benches/) on the macro's schematic at the corners of their rows. Those rows stay open until the macro is laid out, and the other rows of the specification until their benches exist. The block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
 
-While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
+While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
+
+The benches are tested on stand-ins made of sources (tests/test_benches.py and tests/test_benches_more.py): each must report the worst or least case whichever read or bit it comes from, and must print no figure when a run is incomplete. tests/test_energy_checks.py compares each part of the read energy at tt with a hand count of C V squared from the netlist's capacitances. To see the parts, ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters each part's supply; that view is never signed off.
 
 signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
 
@@ -113,3 +115,13 @@ The heaviest pytest module is tests/test_read_checks.py, which runs the macro at
 ## Studies
 
 doc/studies/array_sizes.py builds the array block at all twelve sizes, and the 16x16 block also with no bit and with every bit programmed, and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took about 30 s on two cores.
+
+The studies below run the macro's schematic with the project's ngspice runner, outside CI. Each writes its report beside its script, naming the command and commit that made it, and takes `--workers` to spread its runs over cores, one thread a run.
+
+| Script | What it shows |
+|---|---|
+| doc/studies/energy_parts.py | the read energy by part at tt against the architecture's allocation, with the design before the energy changes built from its commit (`--before`) |
+| doc/studies/wake_timing.py | wake with EN 1 ns before, at and 1 ns after PD's release, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each |
+| doc/studies/replica_sweep.py | SAE time against the replica column's cell count at the three corners |
+| doc/studies/replica_attempts.py | three attempts at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the last |
+| doc/studies/margin_check.py | the margin method against a second simulation, with SAE fired early until a bit of word 0 flips |

@@ -56,50 +56,105 @@ The first sizes are written directly in designs/rom16x16.toml. The sizing engine
 |---|---|---|---|
 | w_wordline | wordline driver width, pfet and nfet alike | 1.26 um | 0.84 to 4.2 um |
 | replica_cells | replica cells on the replica wordline | 8 | 1 to 8 |
-| w_sense | sense inverter width, nfet and pfet alike | 0.84 um | 0.42 to 2.1 um |
-| w_q | Q driver pfet width (its nfet is half as wide, at least 0.42 um) | 1.68 um | 0.84 to 4.2 um |
+| w_sense | sense inverter width, nfet and pfet alike | 0.42 um | 0.42 to 2.1 um |
+| w_q | Q driver pfet width (its nfet is half as wide, at least 0.42 um) | 0.84 um | 0.84 to 4.2 um |
 | w_header | header width, in fingers of at most 2 um | 30 um | 2 to 40 um |
 | l_header | header length | 0.16 um | 0.15 to 0.5 um |
-| w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.84 um | 0.42, 0.84, 1.26, 1.68 |
+| w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.42 um | 0.42, 0.84, 1.26, 1.68 |
 
-The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. These two are fixed in the generators. Widths lie on the 5 nm grid. The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
+The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. These two are fixed in the generators. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
 
 ## Benches
 
-Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}. The read and pattern benches ramp VDD from 0 to {vdd} in 1 ns, so the power-on reset clears the request, and the first read comes at 20 ns.
+Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}. Each bench ramps VDD from 0 to {vdd} in 1 ns, so the power-on reset clears the request, and the first read comes at 20 ns.
 
 | Bench | Figure | What it does |
 |---|---|---|
 | benches/read.sp | access_ns | Reads word 15, then word 0 at 30 ns (every Q rises) and word 15 at 40 ns (every Q falls). The figure is the worst over the sixteen bits and both reads of EN at 50% to Q at 50% of VDD. |
 | benches/pattern.sp | errors | Reads the sixteen words of the CI image once each at the stated 5 ns cycle, word 12 right after word 0, samples Q 0.5 ns before the next EN and counts the bits that differ from the image. benches/make_pattern.py writes the deck from tests/cases/rom16x16_ci.hex. |
 | benches/leak.sp | pd_na | The current into VDD at DC with PD high and EN and A low. |
+| benches/wake.sp | wake_ns | Reads word 15, holds PD high from 25 ns to 45 ns, and releases PD with EN rising at the same time and the address of word 0. The figure is PD at 50% to the last rise of the last Q through 50% of VDD. The run prints no figure unless VDDI is below 0.1 V at the release and every Q ends high. |
+| benches/energy.sp | read_pj, read_total_pj, address_pj | Reads word 15, then word 0 at 30 ns (every Q rises) and word 15 at 40 ns. For each read, the charge drawn from VDD from EN rising until the next address change 9 ns later, less the idle current measured from 26 ns to 28.9 ns, times VDD. read_total_pj is the worst of the two, and read_pj the worst after taking off C V squared of each 20 fF load that rose. address_pj is the energy of the address change in the nanosecond before EN, which the specification's read cycle leaves out. The run prints no figure unless every mux output and the replica bitline are above 98% of VDD at the end of each window. |
+| benches/margin.sp | sense_margin_mv | Reads word 0 at 20 ns and word 15 at 30 ns and takes each mux output at each read's SAE edge (SAE at 50%). A second transient in the same run then holds VDDI at its level at the first SAE edge and sweeps all sixteen mux outputs together from 0.6 VDD to 0.25 VDD in 8 ns, through 1 ohm, and finds each slice's threshold where its sense node crosses its input. The figure is the least over the sixteen bits of the threshold less the input for word 0 and the input less the threshold for word 15. |
+
+The margin bench reaches the mux outputs and VDDI by their hierarchical names (xdut.mo0, xdut.vddi) through resistors of 1e15 ohm that it sets to 1 ohm before the sweep, and it reads each slice's sense node (xdut.xsense0.sn). The kit's mismatch sample is the same in both transients, because they are one run.
+
+ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters the supply of each part of the read energy, and adds lines to the energy bench that print each part for the read of word 0. The view is never signed off.
 
 ## Figures on the schematic
 
-Each corner was run with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER` at commit 5502611. The specification holds access time at ss_hot and leakage at tt; the other corners are printed for reference.
+The figures below are from `signoff run signoff/rom16x16.toml` at commit 520d56b, whose netlist is the design of commit 58e2342, on eight cores. Each row is taken at the corner that the specification gives it. signoff ran the pattern bench at tt, ss_hot and ff_cold and the read bench at ss_hot and tt; it did not run the read and leak benches at ff_cold for this design.
 
-| Corner | access_ns | errors | pd_na |
+| Figure | Corner | Value | The specification's limit |
 |---|---|---|---|
-| tt | 1.499 | 0 | 0.938 |
-| ss_hot | 2.144 | 0 | 30.02 |
-| ff_cold | 1.097 | 0 | 0.274 |
+| access_ns | ss_hot | 2.422 ns | at most 4 ns |
+| access_ns (stretch row) | tt | 1.707 ns | at most 2 ns |
+| wake_ns | ss_hot | 3.031 ns | at most 10 ns |
+| read_pj | tt | 1.877 pJ | at most 2 pJ |
+| read_total_pj (stretch row) | tt | 2.914 pJ | at most 2 pJ, missed |
+| address_pj (printed, no row) | tt | 0.135 pJ | |
+| pd_na | tt | 0.956 nA | at most 10 nA |
+| errors | tt, ss_hot, ff_cold | 0 at each | at most 0 |
 
-Every figure meets its row at the row's corner: 2.144 ns against 4 ns at ss_hot, 1.499 ns against the 2 ns stretch row at tt, no error at any corner, and 0.938 nA against 10 nA at tt. At ss_hot the header leaks 30 nA, which the specification does not bound.
+The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) at each corner. The goal is the mean less four sigma, at least 0 mV.
+
+| Corner | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal) |
+|---|---|---|---|---|---|---|
+| tt | 260.7 | 173.3 | -225.2 | 475.6 | met | -432 mV, missed |
+| ss_hot | 111.2 | 165.3 | -335.5 | 291.6 | met | -550 mV, missed |
+| ff_cold | 247.0 | 190.6 | -266.6 | 521.4 | met | -516 mV, missed |
+
+The mean rows are met, but samples at every corner read a bit wrong at the SAE edge, and the goals are missed. Two things set the margin. The array's drain and source junctions, which the netlist carried from commit 30597f2 on, slow the bitlines, so SAE now fires only 44 to 73 ps after the slowest mux output crosses its threshold without mismatch (the study SAE time against replica cell count, 48 cells). And mismatch moves the sense thresholds and the replica's timing by as much. The plan is to move SAE later through replica_cells and the replica's length once the extracted wiring is known, as a constraint that the sizing engine holds; the margin at the SAE edge also understates what the read can stand (see Checks of the figures). signoff/pending lists the goals as missed with these figures.
+
+The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.365 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
+
+The first periphery, before the energy changes, was run at commit 5502611 with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER`: access 1.499 ns at tt, 2.144 ns at ss_hot and 1.097 ns at ff_cold, no pattern error, and leakage 0.938 nA at tt. The narrowing slowed the read by about 0.28 ns at ss_hot.
 
 ## Checks of the figures
 
-tests/test_read_checks.py runs the macro at tt with the project's own ngspice runner and the kit's typical models.
+tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 520d56b.
 
-| Check | Result at commit 5502611 |
+| Check | Result at commit 520d56b |
 |---|---|
-| Access time against a sum of stage delays | The read bench gives 1.499 ns and the stage sum 1.412 ns, 6% apart (allowed 30%). |
-| Leakage against the header's off-current | The leak bench gives 0.938 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 11% lower (allowed 30%). The rest is the always-on part. |
+| Access time against a sum of stage delays | The read bench gives 1.707 ns and the stage sum 1.694 ns, 1% apart (allowed 30%). |
+| Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 13% lower (allowed 30%). The rest is the always-on part. |
 | Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
+| Energy parts against a hand count of C V squared | Five of the eight parts lie within the allowed 25%, and three do not (below). |
+| Margin method against advancing SAE | Does not agree within 20 mV (below). |
 
 The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
 
 tests/test_benches.py checks what each bench measures on stand-ins of known behaviour made of sources: the read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches; the pattern bench must count no error on the image and exactly the expected count with two bits exchanged; the leak bench must read a 1.8 GOhm load as 1.0 nA.
 
+### Energy parts against a hand count
+
+ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after word 15, the nets that the part charges from the supply and how often each rises, and sums C V squared with each net's capacitance taken from the netlist's devices (gate, junction and overlap capacitance per um from a one-device deck at tt). The simulated part is the split view's meter for that part over the bench's first read window.
+
+| Part | Simulated (pJ) | Hand count (pJ) | Difference |
+|---|---|---|---|
+| Q drivers (without the 20 fF loads) | 0.0692 | 0.0803 | -13.8% |
+| bitlines and sense inputs | 0.3438 | 0.3647 | -5.7% |
+| wordline | 0.1147 | 0.0741 | +54.8%, a miss |
+| precharge gate line | 0.1314 | 0.1173 | +12.0% |
+| column select | 0.0386 | 0.0205 | +88.2%, a miss |
+| SAE and latch clocks | 0.0935 | 0.0735 | +27.2%, a miss |
+| sense amplifiers and latches | 0.4761 | 0.3991 | +19.3% |
+| decoder, replica and control | 0.6098 | 0.5321 | +14.6% |
+
+The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses.
+
+### Margin method against advancing SAE
+
+doc/studies/margin_check.py forces the replica detector's output high from a given time in the read of word 0 at tt without mismatch, which brings SAE, the wordline's fall and the column select's fall forward together, and halves the forcing time until a bit reads wrong. A bit first reads right with SAE at 20.9846 ns; at that edge the bench's margin at SAE is -1065.7 mV, not within 20 mV of zero. The output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, so the read is decided then, and the margin taken when the column select falls is 42.5 to 64.2 mV across the flip. The margin at the SAE edge that the specification defines therefore understates what the read can stand. The case is on signoff/pending as a listed miss and in the design review's table.
+
+### The benches on stand-ins
+
+tests/test_benches.py and tests/test_benches_more.py check what each bench measures on stand-ins of known behaviour made of sources. The read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches. The pattern bench must count no error on the image and exactly the expected count with two bits exchanged. The leak bench must read a 1.8 GOhm load as 1.0 nA. The wake bench must report the last Q to rise, time a Q that glitches low from its last rise, and print nothing when VDDI is not below 0.1 V at the release, when a Q ends low or never rises. The energy bench must read a known charge above the idle current times the supply, take the worse read whichever of the two it is, take off C V squared only for the loads that rise, and print nothing when a mux output or the replica bitline is not restored. The margin bench must take the least bit whether it lies in the read of word 0 or of word 15, take the thresholds at the held VDDI, and fail when a slice never switches in the sweep or the second SAE edge is missing.
+
 ## Not yet shown
 
-The wake, energy and sense-margin benches, the sweep of SAE time against replica cell count and the cycle bench are not built. Until the sweep is run, nothing shows that a replica with a quarter of its cells fires SAE before the slowest mux output crosses its threshold. The periphery has no layout, so no figure here includes wiring capacitance.
+- The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
+- The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
+- A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
+- The sense margin goals, missed on the schematic (above).
+- The periphery has no layout, so no figure here includes wiring capacitance.
