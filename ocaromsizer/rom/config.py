@@ -25,7 +25,7 @@ DEFAULT_SIZES = {
     "l_precharge": 0.15,
     "l_mux": 0.15,
     "w_wordline": 1.26,
-    "replica_cells": 8,
+    "replica_cells": 3,
     "w_sense": 0.42,
     "w_q": 0.84,
     "w_header": 30.0,

@@ -47,11 +47,11 @@ bits = 16
 image = "../tests/cases/rom16x16_ci.hex"
 
 [sizes]
-w_precharge_out = 0.84
+w_precharge_out = 0.42
 w_wordline = 1.26
-replica_cells = 8
-w_sense = 0.84
-w_q = 1.68
+replica_cells = 3
+w_sense = 0.42
+w_q = 0.84
 w_header = 30.0
 l_header = 0.16
 ```
