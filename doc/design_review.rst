@@ -21,17 +21,17 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - Word 0 read after word 15 at tt, 1.8 V drew 2.30 and 2.84 pJ in two device-level probes with the 20 fF loads included, against a 2 pJ limit. The allocation had left out the precharge gate line, the column select and the load of the Q drivers themselves.
      - high
      - The row counts energy as Liberty counts internal energy, less C V squared of the loads that the read charges, and the total is printed as a stretch row. The allocation is rebuilt from the probed parts, the wordline falls at SAE and one SAE gate drives each slice.
-     - ``test_one_sae_gate_drives_each_slice`` in ``tests/test_macro.py`` holds the sense slice to one SAE-gated device. The energy bench (``read_pj``, ``read_total_pj``) runs in sign-off on the schematic. The study Read energy by part prints each part by supply group against the allocation. The first periphery drew 2.47 pJ in that study and the narrowed design draws 1.88 pJ, under the specification's 2 pJ, with the sense slices and the control still over their own allocations. ``tests/test_energy_checks.py`` compares the parts with a hand count of C V squared.
+     - ``test_one_sae_gate_drives_each_slice`` in ``tests/test_macro.py`` holds the sense slice to one SAE-gated device. The energy bench (``read_pj``, ``read_total_pj``) runs in sign-off on the schematic. The study Read energy by part prints each part by supply group against the allocation. The first periphery drew 2.47 pJ in that study and the narrowed design draws 1.90 pJ at commit 036e346, under the specification's 2 pJ, with the sense slices and the control still over their own allocations. ``tests/test_energy_checks.py`` compares the parts with a hand count of C V squared.
    * - R2 Wake
      - At ss_hot, PD falls and EN rises together while VDDI is at 0.05 V. The control has no supply at the edge and its reset is released as VDDI ramps, so no read starts, or the latches power up at 1 and Q rises with VDDI.
      - high
      - An always-on request latch, VDDI-good detector and reset are placed on VDD. The read starts from the latched request once VDDI is good, and the Q clamps hold Q low until the first capture.
-     - The wake bench (``wake_ns``) runs in sign-off on the schematic at ss_hot. The study Wake timing with EN before, at and after PD's release runs EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each. In all 96 runs word 0 and word 15 read right with no second read, the worst wake was 4.365 ns (ss, 1.62 V, -40 C, EN 1 ns after the release) and the worst capture 3.086 ns. The three wake sequence runs (no EN, an EN inside a short power-down, a read cut off by PD) are not built and stand in the reason of the open row ``rom16x16:spec:wake_time``.
+     - The wake bench (``wake_ns``) runs in sign-off on the schematic at ss_hot. The study Wake timing with EN before, at and after PD's release runs EN 1 ns before, at and 1 ns after the release of PD, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each. In all 96 runs word 0 and word 15 read right with no second read, the worst wake was 4.410 ns (ss, 1.62 V, -40 C, EN 1 ns after the release) and the worst capture 3.194 ns, at commit 036e346. The three wake sequence runs (no EN, an EN inside a short power-down, a read cut off by PD) are not built and stand in the reason of the open row ``rom16x16:spec:wake_time``.
    * - R3 Replica fault
      - Four-cell bitlines discharge in 56 to 150 ps and a replica with the same load fires SAE on its delay chain, so a quarter replica moved SAE by 3 to 22 ps and left the margin at 0.4 to 0.8 V. The margin bench also could not reach SAE or the sense inputs, because sign-off probes only labelled nets of a layout under a planted fault.
      - high
      - The replica wordline is driven through a dummy decoder stage and dummy wordline, the replica bitline is loaded mainly by cell drains, and its detector fires SAE just after the slowest mux output crosses. SAE, the sense inputs, the replica bitline and VDDI are labelled in the top cell, and the fault is entered at the tightest corner.
-     - Built in the macro's schematic (``rom_replica``): a 48-cell replica bitline with 8 cells on the replica wordline, a copy of the last decoder stage and a full row of gate load. ``tests/test_macro.py`` checks the cell counts and that SAE, the mux outputs, RBL and VDDI are named at the top level. The study SAE time against replica cell count shows that a quarter replica still fires SAE 9 to 17 ps after the slowest mux output crosses its threshold, and the study of attempts at a quarter-sensitive replica shows that the one attempt that moved it ahead of the crossing made the design's own mean margin miss its rows. Both stand on ``signoff/pending`` as a listed miss, and the ``replica_quarter`` fault is not planted yet.
+     - Built in the macro's schematic (``rom_replica``): a 48-cell replica bitline with 3 cells on the replica wordline (8 until commit 036e346), a copy of the last decoder stage and a full row of gate load. ``tests/test_macro.py`` checks the cell counts and that SAE, the mux outputs, RBL and VDDI are named at the top level. The study SAE time against replica cell count shows that a quarter replica still fires SAE 43 to 67 ps after the slowest mux output crosses its threshold at commit 036e346, and the study of attempts at a quarter-sensitive replica, run on the earlier design with 8 pull-down cells, shows that the one attempt that moved it ahead of the crossing made the design's own mean margin miss its rows. Both stand on ``signoff/pending`` as a listed miss, and the ``replica_quarter`` fault is not planted yet.
    * - R4 Budget scale
      - The budget was the inverse normal CDF of eta times s_max, with s_max at 3 to 4 for 4 to 8 parameters, so eta = 0.99 protected 7 to 10 sigma. The ``cdf_for_inverse`` fault (0.84 s_max, still near 3 sigma) would then pass all 40 runs.
      - high
@@ -138,7 +138,12 @@ The wake, energy and margin benches and their studies turned up the cases below.
      - None yet. The margin at the SAE edge understates what the read can stand, so the rows err on the safe side. For the method to agree within 20 mV, the sense input must be cut off at the SAE edge (the column select or a pass gate dropped by SAE itself), and even then the mux output falls so steeply in the schematic that 20 mV is a matter of picoseconds. The case stays a listed miss.
      - The study Margin method against advancing SAE, and ``miss:margin_method_check`` on ``signoff/pending``.
    * - Quarter replica against the margin rows
-     - A quarter replica (12 cells, 8 on the replica wordline) still fires SAE after the slowest mux output crosses its threshold at every corner, so the planned ``replica_quarter`` fault would leave the mean margin above 50 mV. Three attempts sped up the SAE path. The one that moved the quarter replica ahead of the crossing at all three corners also moved the design's own SAE so close to the crossing that the mismatch samples put the mean margin below 50 mV at every corner.
+     - A quarter replica (12 cells, with the design's pull-down cells on the replica wordline) still fires SAE after the slowest mux output crosses its threshold at every corner, so the planned ``replica_quarter`` fault would leave the mean margin above 50 mV: 509 to 679 mV with 3 pull-down cells. Three attempts, on the design with 8 pull-down cells, sped up the SAE path. The one that moved the quarter replica ahead of the crossing at all three corners also moved the design's own SAE so close to the crossing that the mismatch samples put the mean margin below 50 mV at every corner.
      - high
-     - None found. The replica's share of the SAE time (30 to 63 ps between a quarter and a whole replica) is about the spread that mismatch puts between the replica and the slowest bitline, and the mux outputs fall steeply, so a replica sensitive enough to be caught at a quarter is too close for the margin rows. The case stays a listed miss, and the fault is planted with the replica's layout.
+     - None found. With 8 pull-down cells the replica's share of the SAE time (30 to 63 ps between a quarter and a whole replica) was about the spread that mismatch puts between the replica and the slowest bitline; with 3 it is 41 to 96 ps. Taking the replica bitline's fall as linear in its cell count, the sweep puts the rest of the SAE path (replica wordline, detector and SAE driver) after the slowest crossing on its own at tt, so no cell count lets a quarter replica fire first; only a faster fixed path would, and on the earlier design that cost the margin rows. This is read from the sweep and not simulated apart. The case stays a listed miss, and the fault is planted with the replica's layout.
      - The studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing, and ``miss:replica_quarter_schematic`` on ``signoff/pending``.
+   * - Margin goals with eight pull-down cells
+     - With 8 replica cells on the replica wordline, SAE fired 44 to 73 ps after the slowest mux output crossed its threshold without mismatch. With the kit's mismatch (16 samples a corner) the mean less four sigma came to -432, -550 and -516 mV at tt, ss_hot and ff_cold, and samples at every corner read a bit wrong at the SAE edge.
+     - high
+     - The replica bitline is pulled down by 3 cells (commit 036e346), so SAE fires 85 to 165 ps after the slowest crossing. The access time at ss_hot rose by about 40 ps and the read energy at tt by about 20 fJ.
+     - The margin bench with 16 samples a corner in ``signoff run`` (Read path of the ROM macro, Figures on the schematic), and the study SAE time against replica cell count.

@@ -123,5 +123,5 @@ The studies below run the macro's schematic with the project's ngspice runner, o
 | doc/studies/energy_parts.py | the read energy by part at tt against the architecture's allocation, with the design before the energy changes built from its commit (`--before`) |
 | doc/studies/wake_timing.py | wake with EN 1 ns before, at and 1 ns after PD's release, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each |
 | doc/studies/replica_sweep.py | SAE time against the replica column's cell count at the three corners |
-| doc/studies/replica_attempts.py | three attempts at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the last |
+| doc/studies/replica_attempts.py | three attempts, on the design with 8 pull-down cells, at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the first |
 | doc/studies/margin_check.py | the margin method against a second simulation, with SAE fired early until a bit of word 0 flips |

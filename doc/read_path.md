@@ -27,7 +27,7 @@ In idle, PCHB is low, so the bitlines, the mux outputs and the replica bitline a
 
 1. A rising EN sets the request flip-flop on VDD.
 2. Once reset is released and the replica bitline is restored, the request sets the start latch. PCHB rises, and WLEN raises the addressed wordline, the column select and the replica wordline together. The replica wordline runs through a copy of the last decoder stage and a full row of gate load.
-3. The selected cells pull their bitlines and mux outputs down, and eight replica cells pull down the replica bitline, which carries 48 cell drains.
+3. The selected cells pull their bitlines and mux outputs down, and three replica cells pull down the replica bitline, which carries 48 cell drains.
 4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice latches its sense inverter's output through one SAE-gated foot device. WLEN falls with the SAE predriver, and the wordline follows a few gate delays later.
 5. The done latch sets a few gate delays after SAE and ends the SAE pulse. Precharge starts again two gate delays after SAE falls, and the done signal clears the request.
 6. Clearing the request resets the start latch and the done latch. The next request waits until the replica bitline is restored.
@@ -55,7 +55,7 @@ The first sizes are written directly in designs/rom16x16.toml. The sizing engine
 | Size | Meaning | First value | Bounds |
 |---|---|---|---|
 | w_wordline | wordline driver width, pfet and nfet alike | 1.26 um | 0.84 to 4.2 um |
-| replica_cells | replica cells on the replica wordline | 8 | 1 to 8 |
+| replica_cells | replica cells on the replica wordline | 3 | 1 to 8 |
 | w_sense | sense inverter width, nfet and pfet alike | 0.42 um | 0.42 to 2.1 um |
 | w_q | Q driver pfet width (its nfet is half as wide, at least 0.42 um) | 0.84 um | 0.84 to 4.2 um |
 | w_header | header width, in fingers of at most 2 um | 30 um | 2 to 40 um |
@@ -83,40 +83,42 @@ ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V so
 
 ## Figures on the schematic
 
-The figures below are from `signoff run signoff/rom16x16.toml` at commit 520d56b, whose netlist is the design of commit 58e2342, on eight cores. Each row is taken at the corner that the specification gives it. signoff ran the pattern bench at tt, ss_hot and ff_cold and the read bench at ss_hot and tt; it did not run the read and leak benches at ff_cold for this design.
+The figures below are from `signoff run signoff/rom16x16.toml` at commit 036e346, on seven cores. Each row is taken at the corner that the specification gives it. The ff_cold column is from `signoff sim signoff/rom16x16.toml read pattern leak wake energy --schematic --corner ff_cold` at the same commit, for reference; the specification holds none of these rows at ff_cold.
 
-| Figure | Corner | Value | The specification's limit |
-|---|---|---|---|
-| access_ns | ss_hot | 2.422 ns | at most 4 ns |
-| access_ns (stretch row) | tt | 1.707 ns | at most 2 ns |
-| wake_ns | ss_hot | 3.031 ns | at most 10 ns |
-| read_pj | tt | 1.877 pJ | at most 2 pJ |
-| read_total_pj (stretch row) | tt | 2.914 pJ | at most 2 pJ, missed |
-| address_pj (printed, no row) | tt | 0.135 pJ | |
-| pd_na | tt | 0.956 nA | at most 10 nA |
-| errors | tt, ss_hot, ff_cold | 0 at each | at most 0 |
+| Figure | Row's corner | Value | The specification's limit | ff_cold, for reference |
+|---|---|---|---|---|
+| access_ns | ss_hot | 2.459 ns | at most 4 ns | 1.287 ns |
+| access_ns (stretch row) | tt | 1.738 ns | at most 2 ns | |
+| wake_ns | ss_hot | 3.119 ns | at most 10 ns | 1.595 ns |
+| read_pj | tt | 1.899 pJ | at most 2 pJ | 2.196 pJ |
+| read_total_pj (stretch row) | tt | 2.936 pJ | at most 2 pJ, missed | 3.451 pJ |
+| address_pj (printed, no row) | tt | 0.135 pJ | | 0.162 pJ |
+| pd_na | tt | 0.956 nA | at most 10 nA | 0.312 nA |
+| errors | tt, ss_hot, ff_cold | 0 at each | at most 0 | 0 |
+
+At ff_cold the supply is 1.98 V, and the read draws 2.196 pJ, over the 2 pJ that the specification holds at tt. The row is met where it is defined, but the figure shows how little room the energy has for the wiring that layout will add.
 
 The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) at each corner. The goal is the mean less four sigma, at least 0 mV.
 
 | Corner | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal) |
 |---|---|---|---|---|---|---|
-| tt | 260.7 | 173.3 | -225.2 | 475.6 | met | -432 mV, missed |
-| ss_hot | 111.2 | 165.3 | -335.5 | 291.6 | met | -550 mV, missed |
-| ff_cold | 247.0 | 190.6 | -266.6 | 521.4 | met | -516 mV, missed |
+| tt | 647.2 | 60.5 | 490.2 | 697.2 | met | 405 mV, met |
+| ss_hot | 571.6 | 97.7 | 302.5 | 665.1 | met | 181 mV, met |
+| ff_cold | 680.0 | 73.1 | 474.5 | 733.3 | met | 388 mV, met |
 
-The mean rows are met, but samples at every corner read a bit wrong at the SAE edge, and the goals are missed. Two things set the margin. The array's drain and source junctions, which the netlist carried from commit 30597f2 on, slow the bitlines, so SAE now fires only 44 to 73 ps after the slowest mux output crosses its threshold without mismatch (the study SAE time against replica cell count, 48 cells). And mismatch moves the sense thresholds and the replica's timing by as much. The plan is to move SAE later through replica_cells and the replica's length once the extracted wiring is known, as a constraint that the sizing engine holds; the margin at the SAE edge also understates what the read can stand (see Checks of the figures). signoff/pending lists the goals as missed with these figures.
+With 8 replica cells on the replica wordline (the design until commit 036e346), the same run at commit 520d56b gave means of 260.7, 111.2 and 247.0 mV with sigmas of 173.3, 165.3 and 190.6 mV, and samples at every corner below 0 mV: SAE fired only 44 to 73 ps after the slowest mux output crossed its threshold, and mismatch moves the replica's timing and the thresholds by as much. Three pull-down cells move SAE 85 to 165 ps past the crossing (the study SAE time against replica cell count) for about 40 ps more access time at ss_hot and 20 fJ more read energy at tt.
 
-The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.365 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
+The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at commit 036e346, at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.410 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
 
-The first periphery, before the energy changes, was run at commit 5502611 with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER`: access 1.499 ns at tt, 2.144 ns at ss_hot and 1.097 ns at ff_cold, no pattern error, and leakage 0.938 nA at tt. The narrowing slowed the read by about 0.28 ns at ss_hot.
+The first periphery, before the energy changes, was run at commit 5502611 with `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner CORNER`: access 1.499 ns at tt, 2.144 ns at ss_hot and 1.097 ns at ff_cold, no pattern error, and leakage 0.938 nA at tt.
 
 ## Checks of the figures
 
-tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 520d56b.
+tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 036e346.
 
-| Check | Result at commit 520d56b |
+| Check | Result at commit 036e346 |
 |---|---|
-| Access time against a sum of stage delays | The read bench gives 1.707 ns and the stage sum 1.694 ns, 1% apart (allowed 30%). |
+| Access time against a sum of stage delays | The read bench gives 1.738 ns and the stage sum 1.725 ns, 1% apart (allowed 30%). |
 | Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 13% lower (allowed 30%). The rest is the always-on part. |
 | Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
 | Energy parts against a hand count of C V squared | Five of the eight parts lie within the allowed 25%, and three do not (below). |
@@ -132,20 +134,20 @@ ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after wo
 
 | Part | Simulated (pJ) | Hand count (pJ) | Difference |
 |---|---|---|---|
-| Q drivers (without the 20 fF loads) | 0.0692 | 0.0803 | -13.8% |
-| bitlines and sense inputs | 0.3438 | 0.3647 | -5.7% |
-| wordline | 0.1147 | 0.0741 | +54.8%, a miss |
-| precharge gate line | 0.1314 | 0.1173 | +12.0% |
-| column select | 0.0386 | 0.0205 | +88.2%, a miss |
-| SAE and latch clocks | 0.0935 | 0.0735 | +27.2%, a miss |
-| sense amplifiers and latches | 0.4761 | 0.3991 | +19.3% |
-| decoder, replica and control | 0.6098 | 0.5321 | +14.6% |
+| Q drivers (without the 20 fF loads) | 0.0696 | 0.0803 | -13.3% |
+| bitlines and sense inputs | 0.3435 | 0.3647 | -5.8% |
+| wordline | 0.1160 | 0.0741 | +56.6%, a miss |
+| precharge gate line | 0.1315 | 0.1173 | +12.1% |
+| column select | 0.0384 | 0.0205 | +87.2%, a miss |
+| SAE and latch clocks | 0.0939 | 0.0735 | +27.8%, a miss |
+| sense amplifiers and latches | 0.4974 | 0.3991 | +24.6%, just within |
+| decoder, replica and control | 0.6087 | 0.5321 | +14.4% |
 
-The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses.
+The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense part rose from +19.3% to +24.6% of the hand count when SAE moved later (commit 036e346), while the count, which takes every net at full swing, stayed the same; it now passes by 0.4%, and no run has isolated what the later SAE added.
 
 ### Margin method against advancing SAE
 
-doc/studies/margin_check.py forces the replica detector's output high from a given time in the read of word 0 at tt without mismatch, which brings SAE, the wordline's fall and the column select's fall forward together, and halves the forcing time until a bit reads wrong. A bit first reads right with SAE at 20.9846 ns; at that edge the bench's margin at SAE is -1065.7 mV, not within 20 mV of zero. The output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, so the read is decided then, and the margin taken when the column select falls is 42.5 to 64.2 mV across the flip. The margin at the SAE edge that the specification defines therefore understates what the read can stand. The case is on signoff/pending as a listed miss and in the design review's table.
+doc/studies/margin_check.py forces the replica detector's output high from a given time in the read of word 0 at tt without mismatch, which brings SAE, the wordline's fall and the column select's fall forward together, and halves the forcing time until a bit reads wrong. At commit 036e346, a bit first reads right with SAE at 20.9846 ns; at that edge the bench's margin at SAE is -1065.7 mV, not within 20 mV of zero. The output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, so the read is decided then, and the margin taken when the column select falls is 45.4 to 66.5 mV across the flip. The margin at the SAE edge that the specification defines therefore understates what the read can stand. The case is on signoff/pending as a listed miss and in the design review's table.
 
 ### The benches on stand-ins
 
@@ -156,5 +158,4 @@ tests/test_benches.py and tests/test_benches_more.py check what each bench measu
 - The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
 - A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
-- The sense margin goals, missed on the schematic (above).
 - The periphery has no layout, so no figure here includes wiring capacitance.

@@ -1,6 +1,6 @@
 # Read energy by part
 
-Written by doc/studies/energy_parts.py at commit 7330f6e, with `python3 doc/studies/energy_parts.py --before 18e66da`.
+Written by doc/studies/energy_parts.py at commit 036e346, with `python3 doc/studies/energy_parts.py --before 18e66da`.
 
 The energy bench (benches/energy.sp) runs at tt on a study view of the schematic in which a 0 V source
 meters the supply of each part (ocaromsizer/rom/energy.py). The figures are for the bench's first read,
@@ -9,18 +9,18 @@ with the idle current taken off. The Q drivers' part leaves out C V squared of t
 
 | Part | Allocation (pJ) | At 18e66da (pJ) | Now (pJ) | Now against allocation |
 |---|---|---|---|---|
-| Q drivers' own load and crossover | 0.10 | 0.127 | 0.069 | -0.031 |
+| Q drivers' own load and crossover | 0.10 | 0.127 | 0.070 | -0.030 |
 | bitlines and sense inputs | 0.25 | 0.266 | 0.344 | +0.094 |
-| wordline | 0.12 | 0.107 | 0.115 | -0.005 |
+| wordline | 0.12 | 0.107 | 0.116 | -0.004 |
 | precharge gate line | 0.12 | 0.157 | 0.131 | +0.011 |
-| column select | 0.06 | 0.037 | 0.039 | -0.021 |
+| column select | 0.06 | 0.037 | 0.038 | -0.022 |
 | SAE and latch clocks | 0.15 | 0.130 | 0.094 | -0.056 |
-| sense amplifiers and latches | 0.18 | 0.828 | 0.476 | +0.296 |
-| decoder, replica and control | 0.20 | 0.813 | 0.610 | +0.410 |
+| sense amplifiers and latches | 0.18 | 0.828 | 0.497 | +0.317 |
+| decoder, replica and control | 0.20 | 0.813 | 0.609 | +0.409 |
 | held back | 0.82 | | | |
-| sum of the parts | 2.00 | 2.466 | 1.877 | |
-| read_pj (the specification's row, at most 2 pJ) | | 2.466 | 1.877 | |
-| read_total_pj (the loads included, stretch row) | | 3.503 | 2.914 | |
+| sum of the parts | 2.00 | 2.466 | 1.899 | |
+| read_pj (the specification's row, at most 2 pJ) | | 2.466 | 1.899 | |
+| read_total_pj (the loads included, stretch row) | | 3.503 | 2.936 | |
 | address change, 1 ns before EN (address_pj) | | 0.161 | 0.135 | |
 
 The sum of the parts differs from read_pj by the charge that the header's own junctions and the VDDI

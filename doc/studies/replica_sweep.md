@@ -1,6 +1,6 @@
 # SAE time against replica cell count
 
-Written by doc/studies/replica_sweep.py at commit 7330f6e, with `python3 doc/studies/replica_sweep.py --workers 1`.
+Written by doc/studies/replica_sweep.py at commit 036e346, with `python3 doc/studies/replica_sweep.py --workers 2`.
 
 Each run reads word 0 (0xFFFF) with the margin bench on the macro's schematic, with the replica column
 drawn with the given number of contacted cells (48 in the design) and the configured pull-down cells on the
@@ -11,15 +11,15 @@ crossed. The margin is the margin bench's figure, without mismatch.
 
 | Corner | Replica cells | SAE (ns) | Slowest crossing (ns) | Lead (ps) | Margin (mV) |
 |---|---|---|---|---|---|
-| tt | 12 | 1.217 | 1.200 | -17 | 272 |
-| tt | 24 | 1.233 | 1.200 | -34 | 484 |
-| tt | 36 | 1.247 | 1.199 | -47 | 577 |
-| tt | 48 | 1.258 | 1.200 | -59 | 637 |
-| ss_hot | 12 | 1.712 | 1.703 | -9 | 93 |
-| ss_hot | 24 | 1.738 | 1.702 | -36 | 323 |
-| ss_hot | 36 | 1.758 | 1.702 | -56 | 457 |
-| ss_hot | 48 | 1.775 | 1.702 | -73 | 535 |
-| ff_cold | 12 | 0.903 | 0.889 | -14 | 293 |
-| ff_cold | 24 | 0.914 | 0.889 | -25 | 525 |
-| ff_cold | 36 | 0.924 | 0.889 | -35 | 614 |
-| ff_cold | 48 | 0.933 | 0.889 | -44 | 688 |
+| tt | 12 | 1.255 | 1.199 | -55 | 627 |
+| tt | 24 | 1.280 | 1.200 | -80 | 689 |
+| tt | 36 | 1.300 | 1.199 | -101 | 712 |
+| tt | 48 | 1.318 | 1.199 | -119 | 728 |
+| ss_hot | 12 | 1.769 | 1.702 | -67 | 509 |
+| ss_hot | 24 | 1.808 | 1.702 | -106 | 620 |
+| ss_hot | 36 | 1.838 | 1.702 | -136 | 660 |
+| ss_hot | 48 | 1.865 | 1.701 | -165 | 687 |
+| ff_cold | 12 | 0.932 | 0.889 | -43 | 679 |
+| ff_cold | 24 | 0.948 | 0.889 | -59 | 736 |
+| ff_cold | 36 | 0.961 | 0.889 | -72 | 757 |
+| ff_cold | 48 | 0.973 | 0.888 | -85 | 771 |
