@@ -20,8 +20,9 @@ views: $(BIN)/ocaromsizer
 
 test: views pytest signoff pending
 
+# Two workers, each test file whole on one of them, so a module's fixtures run once
 pytest: $(BIN)/ocaromsizer
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n 2 --dist loadfile
 
 signoff: views
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/rom16x16.toml
