@@ -56,7 +56,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - One read of a 917-transistor stand-in took 31 s on one core, and the planned benches came to 93 core-minutes of ngspice. With DRC, LVS, PEX, rebuilds and pytest added, CI would run past 60 minutes on two cores.
      - high
      - Each bench reads only what its figure needs (two reads for the margin, one sweep for all thresholds, each word once for the pattern), and the replica fault runs at one corner. The CI budget is kept in the README as runs times measured seconds.
-     - The margin bench reads two words and takes all sixteen thresholds from one sweep in the same run. The README's CI budget gives each bench's runs times its measured seconds, measured on a clean clone on two cores with 16 margin samples at each corner. Planned: the timed whole run on the first extracted macro.
+     - The margin bench reads two words and takes all sixteen thresholds from one sweep in the same run. The README's CI budget gives each bench's runs times its seconds measured on one core, 2783 s for the whole spec check with 16 margin samples at each corner (23 minutes on two cores), and the stage times of a clean-clone run on two cores. pytest runs on two workers to stay within its five minutes. Planned: the timed whole run on the first extracted macro.
    * - R9 Acceptance odds
      - With each of m rows sized to 99%, all 40 runs at both ss and ff pass with probability 0.99 to the power 40m. For m = 2 that is 0.45.
      - medium

@@ -93,24 +93,28 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. The whole run must end within 60 minutes on two cores. The times below were measured on a clean clone of commit 2327c63 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores, with pytest within 5 minutes and `signoff run` within 35. The stage times below were measured on a clean clone of commit 2800332 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | about 14 s (the rest of the whole run) |
-| pytest | 262 tests, 15 of which run ngspice | 106 s |
-| `signoff run signoff/rom16x16.toml` (drc 4 s, lvs 1 s, pex 1 s, spec 107 s, one fault 2 s) | 1 | about 115 s |
-| whole `.ci/run` | 1 | 235 s |
+| virtual environment, package install and build of the 16x16 views | 1 | about 17 s (the rest of the whole run) |
+| pytest, two workers | 296 tests and 3 expected failures | 192 s |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1470 s (spec 1461 s, drc 4 s, lvs 1 s, pex 1 s, fault 3 s) |
+| whole `.ci/run` | 1 | 1679 s |
 
-The spec check runs six ngspice runs of the macro's schematic, two at a time on two cores; each time is from its run folder's file times:
+The spec check runs 56 ngspice runs of the macro's schematic, two at a time on two cores. Each bench below was timed once on one core, as `ngspice -b` on the deck that signoff wrote at commit 036e346 (the same netlist as 2800332), with the kit's models loaded in each run:
 
-| Bench | Runs | Measured |
-|---|---|---|
-| read | 2 (ss_hot, tt) | 31 s and 30 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 26 s, 45 s and 50 s |
-| leak | 1 (tt) | 5 s |
+| Bench | Runs in sign-off | Measured on one core | Runs times seconds |
+|---|---|---|---|
+| read | 2 (ss_hot, tt) | 46 s and 61 s | 108 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 49 s, 51 s and 61 s | 161 s |
+| leak | 1 (tt) | 18 s | 18 s |
+| wake | 1 (ss_hot) | 50 s | 50 s |
+| energy | 1 (tt) | 76 s | 76 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 47 s, 44 s and 57 s (sample 1 of each corner) | 16 x (47 + 44 + 57) = 2370 s |
+| all | 56 | | 2783 s, 23 minutes on two cores |
 
-The heaviest pytest module is tests/test_read_checks.py, which runs the macro at tt.
+The heaviest pytest modules are tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
 
 ## Studies
 
