@@ -5,9 +5,10 @@ from pathlib import Path
 from ocaromsizer.kit import load_kit
 
 from .config import load_config
-from .netlister import array_netlist, macro_netlist, periphery_cells
+from .netlister import array_netlist, column_netlist, macro_netlist, periphery_cells
 from .leafcells import leaf_cells
-from .tiler import Tiler
+from .tiler import ColumnTiler, Tiler
+from .cells.sense import SenseLayout, SenseSlice, sense_bound_sizes
 from .draw import new_layout
 
 
@@ -52,6 +53,37 @@ def build_array(config, kit, folder):
     return gds, spice
 
 
+def build_sense_bounds(config, kit, folder):
+    """The sense slice drawn at the lower bounds, the middle and the upper bounds of its sizes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for label, sizes in sense_bound_sizes().items():
+        name = f"rom_sense_{label}"
+        layout = new_layout()
+        drawn = SenseLayout(kit, name, sizes["w_sense"], sizes["w_q"])
+        drawn.draw(layout)
+        layout.write(str(folder / f"{name}.gds"))
+        circuit = SenseSlice(kit, sizes, name).spice()
+        (folder / f"{name}.spice").write_text(f"* {name}, written by its generator\n{circuit}\n")
+        print(f"  wrote {name}.gds and {name}.spice (w_sense {sizes['w_sense']:g} um, w_q {sizes['w_q']:g} um, "
+              f"{drawn.width / 1000:g} x {drawn.height / 1000:g} um)")
+        written.append(name)
+    return written
+
+
+def build_column(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tiler = ColumnTiler(config, kit)
+    gds = folder / f"{tiler.name}.gds"
+    spice = folder / f"{tiler.name}.spice"
+    tiler.write(gds)
+    spice.write_text(column_netlist(config, kit))
+    print(f"  wrote {gds} and {spice} ({tiler.width / 1000:g} x {tiler.height / 1000:g} um)")
+    return gds, spice
+
+
 def build(config_path, folder, kit_name="sky130"):
     kit = load_kit(kit_name)
     config = load_config(config_path)
@@ -59,4 +91,7 @@ def build(config_path, folder, kit_name="sky130"):
     build_leaf_cells(config, kit, Path(folder) / "cells")
     build_periphery(config, kit, Path(folder) / "cells")
     build_macro(config, kit, Path(folder) / "spice")
-    return build_array(config, kit, Path(folder) / "gds")
+    built = build_array(config, kit, Path(folder) / "gds")
+    build_column(config, kit, Path(folder) / "gds")
+    build_sense_bounds(config, kit, Path(folder) / "gds")
+    return built

@@ -47,6 +47,32 @@ def array_netlist(config, kit):
     return "\n".join(lines)
 
 
+def column_ports(config):
+    return (
+        [f"WL{row}" for row in range(config.rows)]
+        + [f"CS{select}" for select in range(config.mux)]
+        + ["PCHB"]
+        + [f"MO{bit}" for bit in range(config.bits)]
+        + ["SAE", "RST", "CLAMP"]
+        + [f"Q{bit}" for bit in range(config.bits)]
+        + ["VDDI", "VSS"]
+    )
+
+
+def column_netlist(config, kit):
+    name = f"{config.name}_column"
+    sense = SenseSlice(kit, config.sizes)
+    lines = [array_netlist(config, kit)]
+    lines.append(f"* {name}: array, precharge, mux and sense slices of {config.name}, written by the ocaromsizer netlister")
+    lines += [sense.spice(), ""]
+    lines.append(f".subckt {name} {' '.join(column_ports(config))}")
+    lines.append(f"Xarray {' '.join(block_ports(config))} {config.name}_array")
+    for bit in range(config.bits):
+        lines.append(f"Xsense{bit} MO{bit} SAE RST CLAMP Q{bit} VDDI VSS rom_sense")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
 # Contacted cells on the replica bitline for each array row
 REPLICA_LOAD = 12
 

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from .draw import Canvas, new_layout
 from .leafcells import MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
 
@@ -386,3 +388,115 @@ class Tiler:
         for bit in range(plan.bits):
             top.label("met1", f"MO{bit}", plan.column_x(4 * bit) + p.center, 100)
         top.label("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, plan.bar_y + p.track_half)
+
+
+class ColumnTiler:
+    """The array block with a sense slice under every four columns, joined and labelled."""
+
+    def __init__(self, config, kit):
+        from .cells.sense import SenseLayout
+
+        self.config = config
+        self.kit = kit
+        self.array = Tiler(config, kit)
+        self.plan = self.array.plan
+        self.sense = SenseLayout(kit, "rom_sense", config.sizes["w_sense"], config.sizes["w_q"])
+        self.name = f"{config.name}_column"
+
+    @property
+    def array_y(self):
+        return self.sense.height
+
+    @property
+    def width(self):
+        return self.plan.width
+
+    @property
+    def height(self):
+        return self.array_y + self.plan.height
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+    def build(self):
+        layout = self.array.build()
+        slice_cell = self.sense.draw(layout, labels=False)
+        self.top = Canvas(layout, self.kit, self.name)
+        self.top.cell.insert(db.CellInstArray(self.array.top.cell.cell_index(), db.Trans(0, self.array_y)))
+        for bit in range(self.config.bits):
+            self.top.place(slice_cell, self.plan.column_x(4 * bit), 0)
+
+        self._draw_rails()
+        self._join_supplies()
+        self._draw_labels()
+        return layout
+
+    def write(self, path):
+        layout = self.build()
+        layout.write(str(path), db.SaveLayoutOptions())
+        return layout
+
+    def _draw_rails(self):
+        rows, plan = self.sense.rows, self.plan
+
+        # Run the slices' met2 across the straps, and their wells
+        for net, y1, y2 in rows.rails:
+            self.top.box("met2", 0, y1, plan.width, y2)
+        x1 = plan.group_x(0) - 40
+        self.top.box("nwell", x1, rows.a_n_top + 450, plan.width, rows.height)
+        self.top.box("nwell", x1, rows.d_n_top + 450, plan.width, rows.c_p_top + 250)
+
+    def _via(self, x, y):
+        p = self.plan.pitch
+        reach = p.via_half + self.kit.rule("met1.via_enclosure_one")
+        self.top.box("via", x - p.via_half, y - p.via_half, x + p.via_half, y + p.via_half)
+        self.top.box("met1", x - reach, y - reach, x + reach, y + reach)
+
+    def _join_supplies(self):
+        rows, plan, p = self.sense.rows, self.plan, self.plan.pitch
+        s = plan.strap
+        supplies = {}
+        for net, y1, y2 in rows.rails:
+            supplies.setdefault(net, []).append((y1 + y2) // 2 // 5 * 5)
+
+        # VSS: each strap's track down from the mux taps through every VSS region
+        for group in range(plan.groups + 1):
+            cx = plan.group_x(group) + s.tap_center
+            bottom = min(supplies["VSS"]) - p.pad_half
+            self.top.box("met1", cx - p.track_half, bottom, cx + p.track_half, self.array_y + plan.mux_y)
+            for y in supplies["VSS"]:
+                self._via(cx, y)
+
+        # VDDI: from each strap's landing on the output precharge rail down through every VDDI region
+        landing = self.array_y + plan.out_precharge_y + plan.precharge.source_center
+        for group in range(plan.groups):
+            cx = plan.group_x(group) + s.contact_center
+            bottom = min(supplies["VDDI"]) - p.pad_half
+            self.top.box("met1", cx - 130, bottom, cx + 130, landing)
+            for y in supplies["VDDI"]:
+                self._via(cx, y)
+
+    def _draw_labels(self):
+        rows, plan, p = self.sense.rows, self.plan, self.plan.pitch
+        top, base = self.top, self.array_y
+        row = plan.precharge
+        low = base + plan.out_precharge_y
+
+        # The array's ports, again in the top cell
+        top.label("met1", "VDDI", 365, low + row.source_center)
+        top.label("met1", "PCHB", 835, low + row.contact_y)
+        for wordline in range(plan.rows):
+            top.label("met2", f"WL{wordline}", 100, base + plan.wordline_contact_y(wordline))
+        for select in range(4):
+            top.label("met2", f"CS{select}", 100, base + plan.select_y(select))
+        top.label("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, base + plan.bar_y + p.track_half)
+
+        # Sense inputs, outputs and controls
+        for bit in range(plan.bits):
+            x = plan.column_x(4 * bit)
+            top.label("met1", f"MO{bit}", x + p.center, base + 100)
+            top.label("met1", f"Q{bit}", x + 1380, 100)
+        top.label("met2", "SAE", 100, rows.z2_high)
+        top.label("met2", "RST", 100, rows.z2_low)
+        top.label("met2", "CLAMP", 100, rows.z0)
