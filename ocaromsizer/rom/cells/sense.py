@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..draw import Canvas
+from ..draw import Canvas, DrawError
 from .circuit import Circuit
 
 from ..config import SIZE_BOUNDS
@@ -311,6 +311,10 @@ class SenseLayout:
     def __init__(self, kit, name, w_sense, w_q):
         self.kit = kit
         self.name = name
+        for key, value in (("w_sense", w_sense), ("w_q", w_q)):
+            low, high = SIZE_BOUNDS[key]
+            if type(value) not in (int, float) or not low <= value <= high or round(value * 1000) % 5:
+                raise DrawError(f"{name}: {key} = {value!r} um is not on the 5 nm grid within {low:g} to {high:g} um")
         self.rows = SliceRows(round(w_sense * 1000), round(w_q * 1000))
 
     @property
