@@ -1,0 +1,107 @@
+"""Study: drc and lvs of the sense slice over its size bounds"""
+
+import json
+import subprocess
+import sys
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+root = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(root))
+
+from array_sizes import CORNERS
+from ocaromsizer.kit import load_kit
+from ocaromsizer.rom.cells.sense import SenseLayout, SenseSlice
+from ocaromsizer.rom.config import SIZE_BOUNDS
+from ocaromsizer.rom.draw import new_layout
+
+SEED = 5
+DRAWS = 12
+
+# Bounds, one grid step inside them, the middle, and odd steps that split the Q pfet unevenly
+GRID_SENSE = (0.42, 0.425, 0.845, 1.26, 1.675, 2.095, 2.1)
+GRID_Q = (0.84, 0.845, 1.265, 2.52, 3.365, 4.195, 4.2)
+
+
+def drawn_sizes():
+    sizes = [(w_sense, w_q) for w_sense, w_q in product(GRID_SENSE, GRID_Q)]
+
+    # Draw more sizes on the 5 nm grid, uniform within the bounds
+    generator = np.random.default_rng(SEED)
+    for _ in range(DRAWS):
+        pick = []
+        for key in ("w_sense", "w_q"):
+            low, high = (round(value * 200) for value in SIZE_BOUNDS[key])
+            pick.append(int(generator.integers(low, high + 1)) / 200)
+        sizes.append(tuple(pick))
+    return sizes
+
+
+def main():
+    folder = root / "build" / "sense_sizes"
+    (folder / "signoff").mkdir(parents=True, exist_ok=True)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    kit = load_kit()
+
+    # Draw each size as a cell of its own
+    rows = []
+    config_text = [CORNERS]
+    for index, (w_sense, w_q) in enumerate(drawn_sizes()):
+        name = f"rom_sense_{index:02d}"
+        sizes = {"w_sense": w_sense, "w_q": w_q}
+        layout = new_layout()
+        drawn = SenseLayout(kit, name, w_sense, w_q)
+        drawn.draw(layout)
+        layout.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "gds" / f"{name}.spice").write_text(SenseSlice(kit, sizes, name).spice() + "\n")
+        rows.append((name, w_sense, w_q, drawn.height / 1000))
+        config_text.append(
+            f'[[cell]]\nname = "{name}"\nlayout = "gds/{name}.gds"\nschematic = "gds/{name}.spice"\n'
+        )
+    (folder / "signoff" / "sizes.toml").write_text("\n".join(config_text))
+    print(f"drew {len(rows)} slices")
+
+    # Run drc and lvs in a project of its own
+    command = ["signoff", "run", "signoff/sizes.toml", "--only", "drc,lvs"]
+    print("running", " ".join(command), "in build/sense_sizes")
+    run = subprocess.run(command, cwd=folder, text=True, capture_output=True)
+    print(run.stdout[-3000:])
+    report = json.loads((folder / "build" / "signoff" / "sizes" / "report.json").read_text())
+    status = {
+        (check, item["name"]): item["status"]
+        for check in ("drc", "lvs")
+        for item in report["checks"][check]["items"]
+    }
+
+    # Write the report
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, text=True,
+                            capture_output=True).stdout.strip()
+    passed = sum(value == "pass" for value in status.values())
+    lines = [
+        "# Sense slice over its size bounds",
+        "",
+        f"Written by `python doc/studies/sense_sizes.py` at commit {commit}, with signoff {report['version']}.",
+        "The script draws the sense slice at every pair of a grid of w_sense and w_q (the bounds, one 5 nm",
+        "step inside them, the middle, and steps that split the Q driver's pfet into unequal fingers), and at",
+        f"{DRAWS} pairs drawn uniformly on the 5 nm grid within the bounds (numpy seed {SEED}). Each is a cell",
+        "of a sign-off configuration of its own in build/sense_sizes, run with `signoff run signoff/sizes.toml",
+        "--only drc,lvs`. Every slice is 2.76 um wide.",
+        "",
+        f"{passed} of {2 * len(rows)} checks passed.",
+        "",
+        "| Cell | w_sense (um) | w_q (um) | Height (um) | drc | lvs |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, w_sense, w_q, height in rows:
+        lines.append(f"| {name} | {w_sense:g} | {w_q:g} | {height:g} | "
+                     f"{status.get(('drc', name), 'not run')} | {status.get(('lvs', name), 'not run')} |")
+    report_path = root / "doc" / "studies" / "sense_sizes.md"
+    report_path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {report_path.relative_to(root)}")
+    return 0 if passed == 2 * len(rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
