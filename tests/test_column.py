@@ -140,3 +140,17 @@ def test_column_slices_carry_no_labels(kit):
     layout = tiler.build()
     cell = layout.cell("rom_sense")
     assert all(cell.shapes(layout.layer(number, 5)).is_empty() for number in (68, 69))
+
+
+@pytest.mark.parametrize("words,bits", [(8, 8), (16, 32), (64, 16)])
+def test_column_block_at_other_sizes(kit, words, bits):
+    config = config_for(words, bits)
+    tiler = ColumnTiler(config, kit)
+    layout = tiler.build()
+    top = tiler.top.cell
+    box = top.bbox()
+    print(f"{tiler.name}: {tiler.width / 1000:g} x {tiler.height / 1000:g} um")
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, tiler.width, tiler.height)
+    labels = {shape.text.string for number in (68, 69) for shape in top.shapes(layout.layer(number, 5)).each()}
+    assert labels == set(column_ports(config))
+    assert sum(1 for inst in top.each_inst() if inst.cell.name == "rom_sense") == bits
