@@ -1,0 +1,104 @@
+"""Stand-ins for rom16x16_column made of sources, for the column margin and energy benches"""
+
+PORTS = " ".join([f"WL{row}" for row in range(4)] + [f"CS{select}" for select in range(4)] + ["PCHB"]
+                 + [f"MO{bit}" for bit in range(16)] + ["SAE", "RST", "CLAMP"]
+                 + [f"Q{bit}" for bit in range(16)] + ["VDDI", "VSS"])
+
+# Reads of the energy bench: the macro's EN edges, and the end of the second window
+ENERGY_READS = (30, 40)
+ENERGY_END = 49
+
+# Stretch after EN in which the bench holds each driven line of a read at VDD, at tt
+HIGH = (1.42, 1.56)
+
+# Width of the stand-in sense step, in volts
+STEP = 1e-3
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+def fraction(value):
+    return f"{{{value:g}*vdd}}"
+
+
+def column_stub(inner, rises=None, falls=None, cells=()):
+    """The block with its inner elements; each Q in rises steps to VDD at its time in ns and
+    back to 0 at its time in falls, over 50 ps, and is held at 0 otherwise."""
+    rises, falls = rises or {}, falls or {}
+    lines = [f".subckt rom16x16_column {PORTS}"]
+    for bit in range(16):
+        steps = ([(rises[bit], 1)] if bit in rises else []) + ([(falls[bit], 0)] if bit in falls else [])
+        points = [(0, 0)]
+        for time, level in sorted(steps):
+            points += [(time, fraction(1 - level)), (time + 0.05, fraction(level))]
+        lines.append(f"Vq{bit} Q{bit} VSS {pwl(points)}")
+    lines += inner + [".ends"] + list(cells)
+    return "\n".join(lines) + "\n"
+
+
+def energy_stub(charges, sources=((0, 0, 0, 0), (0, 0, 0, 0)), idle=20e-6, rising=range(16), late=(),
+                undriven=()):
+    """VDDI draws idle plus a pulse of charges[i] pC after each read's EN; each read draws
+    sources[i] pC from the selected wordline, column select, PCHB and SAE (in that order)
+    while the bench holds them at VDD, and gives it back where the charge is negative; the Q bits in rising rise in the first read and fall in
+    the second; the mux outputs dip in each read, and each (net, window end in ns, fraction of
+    VDD) in late holds that net at that fraction at that window's end; the mux outputs in
+    undriven are left to the bench."""
+    rises = {bit: ENERGY_READS[0] + 2.5 for bit in rising}
+    falls = {bit: ENERGY_READS[1] + 2.5 for bit in rising}
+
+    # Draw idle, plus each read's charge over 1 ns
+    points = [(0, idle)]
+    for read, charge in zip(ENERGY_READS, charges):
+        peak = idle + charge * 1e-3
+        points += [(read + 2.5, idle), (read + 2.6, peak), (read + 3.5, peak), (read + 3.6, idle)]
+    inner = [f"Iread VDDI VSS {pwl(points)}"]
+
+    # Draw from the lines that each read raises: word 0, then word 15
+    start, stop = HIGH
+    lines = {"WL": [f"WL{row}" for row in range(4)], "CS": [f"CS{select}" for select in range(4)],
+             "PCHB": ["PCHB"], "SAE": ["SAE"]}
+    selected = ({"WL0", "CS0", "PCHB", "SAE"}, {"WL3", "CS3", "PCHB", "SAE"})
+    for group, nets in enumerate(lines.values()):
+        for net in nets:
+            points = [(0, 0)]
+            for read, taken, raised in zip(ENERGY_READS, sources, selected):
+                current = taken[group] * 1e-3 / (stop - start - 0.01) if net in raised else 0
+                points += [(read + start, 0), (read + start + 0.01, current), (read + stop - 0.01, current),
+                           (read + stop, 0)]
+            inner.append(f"I{net.lower()} {net} VSS {pwl(points)}")
+
+    # Dip the mux outputs in each read and restore them
+    for net in [f"MO{bit}" for bit in range(16)]:
+        if net in undriven:
+            continue
+        points = [(0, 0), (1, fraction(1))]
+        for read in ENERGY_READS:
+            end = read + 9
+            level = next((held for name, time, held in late if (name, time) == (net, end)), 1)
+            points += [(read + 1.2, fraction(1)), (read + 1.7, fraction(0.2)), (read + 2.5, fraction(0.2)),
+                       (read + 3.5, fraction(level))]
+            if level != 1 and end < ENERGY_END:
+                points += [(end + 0.2, fraction(level)), (end + 0.4, fraction(1))]
+        inner.append(f"V{net.lower()} {net} VSS {pwl(points)}")
+    return column_stub(inner, rises, falls)
+
+
+def margin_stub(ratios, falling, steady, missing=()):
+    """Each slice's SN steps from VDDI to 0 as MO passes ratios[b] times VDDI; MO<b> is at
+    falling[b] volts at the bench's first SAE edge and steady[b] at the second. MO is driven
+    through 1 Mohm so that the bench's 1 ohm sweep wins. The slices in missing are left out."""
+    inner = []
+    for bit in range(16):
+        points = [(0, 0), (1, fraction(1)), (20.5, fraction(1)), (21, falling[bit]), (22.5, falling[bit]),
+                  (23.5, fraction(1)), (30.5, fraction(1)), (31, steady[bit])]
+        inner += [f"Vmo{bit} mo{bit}_drive VSS {pwl(points)}", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
+        if bit not in missing:
+            inner.append(f"Xsense{bit} MO{bit} VDDI VSS rom_sense_stub ratio={ratios[bit]:g}")
+
+    sense = [".subckt rom_sense_stub MO VDDI VSS ratio=0.5",
+             f"Bsn SN VSS V = v(VDDI)*0.5*(1 - tanh((v(MO) - {{ratio}}*v(VDDI))/{STEP:g}))",
+             ".ends"]
+    return column_stub(inner, cells=sense)
