@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps) and writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The periphery has no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
+This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The decoder, replica, control and header have no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
 
 ## Tools you need
 
@@ -30,6 +30,8 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 |---|---|
 | build/gds/rom16x16_array.gds | layout of the array block, drawn by the tiler |
 | build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
+| build/gds/rom16x16_column.gds, build/gds/rom16x16_column.spice | the column block (array block and sixteen sense slices), drawn by the tiler and written by the netlister |
+| build/gds/rom_sense_min.gds, _mid, _max (and .spice) | the sense slice drawn at the lower bounds, the middle and the upper bounds of w_sense and w_q |
 | build/spice/rom16x16.spice | the macro's schematic: the array block and the periphery, written by the netlister |
 | build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS yet) |
 
@@ -77,13 +79,32 @@ Below the array lie the bitline precharge row, the 4:1 mux and the mux output pr
 | VDDI | metal1, left edge | switched supply of the precharge rows |
 | VSS | metal1, top edge | ground, sources and substrate |
 
+## The column block
+
+`rom16x16_column` is the array block with a sense slice under every four columns. Each slice holds the single-ended sense amplifier (an inverter whose own threshold decides the read), the output latch with its SAE-gated write stack and its reset, the Q driver and the Q clamp. The slice is 2.76 um wide, the pitch of four columns, and carries its own well and substrate taps, so it passes drc and lvs on its own. Its devices are drawn with vertical poly in four rows (sense, latch write, latch, Q driver), so w_sense and w_q change only the heights of the rows, and every size within the bounds is drawn with the same x positions. The Q driver's pfet is drawn as two fingers and the SAE foot as two, which lvs merges with the single devices of the schematic.
+
+Inside a slice, local wiring is on li, the signals that pass between rows run on metal1, and the supplies and the controls run across the slice on metal2. The two VDDI regions and the three VSS regions of a slice are joined by metal3 straps. In the column block the metal2 rails continue across the strap columns, and each strap column joins them to the array's supplies: its VSS track runs down from the mux's taps, and a VDDI track runs down from the output precharge row's VDDI landing.
+
+| Port | Layer | Function |
+|---|---|---|
+| WL0 to WL3, CS0 to CS3, PCHB, VDDI, VSS | as in the array block | |
+| MO0 to MO15 | metal1 | sense inputs, labelled so that a bench can probe them |
+| SAE | metal2, left edge | sense enable, writes the output latches |
+| RST | metal2, left edge | clears the output latches |
+| CLAMP | metal2, left edge | holds every Q low |
+| Q0 to Q15 | metal1, bottom edge | read data |
+
+The block is 49.78 um by 19.375 um, 964.49 um2 in signoff's figure, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 10.18 um high at the design's sizes, 506.8 um2, and 16.48 um at the upper bounds. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
+
 ## Tests and sign-off
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
 
+For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files.
+
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array` and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, the margin with 16 mismatch samples at each; their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
