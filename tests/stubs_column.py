@@ -1,5 +1,7 @@
 """Stand-ins for rom16x16_column made of sources, for the column margin and energy benches"""
 
+from stubs_more import fraction, pwl
+
 PORTS = " ".join([f"WL{row}" for row in range(4)] + [f"CS{select}" for select in range(4)] + ["PCHB"]
                  + [f"MO{bit}" for bit in range(16)] + ["SAE", "RST", "CLAMP"]
                  + [f"Q{bit}" for bit in range(16)] + ["VDDI", "VSS"])
@@ -13,14 +15,6 @@ HIGH = (1.42, 1.56)
 
 # Width of the stand-in sense step, in volts
 STEP = 1e-3
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
-
-
-def fraction(value):
-    return f"{{{value:g}*vdd}}"
 
 
 def column_stub(inner, rises=None, falls=None, cells=()):

@@ -1,13 +1,11 @@
 """What the column margin and energy benches measure, on stand-ins of known behaviour"""
 
-from pathlib import Path
-
 import pytest
 
-from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, figures, run
+from ocaromsizer.spice.runner import CORNERS, SpiceError, figures
 from stubs_column import energy_stub, margin_stub
+from test_benches_more import report, run_on_stub
 
-ROOT = Path(__file__).resolve().parent.parent
 TT = CORNERS["tt"]
 
 # Energy of one 20 fF load charged from VDDI, in pJ
@@ -18,23 +16,8 @@ SOURCES = ["wl_pj", "cs_pj", "pchb_pj", "sae_pj"]
 MARGIN = ["sense_margin_mv"]
 
 
-def bench(name):
-    return (ROOT / "benches" / f"{name}.sp").read_text()
-
-
-def run_on_stub(tmp_path, name, stub, expect):
-    path = tmp_path / "stub.spice"
-    path.write_text(stub)
-    return run(compose(bench(name), TT, [path]), tmp_path / name, expect)
-
-
 def printed(tmp_path, name):
     return figures((tmp_path / name / "run.log").read_text())
-
-
-def report(values, expected):
-    for name, value in expected.items():
-        print(f"  {name} = {values[name]:.4f}, expected {value:.4f}")
 
 
 # Energy: the stand-in's currents are piecewise linear, the bench's sources are flat while they

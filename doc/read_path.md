@@ -153,9 +153,26 @@ doc/studies/margin_check.py forces the replica detector's output high from a giv
 
 tests/test_benches.py and tests/test_benches_more.py check what each bench measures on stand-ins of known behaviour made of sources. The read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches. The pattern bench must count no error on the image and exactly the expected count with two bits exchanged. The leak bench must read a 1.8 GOhm load as 1.0 nA. The wake bench must report the last Q to rise, time a Q that glitches low from its last rise, and print nothing when VDDI is not below 0.1 V at the release, when a Q ends low or never rises. The energy bench must read a known charge above the idle current times the supply, take the worse read whichever of the two it is, take off C V squared only for the loads that rise, and print nothing when a mux output or the replica bitline is not restored. The margin bench must take the least bit whether it lies in the read of word 0 or of word 15, take the thresholds at the held VDDI, and fail when a slice never switches in the sweep or the second SAE edge is missing.
 
+## The column block after extraction
+
+The column block `rom16x16_column` (the array block and the sixteen sense slices) is laid out and extracted, and its own benches (benches/column_margin.sp and benches/column_energy.sp) drive its wordlines, column selects, precharge, SAE, RST and CLAMP from sources timed as the macro's schematic times them at each corner. The study Column block after extraction ran both benches on the block's schematic and on its extracted netlist at commit 7ff71a2. Its figures are the column's part of the read only, with no decoder, replica or control.
+
+| Figure | tt, schematic | tt, extracted | ss_hot, extracted | ff_cold, extracted |
+|---|---|---|---|---|
+| margin mean of 16 samples (mV) | 737.5 | 668.1 | 624.3 | 528.8 |
+| margin sigma (mV) | 21.6 | 25.9 | 28.9 | 88.7 |
+| margin mean less 4 sigma (mV) | 651.2 | 564.4 | 508.6 | 173.8 |
+| energy from VDDI, less the loads (pJ) | 0.993 | 1.400 | 1.207 | 1.610 |
+| wordline, charge delivered times VDD (pJ) | 0.123 | 0.167 | 0.132 | 0.209 |
+| column select (pJ) | 0.038 | 0.100 | 0.079 | 0.123 |
+| precharge gate line (pJ) | 0.120 | 0.242 | 0.196 | 0.296 |
+| SAE (pJ) | 0.058 | 0.118 | 0.094 | 0.143 |
+
+Extraction adds 0.407 pJ from VDDI at tt and 0.287 pJ on the four driven lines, 0.694 pJ in all. The macro's read_pj on the schematic is 1.899 pJ, and the two add up to 2.59 pJ before the periphery's own wiring is counted, past the specification's 2 pJ. For each driven line, C V squared of the extracted wiring of the line that switches agrees with the simulated rise to within 15%. The margin stays far above 50 mV, but at ff_cold its spread grows fourfold, because SAE fires at the schematic's time while the extracted mux outputs fall more slowly; in the macro the replica gains wiring too.
+
 ## Not yet shown
 
 - The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
 - A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
-- The periphery has no layout, so no figure here includes wiring capacitance.
+- The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures above do.
