@@ -168,7 +168,7 @@ The column block `rom16x16_column` (the array block and the sixteen sense slices
 | precharge gate line (pJ) | 0.120 | 0.242 | 0.196 | 0.296 |
 | SAE (pJ) | 0.058 | 0.118 | 0.094 | 0.143 |
 
-Extraction adds 0.407 pJ from VDDI at tt and 0.287 pJ on the four driven lines, 0.694 pJ in all. The macro's read_pj on the schematic is 1.899 pJ, and the two add up to 2.59 pJ before the periphery's own wiring is counted, past the specification's 2 pJ. For each driven line, C V squared of the extracted wiring of the line that switches agrees with the simulated rise to within 15%. The margin stays far above 50 mV, but at ff_cold its spread grows fourfold, because SAE fires at the schematic's time while the extracted mux outputs fall more slowly; in the macro the replica gains wiring too.
+Extraction adds 0.407 pJ from VDDI at tt and 0.287 pJ on the four driven lines, 0.694 pJ in all. The macro's read_pj on the schematic is 1.899 pJ, and the two add up to 2.59 pJ before the periphery's own wiring is counted, past the specification's 2 pJ. For each driven line, C V squared of the extracted wiring of the line that switches agrees with the simulated rise to within 15%. The margin stays far above 50 mV, but at ff_cold its sigma grows fourfold. In this bench SAE fires at the schematic's time while each extracted mux output carries 1.95 fF of wiring, and in the macro the replica would gain wiring too; the runs did not separate the causes of the spread.
 
 ## Not yet shown
 
