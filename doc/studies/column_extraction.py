@@ -19,6 +19,17 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 VDD = {"tt": 1.8, "ss_hot": 1.62, "ff_cold": 1.98}
 MOVED = 0.10
 
+# The macro's schematic figures at commit 036e346: margins from Read path of the ROM macro, Figures on the
+# schematic, and the parts of the read at tt from the study Read energy by part
+MACRO_MARGIN = {"tt": (647.2, 60.5), "ss_hot": (571.6, 97.7), "ff_cold": (680.0, 73.1)}
+MACRO_PARTS = (
+    ("column_read_energy", "Q drivers, bitlines and sense inputs, sense amplifiers and latches", 0.070 + 0.344 + 0.497),
+    ("column_wordline_energy", "wordline", 0.116),
+    ("column_select_energy", "column select", 0.038),
+    ("column_precharge_gate_energy", "precharge gate line", 0.131),
+    ("column_sae_energy", "SAE and latch clocks", 0.094),
+)
+
 # The nets whose capacitance each row's figure depends on, and for a driven line how many of its nets switch
 SENSED = ("mux outputs (sense inputs)", "bitlines", "sense nodes")
 ROWS = {
@@ -117,6 +128,26 @@ def main():
         "The margin bench fires SAE from a source at the time that the macro's schematic fires it, so the",
         "replica, which in the macro would gain wiring too, does not track the slower extracted mux outputs here.",
     ]
+
+    # Against the macro's schematic figures
+    lines += [
+        "",
+        "## Against the macro's schematic figures",
+        "",
+        "The macro's figures below are from its schematic at commit 036e346 (Read path of the ROM macro, Figures",
+        "on the schematic, and the study Read energy by part). The macro's VDDI droops during a read and its",
+        "SAE comes from the replica, so the column block's own schematic figures differ from them too.",
+        "",
+        "| Figure | Corner | Macro, schematic | Column block, schematic | Column block, extracted |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, (mean, sigma) in MACRO_MARGIN.items():
+        lines.append(f"| margin mean (mV) | {corner} | {mean:.1f} | {schematic[f'column_sense_margin_mean_{corner}', corner]:.1f}"
+                     f" | {extracted[f'column_sense_margin_mean_{corner}', corner]:.1f} |")
+        lines.append(f"| margin sigma (mV) | {corner} | {sigma:.1f} | {schematic[f'column_sense_margin_sigma_{corner}', corner]:.1f}"
+                     f" | {extracted[f'column_sense_margin_sigma_{corner}', corner]:.1f} |")
+    for row, part, value in MACRO_PARTS:
+        lines.append(f"| {part} (pJ) | tt | {value:.3f} | {schematic[row, 'tt']:.3f} | {extracted[row, 'tt']:.3f} |")
 
     # Wiring by group of nets
     lines += [

@@ -20,7 +20,7 @@ from ocaromsizer.rom.draw import new_layout
 SEED = 5
 DRAWS = 12
 
-# Bounds, one grid step inside them, the middle, and odd steps that split the Q pfet unevenly
+# Bounds, one grid step inside them, the middle, points between, and odd steps that split the Q pfet unevenly
 GRID_SENSE = (0.42, 0.425, 0.845, 1.26, 1.675, 2.095, 2.1)
 GRID_Q = (0.84, 0.845, 1.265, 2.52, 3.365, 4.195, 4.2)
 
@@ -84,7 +84,8 @@ def main():
         "",
         f"Written by `python doc/studies/sense_sizes.py` at commit {commit}, with signoff {report['version']}.",
         "The script draws the sense slice at every pair of a grid of w_sense and w_q (the bounds, one 5 nm",
-        "step inside them, the middle, and steps that split the Q driver's pfet into unequal fingers), and at",
+        "step inside them, the middle, points between, and odd steps that split the Q driver's pfet into",
+        "unequal fingers), and at",
         f"{DRAWS} pairs drawn uniformly on the 5 nm grid within the bounds (numpy seed {SEED}). Each is a cell",
         "of a sign-off configuration of its own in build/sense_sizes, run with `signoff run signoff/sizes.toml",
         "--only drc,lvs`. Every slice is 2.76 um wide.",
