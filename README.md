@@ -94,7 +94,7 @@ Inside a slice, local wiring is on li, the signals that pass between rows run on
 | CLAMP | metal2, left edge | holds every Q low |
 | Q0 to Q15 | metal1, bottom edge | read data |
 
-The block is 49.78 um by 19.375 um, 964.49 um2 in signoff's figure, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 10.18 um high at the design's sizes, 506.8 um2, and 16.48 um at the upper bounds. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
+The block is 49.78 um by 19.375 um, 964.49 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 6bc52af, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 10.18 um high at the design's sizes, 506.8 um2, and 16.48 um at the upper bounds. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
 
 ## Tests and sign-off
 
@@ -114,16 +114,16 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores, with pytest within 5 minutes and `signoff run` within 35. The stage times below were measured on a clean clone of commit 2800332 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores, with pytest within 5 minutes and `signoff run` within 35. The stage times below were measured on a clean clone of commit 9791fc3 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | about 17 s (the rest of the whole run) |
-| pytest, two workers | 296 tests and 3 expected failures | 192 s |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1470 s (spec 1461 s, drc 4 s, lvs 1 s, pex 1 s, fault 3 s) |
-| whole `.ci/run` | 1 | 1679 s |
+| virtual environment, package install and build of the 16x16 views | 1 | about 26 s (the rest of the whole run) |
+| pytest, two workers | 351 tests and 3 expected failures | 263 s |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1943 s (spec 1939 s, drc 8 s, lvs 6 s, pex 6 s, fault 4 s) |
+| whole `.ci/run` | 1 | 2232 s |
 
-The spec check runs 56 ngspice runs of the macro's schematic, two at a time on two cores. Each bench below was timed once on one core, as `ngspice -b` on the deck that signoff wrote at commit 036e346 (the same netlist as 2800332), with the kit's models loaded in each run:
+The spec check runs 56 ngspice runs of the macro's schematic and 51 of the column block's extracted netlist, two at a time on two cores. Each bench below was timed once on one core, as `ngspice -b` on the deck that signoff wrote at commit 036e346 (the same netlist as 2800332), with the kit's models loaded in each run:
 
 | Bench | Runs in sign-off | Measured on one core | Runs times seconds |
 |---|---|---|---|
@@ -133,11 +133,17 @@ The spec check runs 56 ngspice runs of the macro's schematic, two at a time on t
 | wake | 1 (ss_hot) | 50 s | 50 s |
 | energy | 1 (tt) | 76 s | 76 s |
 | margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 47 s, 44 s and 57 s (sample 1 of each corner) | 16 x (47 + 44 + 57) = 2370 s |
-| all | 56 | | 2783 s, 23 minutes on two cores |
+| column_margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold), extracted | 24 s, 21 s and 20 s (sample 1 of each corner) | 16 x (24 + 21 + 20) = 1040 s |
+| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 28 s, 26 s and 31 s | 85 s |
+| all | 107 | | 3908 s, 33 minutes on two cores |
+
+The column benches were timed the same way on the decks of `signoff run` at commit 6bc52af.
 
 The heaviest pytest modules are tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
 
 ## Studies
+
+doc/studies/sense_sizes.py draws the sense slice at 61 pairs of w_sense and w_q within their bounds and runs drc and lvs on each in a configuration of its own under build/sense_sizes. doc/studies/column_extraction.py runs the column block's benches on its schematic and on its extracted netlist at the three corners, and names the nets that carry the added capacitance. Both run outside CI and name the commit that made their reports.
 
 doc/studies/array_sizes.py builds the array block at all twelve sizes, and the 16x16 block also with no bit and with every bit programmed, and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took about 30 s on two cores.
 
