@@ -155,7 +155,7 @@ tests/test_benches.py and tests/test_benches_more.py check what each bench measu
 
 ## The column block after extraction
 
-The column block `rom16x16_column` (the array block and the sixteen sense slices) is laid out and extracted, and its own benches (benches/column_margin.sp and benches/column_energy.sp) drive its wordlines, column selects, precharge, SAE, RST and CLAMP from sources timed as the macro's schematic times them at each corner. The study Column block after extraction ran both benches on the block's schematic and on its extracted netlist at commit 7ff71a2. Its figures are the column's part of the read only, with no decoder, replica or control.
+The column block `rom16x16_column` (the array block and the sixteen sense slices) is laid out and extracted, and its own benches (benches/column_margin.sp and benches/column_energy.sp) drive its wordlines, column selects, precharge, SAE, RST and CLAMP from sources timed as the macro's schematic times them at each corner. The study Column block after extraction ran both benches on the block's schematic and on its extracted netlist at commit ad7be42. Its figures are the column's part of the read only, with no decoder, replica or control.
 
 | Figure | tt, schematic | tt, extracted | ss_hot, extracted | ff_cold, extracted |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Column block after extraction
 
-Written by `python doc/studies/column_extraction.py` at commit 7ff71a2, with signoff 1.6c.
+Written by `python doc/studies/column_extraction.py` at commit ad7be42, with signoff 1.6c.
 The script runs `signoff sim signoff/rom16x16.toml column_margin column_energy` on the schematic (`--schematic`) and on the
 extracted netlist of rom16x16_column, at the three corners, with 16 mismatch samples for the margin. The benches
 drive the wordlines, column selects, precharge, SAE, RST and CLAMP from sources timed as the macro's
@@ -38,6 +38,26 @@ schematic times them at each corner, so the decoder, replica and control are not
 
 The margin bench fires SAE from a source at the time that the macro's schematic fires it, so the
 replica, which in the macro would gain wiring too, does not track the slower extracted mux outputs here.
+
+## Against the macro's schematic figures
+
+The macro's figures below are from its schematic at commit 036e346 (Read path of the ROM macro, Figures
+on the schematic, and the study Read energy by part). The macro's VDDI droops during a read and its
+SAE comes from the replica, so the column block's own schematic figures differ from them too.
+
+| Figure | Corner | Macro, schematic | Column block, schematic | Column block, extracted |
+|---|---|---|---|---|
+| margin mean (mV) | tt | 647.2 | 737.5 | 668.1 |
+| margin sigma (mV) | tt | 60.5 | 21.6 | 25.9 |
+| margin mean (mV) | ss_hot | 571.6 | 707.6 | 624.3 |
+| margin sigma (mV) | ss_hot | 97.7 | 20.6 | 28.9 |
+| margin mean (mV) | ff_cold | 680.0 | 767.9 | 528.8 |
+| margin sigma (mV) | ff_cold | 73.1 | 22.3 | 88.7 |
+| Q drivers, bitlines and sense inputs, sense amplifiers and latches (pJ) | tt | 0.911 | 0.993 | 1.400 |
+| wordline (pJ) | tt | 0.116 | 0.123 | 0.167 |
+| column select (pJ) | tt | 0.038 | 0.038 | 0.100 |
+| precharge gate line (pJ) | tt | 0.131 | 0.120 | 0.242 |
+| SAE and latch clocks (pJ) | tt | 0.094 | 0.058 | 0.118 |
 
 The extracted netlist holds 382.0 fF of wiring capacitance, which equals signoff's figure
 rom16x16_column.wiring_fF (382.0 fF). A capacitor between two nets counts on both in the table below,

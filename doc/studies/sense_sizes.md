@@ -1,8 +1,9 @@
 # Sense slice over its size bounds
 
-Written by `python doc/studies/sense_sizes.py` at commit cebce97, with signoff 1.6c.
+Written by `python doc/studies/sense_sizes.py` at commit ad7be42, with signoff 1.6c.
 The script draws the sense slice at every pair of a grid of w_sense and w_q (the bounds, one 5 nm
-step inside them, the middle, and steps that split the Q driver's pfet into unequal fingers), and at
+step inside them, the middle, points between, and odd steps that split the Q driver's pfet into
+unequal fingers), and at
 12 pairs drawn uniformly on the 5 nm grid within the bounds (numpy seed 5). Each is a cell
 of a sign-off configuration of its own in build/sense_sizes, run with `signoff run signoff/sizes.toml
 --only drc,lvs`. Every slice is 2.76 um wide.
