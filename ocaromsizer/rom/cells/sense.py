@@ -233,7 +233,6 @@ class SliceCanvas:
         """Diffusion of devices side by side, aligned on the anchor edge; returns each node's span."""
         lengths = lengths or [150] * len(gates)
         sign = 1 if up else -1
-        spans = []
         for index, width in enumerate(widths):
             if index == 0:
                 left = nodes[0] - 145
@@ -251,9 +250,9 @@ class SliceCanvas:
             self.box("diff", left, min(anchor, far), right, max(anchor, far))
 
         # Node heights: the narrower neighbour sets where contacts fit
-        for index, node in enumerate(nodes):
-            neighbours = [widths[gate] for gate in (index - 1, index) if 0 <= gate < len(gates)]
-            height = min(neighbours)
+        spans = []
+        for index in range(len(nodes)):
+            height = min(widths[gate] for gate in (index - 1, index) if 0 <= gate < len(gates))
             far = anchor + sign * height
             spans.append((min(anchor, far), max(anchor, far)))
         return spans
@@ -345,7 +344,6 @@ class SenseLayout:
         nodes, gates = NODES[:4], GATES[:3]
         n_spans = draw.strip(nodes, gates, rows.d_n_widths, n_top, up=False)
         p_spans = draw.strip(nodes, gates, rows.d_p_widths, p_bottom, up=True)
-        n_far = n_top - max(rows.d_n_widths)
         p_far = p_bottom + max(rows.d_p_widths)
 
         # Contact every node; QB and Q cross the gap
@@ -378,7 +376,6 @@ class SenseLayout:
             draw.stack(nodes[index], n_contacts[index][-1], "met2")
             draw.stack(nodes[index], p_contacts[index][0], "met2")
         draw.tap(2445, n_top - TAP_HALF[1])
-        self.d_spans = (n_far, p_far)
 
     # Row C: latch, p below n
     def _row_c(self, draw, rows):
