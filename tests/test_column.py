@@ -12,6 +12,7 @@ from ocaromsizer.rom.config import config_for
 from ocaromsizer.rom.draw import DrawError, new_layout
 from ocaromsizer.rom.netlister import column_netlist, column_ports
 from ocaromsizer.rom.tiler import ColumnTiler
+from test_array import flat_regions
 
 SIZES = [(0.42, 0.84), (1.26, 2.52), (2.1, 4.2), (0.425, 0.845), (2.095, 4.195), (0.845, 3.365)]
 DEVICE = re.compile(r"^X\d+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np])fet_01v8 w=(\S+) l=(\S+)", re.M)
@@ -22,23 +23,20 @@ def kit():
     return load_kit()
 
 
-def region(layout, cell, layer):
-    flat = layout.dup()
-    top = flat.cell(cell.name)
-    top.flatten(True)
-    number, datatype = layer
-    return db.Region(top.begin_shapes_rec(flat.layer(number, datatype))).merged()
-
-
 def gates(layout, cell):
     """Drawn gates as (kind, width, length) in nm; width runs along the vertical poly."""
-    poly, diff, nwell = (region(layout, cell, layer) for layer in ((66, 20), (65, 20), (64, 20)))
+    region = flat_regions(layout, cell)
+    poly, diff, nwell = region(66, 20), region(65, 20), region(64, 20)
     found = []
     for gate in (poly & diff).each():
         box = gate.bbox()
         kind = "p" if (db.Region(gate) & nwell).area() else "n"
         found.append((kind, box.height(), box.width()))
     return found
+
+
+def labels_of(layout, cell):
+    return {shape.text.string for number in (68, 69) for shape in cell.shapes(layout.layer(number, 5)).each()}
 
 
 def schematic_devices(text):
@@ -82,8 +80,7 @@ def test_slice_refuses_sizes_past_its_bounds(kit, w_sense, w_q):
 def test_slice_labels_are_its_ports(kit):
     layout = new_layout()
     cell = SenseLayout(kit, "rom_sense", 0.42, 0.84).draw(layout).cell
-    labels = {shape.text.string for number in (68, 69) for shape in cell.shapes(layout.layer(number, 5)).each()}
-    assert labels == set(SenseSlice.ports)
+    assert labels_of(layout, cell) == set(SenseSlice.ports)
 
 
 def test_slice_heights_grow_with_the_sizes(kit):
@@ -128,8 +125,7 @@ def test_column_block(kit):
     assert len(found) == array_gates + 19 * config.bits
 
     # Labels in the top cell name every port and nothing else
-    labels = {shape.text.string for number in (68, 69) for shape in top.shapes(layout.layer(number, 5)).each()}
-    assert labels == set(column_ports(config))
+    assert labels_of(layout, top) == set(column_ports(config))
     text = column_netlist(config, kit)
     assert f".subckt {tiler.name} {' '.join(column_ports(config))}" in text
     assert text.count(" rom_sense\n") == config.bits
@@ -151,6 +147,5 @@ def test_column_block_at_other_sizes(kit, words, bits):
     box = top.bbox()
     print(f"{tiler.name}: {tiler.width / 1000:g} x {tiler.height / 1000:g} um")
     assert (box.left, box.bottom, box.right, box.top) == (0, 0, tiler.width, tiler.height)
-    labels = {shape.text.string for number in (68, 69) for shape in top.shapes(layout.layer(number, 5)).each()}
-    assert labels == set(column_ports(config))
+    assert labels_of(layout, top) == set(column_ports(config))
     assert sum(1 for inst in top.each_inst() if inst.cell.name == "rom_sense") == bits

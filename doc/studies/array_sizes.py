@@ -41,6 +41,21 @@ cap = "low"
 """
 
 
+def drc_lvs(folder):
+    """Run drc and lvs on the configuration signoff/sizes.toml in a project of its own; each item's status."""
+    command = ["signoff", "run", "signoff/sizes.toml", "--only", "drc,lvs"]
+    print("running", " ".join(command), "in", folder.relative_to(root))
+    run = subprocess.run(command, cwd=folder, text=True, capture_output=True)
+    print(run.stdout[-3000:])
+    report = json.loads((folder / "build" / "signoff" / "sizes" / "report.json").read_text())
+    status = {
+        (check, item["name"]): item["status"]
+        for check in ("drc", "lvs")
+        for item in report["checks"][check]["items"]
+    }
+    return report, status
+
+
 def main():
     folder = root / "build" / "sizes"
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
@@ -67,17 +82,7 @@ def main():
         )
     (folder / "signoff" / "sizes.toml").write_text("\n".join(config_text))
 
-    # Run drc and lvs in a project of its own
-    command = ["signoff", "run", "signoff/sizes.toml", "--only", "drc,lvs"]
-    print("running", " ".join(command), "in build/sizes")
-    run = subprocess.run(command, cwd=folder, text=True, capture_output=True)
-    print(run.stdout[-2000:])
-    report = json.loads((folder / "build" / "signoff" / "sizes" / "report.json").read_text())
-    status = {
-        (check, item["name"]): item["status"]
-        for check in ("drc", "lvs")
-        for item in report["checks"][check]["items"]
-    }
+    report, status = drc_lvs(folder)
 
     # Write the report
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, text=True,

@@ -1,6 +1,5 @@
 """Study: drc and lvs of the sense slice over its size bounds"""
 
-import json
 import subprocess
 import sys
 from itertools import product
@@ -11,11 +10,10 @@ import numpy as np
 root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
-from array_sizes import CORNERS
+from array_sizes import CORNERS, drc_lvs
 from ocaromsizer.kit import load_kit
-from ocaromsizer.rom.cells.sense import SenseLayout, SenseSlice
+from ocaromsizer.rom.build import write_sense_cell
 from ocaromsizer.rom.config import SIZE_BOUNDS
-from ocaromsizer.rom.draw import new_layout
 
 SEED = 5
 DRAWS = 12
@@ -42,7 +40,6 @@ def drawn_sizes():
 def main():
     folder = root / "build" / "sense_sizes"
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
-    (folder / "gds").mkdir(parents=True, exist_ok=True)
     kit = load_kit()
 
     # Draw each size as a cell of its own
@@ -50,12 +47,7 @@ def main():
     config_text = [CORNERS]
     for index, (w_sense, w_q) in enumerate(drawn_sizes()):
         name = f"rom_sense_{index:02d}"
-        sizes = {"w_sense": w_sense, "w_q": w_q}
-        layout = new_layout()
-        drawn = SenseLayout(kit, name, w_sense, w_q)
-        drawn.draw(layout)
-        layout.write(str(folder / "gds" / f"{name}.gds"))
-        (folder / "gds" / f"{name}.spice").write_text(SenseSlice(kit, sizes, name).spice() + "\n")
+        drawn = write_sense_cell(kit, name, {"w_sense": w_sense, "w_q": w_q}, folder / "gds")
         rows.append((name, w_sense, w_q, drawn.height / 1000))
         config_text.append(
             f'[[cell]]\nname = "{name}"\nlayout = "gds/{name}.gds"\nschematic = "gds/{name}.spice"\n'
@@ -63,17 +55,7 @@ def main():
     (folder / "signoff" / "sizes.toml").write_text("\n".join(config_text))
     print(f"drew {len(rows)} slices")
 
-    # Run drc and lvs in a project of its own
-    command = ["signoff", "run", "signoff/sizes.toml", "--only", "drc,lvs"]
-    print("running", " ".join(command), "in build/sense_sizes")
-    run = subprocess.run(command, cwd=folder, text=True, capture_output=True)
-    print(run.stdout[-3000:])
-    report = json.loads((folder / "build" / "signoff" / "sizes" / "report.json").read_text())
-    status = {
-        (check, item["name"]): item["status"]
-        for check in ("drc", "lvs")
-        for item in report["checks"][check]["items"]
-    }
+    report, status = drc_lvs(folder)
 
     # Write the report
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, text=True,

@@ -53,23 +53,25 @@ def build_array(config, kit, folder):
     return gds, spice
 
 
-def build_sense_bounds(config, kit, folder):
-    """The sense slice drawn at the lower bounds, the middle and the upper bounds of its sizes."""
+def write_sense_cell(kit, name, sizes, folder):
+    """One sense slice's GDS and SPICE at the given sizes; returns its geometry."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    written = []
+    drawn = SenseLayout(kit, name, sizes["w_sense"], sizes["w_q"])
+    layout = new_layout()
+    drawn.draw(layout)
+    layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.spice").write_text(f"* {name}, written by its generator\n{SenseSlice(kit, sizes, name).spice()}\n")
+    return drawn
+
+
+def build_sense_bounds(kit, folder):
+    """The sense slice drawn at the lower bounds, the middle and the upper bounds of its sizes."""
     for label, sizes in sense_bound_sizes().items():
         name = f"rom_sense_{label}"
-        layout = new_layout()
-        drawn = SenseLayout(kit, name, sizes["w_sense"], sizes["w_q"])
-        drawn.draw(layout)
-        layout.write(str(folder / f"{name}.gds"))
-        circuit = SenseSlice(kit, sizes, name).spice()
-        (folder / f"{name}.spice").write_text(f"* {name}, written by its generator\n{circuit}\n")
+        drawn = write_sense_cell(kit, name, sizes, folder)
         print(f"  wrote {name}.gds and {name}.spice (w_sense {sizes['w_sense']:g} um, w_q {sizes['w_q']:g} um, "
               f"{drawn.width / 1000:g} x {drawn.height / 1000:g} um)")
-        written.append(name)
-    return written
 
 
 def build_column(config, kit, folder):
@@ -93,5 +95,5 @@ def build(config_path, folder, kit_name="sky130"):
     build_macro(config, kit, Path(folder) / "spice")
     built = build_array(config, kit, Path(folder) / "gds")
     build_column(config, kit, Path(folder) / "gds")
-    build_sense_bounds(config, kit, Path(folder) / "gds")
+    build_sense_bounds(kit, Path(folder) / "gds")
     return built

@@ -4,10 +4,15 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .cells.sense import SenseLayout
 from .draw import Canvas, new_layout
 from .leafcells import MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
 
 GROUP_COLUMNS = 16
+
+# Joins of the two precharge rows' VDDI and PCHB at the left edge
+VDDI_X = 365
+PCHB_X = 835
 
 
 @dataclass(frozen=True)
@@ -372,30 +377,32 @@ class Tiler:
         top = self.top
         low, high = plan.precharge_rows()
         row = plan.precharge
-        vddi_x, pchb_x = 365, 835
 
-        for cx, offset in ((vddi_x, row.source_center), (pchb_x, row.contact_y)):
+        for cx, offset in ((VDDI_X, row.source_center), (PCHB_X, row.contact_y)):
             top.box("met1", cx - 165, low + offset - p.pad_half, cx + 165, high + offset + p.pad_half)
             for base in (low, high):
                 top.box("via", cx - p.via_half, base + offset - p.via_half, cx + p.via_half, base + offset + p.via_half)
 
-        top.label("met1", "VDDI", vddi_x, low + row.source_center)
-        top.label("met1", "PCHB", pchb_x, low + row.contact_y)
-        for wordline in range(plan.rows):
-            top.label("met2", f"WL{wordline}", 100, plan.wordline_contact_y(wordline))
-        for select in range(4):
-            top.label("met2", f"CS{select}", 100, plan.select_y(select))
-        for bit in range(plan.bits):
-            top.label("met1", f"MO{bit}", plan.column_x(4 * bit) + p.center, 100)
-        top.label("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, plan.bar_y + p.track_half)
+        for metal, text, x, y in self.port_labels():
+            top.label(metal, text, x, y)
+
+    def port_labels(self):
+        """Each port's label as (metal, text, x, y), in the block's own nm."""
+        plan, p = self.plan, self.plan.pitch
+        low = plan.out_precharge_y
+        row = plan.precharge
+        labels = [("met1", "VDDI", VDDI_X, low + row.source_center), ("met1", "PCHB", PCHB_X, low + row.contact_y)]
+        labels += [("met2", f"WL{wordline}", 100, plan.wordline_contact_y(wordline)) for wordline in range(plan.rows)]
+        labels += [("met2", f"CS{select}", 100, plan.select_y(select)) for select in range(4)]
+        labels += [("met1", f"MO{bit}", plan.column_x(4 * bit) + p.center, 100) for bit in range(plan.bits)]
+        labels.append(("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, plan.bar_y + p.track_half))
+        return labels
 
 
 class ColumnTiler:
     """The array block with a sense slice under every four columns, joined and labelled."""
 
     def __init__(self, config, kit):
-        from .cells.sense import SenseLayout
-
         self.config = config
         self.kit = kit
         self.array = Tiler(config, kit)
@@ -441,11 +448,10 @@ class ColumnTiler:
         rows, plan = self.sense.rows, self.plan
 
         # Run the slices' met2 across the straps, and their wells
-        for net, y1, y2 in rows.rails:
+        for _, y1, y2 in rows.rails:
             self.top.box("met2", 0, y1, plan.width, y2)
-        x1 = plan.group_x(0) - 40
-        self.top.box("nwell", x1, rows.a_n_top + 450, plan.width, rows.height)
-        self.top.box("nwell", x1, rows.d_n_top + 450, plan.width, rows.c_p_top + 250)
+        for y1, y2 in rows.wells:
+            self.top.box("nwell", plan.group_x(0) - 40, y1, plan.width, y2)
 
     def _via(self, x, y):
         p = self.plan.pitch
@@ -478,25 +484,14 @@ class ColumnTiler:
                 self._via(cx, y)
 
     def _draw_labels(self):
-        rows, plan, p = self.sense.rows, self.plan, self.plan.pitch
-        top, base = self.top, self.array_y
-        row = plan.precharge
-        low = base + plan.out_precharge_y
+        rows, plan = self.sense.rows, self.plan
 
         # The array's ports, again in the top cell
-        top.label("met1", "VDDI", 365, low + row.source_center)
-        top.label("met1", "PCHB", 835, low + row.contact_y)
-        for wordline in range(plan.rows):
-            top.label("met2", f"WL{wordline}", 100, base + plan.wordline_contact_y(wordline))
-        for select in range(4):
-            top.label("met2", f"CS{select}", 100, base + plan.select_y(select))
-        top.label("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, base + plan.bar_y + p.track_half)
+        for metal, text, x, y in self.array.port_labels():
+            self.top.label(metal, text, x, self.array_y + y)
 
-        # Sense inputs, outputs and controls
+        # Outputs and controls
         for bit in range(plan.bits):
-            x = plan.column_x(4 * bit)
-            top.label("met1", f"MO{bit}", x + p.center, base + 100)
-            top.label("met1", f"Q{bit}", x + 1380, 100)
-        top.label("met2", "SAE", 100, rows.z2_high)
-        top.label("met2", "RST", 100, rows.z2_low)
-        top.label("met2", "CLAMP", 100, rows.z0)
+            self.top.label("met1", f"Q{bit}", plan.column_x(4 * bit) + self.sense.q_x, 100)
+        for metal, text, x, y in self.sense.control_labels():
+            self.top.label(metal, text, x, y)

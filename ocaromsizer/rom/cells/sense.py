@@ -2,10 +2,9 @@
 
 from dataclasses import dataclass
 
+from ..config import SIZE_BOUNDS
 from ..draw import Canvas, DrawError
 from .circuit import Circuit
-
-from ..config import SIZE_BOUNDS
 
 # Sense inverter pfet width over its nfet width
 SENSE_RATIO = 1.0
@@ -208,6 +207,26 @@ class SliceRows:
             ("VDDI", self.a_p_bottom, self.a_p_top),
         ]
 
+    @property
+    def wells(self):
+        """The two nwells on VDDI, full width, as (y1, y2)."""
+        return [(self.d_n_top + WELL_EDGE, self.c_p_top + 250), (self.a_n_top + WELL_EDGE, self.height)]
+
+    @property
+    def taps(self):
+        """Tap centres of the rows that hold one, as (x, y)."""
+        return {
+            "d_n": (2445, self.d_n_top - TAP_HALF[1]),
+            "c_p": (2100, self.c_p_bottom + 210),
+            "a_n": (1960, self.a_n_top - TAP_HALF[1]),
+            "a_p": (1960, self.a_p_bottom + TAP_HALF[1]),
+        }
+
+    @property
+    def c_gap_middle(self):
+        """Row C's gap, where L arrives on met1 and the long gate narrows."""
+        return self.c_p_top + 350
+
 
 def licon_rows(y1, y2):
     """Licon centres along a node of diffusion from y1 to y2, 340 nm apart, centred."""
@@ -375,7 +394,7 @@ class SenseLayout:
         for index in (1, 3):
             draw.stack(nodes[index], n_contacts[index][-1], "met2")
             draw.stack(nodes[index], p_contacts[index][0], "met2")
-        draw.tap(2445, n_top - TAP_HALF[1])
+        draw.tap(*rows.taps["d_n"])
 
     # Row C: latch, p below n
     def _row_c(self, draw, rows):
@@ -390,7 +409,7 @@ class SenseLayout:
             draw.li_bar(C_NODES[index], p_contacts[index][0], n_contacts[index][-1])
 
         # Gate L: long over the pfet, shared contact with row D's L at Z1
-        middle = p_top + 350
+        middle = rows.c_gap_middle
         draw.poly(C_GATES[0], rows.z1, middle, length=300)
         draw.poly(C_GATES[0], middle, rows.c_n_top + 130)
         shared = (GATES[0] + C_GATES[0]) // 2
@@ -413,7 +432,7 @@ class SenseLayout:
         draw.stack(C_NODES[1], p_contacts[1][-1], "met2")
         for index in (1, 3):
             draw.stack(C_NODES[index], n_contacts[index][0], "met2")
-        draw.tap(2100, rows.c_p_bottom + 210)
+        draw.tap(*rows.taps["c_p"])
 
     # Row B: the latch's write stack, two SAE fingers in the middle
     def _row_b(self, draw, rows):
@@ -441,7 +460,7 @@ class SenseLayout:
         c_p_contact = licon_rows(rows.c_p_bottom, rows.c_p_top)[0]
         draw.li_bar(NODES[0], c_p_contact, contacts[0][-1])
         draw.stack(NODES[4], contacts[4][0], "met1")
-        draw.box("met1", NODES[4] - 70, rows.c_p_top + 350, NODES[4] + 70, contacts[4][0])
+        draw.box("met1", NODES[4] - 70, rows.c_gap_middle, NODES[4] + 70, contacts[4][0])
 
         # Supply
         draw.stack(NODES[2], contacts[2][0], "met2")
@@ -480,16 +499,16 @@ class SenseLayout:
         # Supplies and taps
         draw.stack(nodes[1], n_contacts[1][-1], "met2")
         draw.stack(nodes[1], p_contacts[1][0], "met2")
-        draw.tap(1960, n_top - TAP_HALF[1])
-        draw.tap(1960, p_bottom + TAP_HALF[1])
+        draw.tap(*rows.taps["a_n"])
+        draw.tap(*rows.taps["a_p"])
 
     def _wells_and_implants(self, draw, rows):
         width = SLICE_WIDTH
         margin = 125
 
         # Wells, full width so that slices join
-        draw.box("nwell", 0, rows.a_n_top + WELL_EDGE, width, rows.height)
-        draw.box("nwell", 0, rows.d_n_top + WELL_EDGE, width, rows.c_p_top + 250)
+        for y1, y2 in rows.wells:
+            draw.box("nwell", 0, y1, width, y2)
 
         # Implants of each row, cut around the taps of the other kind
         def band(kind, y1, y2, tap=None):
@@ -503,20 +522,20 @@ class SenseLayout:
                 draw.box(kind, x2, y1 - margin, width, y2 + margin)
             draw.box(other, x1, ty1 - margin, x2, ty2 + margin)
 
-        def tap_box(x, y, x1=None, x2=None):
-            return (x1 if x1 is not None else x - TAP_HALF[0] - margin,
-                    x2 if x2 is not None else x + TAP_HALF[0] + margin,
+        def tap_box(key, to_edge=False):
+            x, y = rows.taps[key]
+            return (x - TAP_HALF[0] - margin, width if to_edge else x + TAP_HALF[0] + margin,
                     y - TAP_HALF[1], y + TAP_HALF[1])
 
         d_n_far = rows.d_n_top - max(rows.d_n_widths)
-        band("nsdm", d_n_far, rows.d_n_top, tap_box(2445, rows.d_n_top - TAP_HALF[1], x2=width))
+        band("nsdm", d_n_far, rows.d_n_top, tap_box("d_n", to_edge=True))
         band("psdm", rows.d_p_bottom, rows.d_p_top)
-        band("psdm", rows.c_p_bottom, rows.c_p_top, tap_box(2100, rows.c_p_bottom + 210))
+        band("psdm", rows.c_p_bottom, rows.c_p_top, tap_box("c_p"))
         band("nsdm", rows.c_n_bottom, rows.c_n_top)
         band("nsdm", rows.b_bottom, rows.b_top)
         a_far = rows.a_n_top - max(rows.a_widths)
-        band("nsdm", a_far, rows.a_n_top, tap_box(1960, rows.a_n_top - TAP_HALF[1]))
-        band("psdm", rows.a_p_bottom, rows.a_p_top, tap_box(1960, rows.a_p_bottom + TAP_HALF[1]))
+        band("nsdm", a_far, rows.a_n_top, tap_box("a_n"))
+        band("psdm", rows.a_p_bottom, rows.a_p_top, tap_box("a_p"))
 
         # One npc band for each level of poly contacts
         for y1, y2 in ((rows.z0, rows.z0), (rows.z1, rows.z1), (rows.z2_low, rows.z2_high),
@@ -535,11 +554,20 @@ class SenseLayout:
                 draw.via2((x1 + x2) // 2, y)
             draw.box("met3", x1, min(centres) - 165, x2, max(centres) + 165)
 
+    @property
+    def q_x(self):
+        return NODES[2]
+
+    def control_labels(self):
+        """Labels of the controls on their met2 rails, as (metal, text, x, y)."""
+        rows = self.rows
+        return [("met2", "CLAMP", 100, rows.z0), ("met2", "RST", 100, rows.z2_low),
+                ("met2", "SAE", 100, rows.z2_high)]
+
     def _labels(self, canvas, rows):
         canvas.label("met1", "MO", sum(MO_TRACK) // 2 // 5 * 5, rows.height - 100)
-        canvas.label("met1", "Q", NODES[2], 100)
-        canvas.label("met2", "CLAMP", 100, rows.z0)
-        canvas.label("met2", "RST", 100, rows.z2_low)
-        canvas.label("met2", "SAE", 100, rows.z2_high)
+        canvas.label("met1", "Q", self.q_x, 100)
+        for metal, text, x, y in self.control_labels():
+            canvas.label(metal, text, x, y)
         canvas.label("met2", "VDDI", 100, rows.a_p_bottom + 210)
         canvas.label("met2", "VSS", 100, rows.b_bottom + 210)
