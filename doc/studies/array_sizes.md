@@ -1,6 +1,6 @@
 # Array block at every supported size
 
-Written by `python doc/studies/array_sizes.py` at commit 35517b6, with signoff 1.6c.
+Written by `python doc/studies/array_sizes.py` at commit 720aa39, with signoff 1.6c.
 The script builds the array block for each supported size, lists them as cells of a sign-off
 configuration of their own in build/sizes, and runs `signoff run signoff/sizes.toml --only drc,lvs`.
 The output precharge is drawn with one to four fingers, varied with the size, and the 16x16 block
@@ -20,5 +20,5 @@ is also built with no bit and with every bit programmed.
 | rom64x8_array | CI image | 2 | 25.78 | 17.715 | pass | pass |
 | rom64x16_array | CI image | 3 | 49.78 | 17.715 | pass | pass |
 | rom64x32_array | CI image | 4 | 97.78 | 17.715 | pass | pass |
-| rom16x16_zeros_array | no bit programmed | 2 | 49.78 | 9.195 | pass | pass |
-| rom16x16_ones_array | every bit programmed | 2 | 49.78 | 9.195 | pass | pass |
+| rom16x16_zeros_array | no bit programmed | 1 | 49.78 | 9.195 | pass | pass |
+| rom16x16_ones_array | every bit programmed | 1 | 49.78 | 9.195 | pass | pass |

@@ -1,6 +1,6 @@
 # Sense slice over its size bounds
 
-Written by `python doc/studies/sense_sizes.py` at commit ad7be42, with signoff 1.6c.
+Written by `python doc/studies/sense_sizes.py` at commit 720aa39, with signoff 1.6c.
 The script draws the sense slice at every pair of a grid of w_sense and w_q (the bounds, one 5 nm
 step inside them, the middle, points between, and odd steps that split the Q driver's pfet into
 unequal fingers), and at
