@@ -66,8 +66,8 @@ def test_slice_draws_the_schematic_devices(kit, w_sense, w_q):
         assert sorted({length for k, _, length in found if k == kind}) == \
             sorted({length for k, _, length in wanted if k == kind})
 
-    # The Q pfet and the SAE foot are drawn as two fingers, every other device as one
-    assert len(found) == len(wanted) + 2
+    # The Q pfet is drawn as two fingers, every other device as one
+    assert len(found) == len(wanted) + 1
 
 
 @pytest.mark.parametrize("w_sense,w_q", [(2.105, 0.84), (0.415, 0.84), (0.42, 4.205), (0.42, 0.835),
@@ -119,10 +119,10 @@ def test_column_block(kit):
     places = sorted(inst.trans.disp.x for inst in top.each_inst() if inst.cell.name == "rom_sense")
     assert places == [plan.column_x(4 * bit) for bit in range(config.bits)]
 
-    # Gates: the array's, and seventeen devices in nineteen fingers in each slice
+    # Gates: the array's, and twenty-two devices in twenty-three fingers in each slice
     found = gates(layout, top)
     array_gates = config.rows * config.columns + 4 * config.bits + config.columns + config.bits
-    assert len(found) == array_gates + 19 * config.bits
+    assert len(found) == array_gates + 23 * config.bits
 
     # Labels in the top cell name every port and nothing else
     assert labels_of(layout, top) == set(column_ports(config))

@@ -100,10 +100,10 @@ def test_a_missing_net_is_refused(netlist):
     with pytest.raises(EnergyError, match="Xcontrol.SAEX"):
         hand_count(netlist, constants, TT.vdd, charged=charged)
 
-    # Refuse the slices' SNB once the sense cell no longer has it
-    renamed = netlist.replace(" SNB ", " SNX ")
-    assert renamed != netlist
-    with pytest.raises(EnergyError, match=r"Xsense0\.SNB"):
+    # Refuse the slices' X once the sense cell no longer has it
+    renamed = netlist.replace(" X SN T ", " XN SN T ").replace(" DB X VSS ", " DB XN VSS ")
+    assert renamed.count(" XN ") == 2
+    with pytest.raises(EnergyError, match=r"Xsense0\.X"):
         hand_count(renamed, constants, TT.vdd)
 
 

@@ -22,8 +22,8 @@ def test_capacitance_by_net_and_group():
 
 
 @pytest.mark.parametrize("net,group", [
-    ("xarray_bl12", "bitlines"), ("MO3", "mux outputs (sense inputs)"), ("xsense4_snb", "sense nodes"),
-    ("xsense4_sn", "sense nodes"), ("xsense10_lb", "latch nodes"), ("xsense0_qb", "Q driver nodes and Q"),
+    ("xarray_bl12", "bitlines"), ("MO3", "mux outputs (sense inputs)"), ("xsense4_db", "latch nodes"),
+    ("xsense4_sn", "sense nodes"), ("xsense10_t", "latch nodes"), ("xsense0_qb", "Q driver nodes and Q"),
     ("Q15", "Q driver nodes and Q"), ("net_1_2", "other nets"),
 ])
 def test_nets_fall_in_their_groups(net, group):

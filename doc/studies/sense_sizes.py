@@ -1,5 +1,6 @@
 """Study: drc and lvs of the sense slice over its size bounds"""
 
+import os
 import subprocess
 import sys
 from itertools import product
@@ -37,6 +38,34 @@ def drawn_sizes():
     return sizes
 
 
+def git(*args):
+    return subprocess.run(["git", *args], cwd=root, text=True, capture_output=True).stdout.strip()
+
+
+def commit_named():
+    """HEAD's short hash, marked when the work tree holds changes that are not committed."""
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        return f"{commit} plus the uncommitted changes of the work tree"
+    return commit
+
+
+def command_named():
+    """The study's command, with the taskset that pinned it when it ran on fewer than every core."""
+    command = "python doc/studies/sense_sizes.py"
+    cores = sorted(os.sched_getaffinity(0))
+    if len(cores) == os.cpu_count():
+        return command
+    spans = []
+    for core in cores:
+        if spans and core == spans[-1][1] + 1:
+            spans[-1][1] = core
+        else:
+            spans.append([core, core])
+    listed = ",".join(f"{low}-{high}" if high > low else f"{low}" for low, high in spans)
+    return f"taskset -c {listed} {command}"
+
+
 def main():
     folder = root / "build" / "sense_sizes"
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
@@ -58,13 +87,11 @@ def main():
     report, status = drc_lvs(folder)
 
     # Write the report
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, text=True,
-                            capture_output=True).stdout.strip()
     passed = sum(value == "pass" for value in status.values())
     lines = [
         "# Sense slice over its size bounds",
         "",
-        f"Written by `python doc/studies/sense_sizes.py` at commit {commit}, with signoff {report['version']}.",
+        f"Written by `{command_named()}` at commit {commit_named()}, with signoff {report['version']}.",
         "The script draws the sense slice at every pair of a grid of w_sense and w_q (the bounds, one 5 nm",
         "step inside them, the middle, points between, and odd steps that split the Q driver's pfet into",
         "unequal fingers), and at",

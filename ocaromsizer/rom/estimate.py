@@ -119,8 +119,8 @@ DATA = [
     Stage("Xsense0.SN", "rise", "MO0"),
 ]
 OUTPUT = [
-    Stage("Xsense0.LB", "fall", "SAE"),
-    Stage("Xsense0.L", "rise", "Xsense0.LB"),
+    Stage("Xsense0.D", "fall", "SAE"),
+    Stage("Xsense0.L", "rise", "Xsense0.D"),
     Stage("Xsense0.QB", "fall", "Xsense0.L"),
     Stage("Q[0]", "rise", "Xsense0.QB", load=20e-15),
 ]

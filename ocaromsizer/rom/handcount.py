@@ -44,13 +44,14 @@ CHARGED = {
     },
     "sense": {
         "Xsense{bit}.SN": 1,
-        # SNB falls as MO falls and rises back when precharge restores MO
-        "Xsense{bit}.SNB": 1,
+        # The tail and the D side fall at SAE and are restored through D and DB in the precharge;
+        # DB only dips before D wins, which is left out
+        "Xsense{bit}.T": 1,
+        "Xsense{bit}.X": 1,
+        "Xsense{bit}.D": 1,
         "Xsense{bit}.L": 1,
-        # The foot rises once, from L when the restore raises SNB. Before SAE, SN opens it to
-        # LB while SNB still ties it to the low L, and SAE follows closely; that current is
-        # short circuit, not a rise
-        "Xsense{bit}.F": 1,
+        # Charged from L through D's nfet once the precharge raises D
+        "Xsense{bit}.L_n0": 1,
     },
     "control": {
         # Selected row and column decoder; the address settles before EN

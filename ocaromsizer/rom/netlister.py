@@ -68,7 +68,7 @@ def column_netlist(config, kit):
     lines.append(f".subckt {name} {' '.join(column_ports(config))}")
     lines.append(f"Xarray {' '.join(block_ports(config))} {config.name}_array")
     for bit in range(config.bits):
-        lines.append(f"Xsense{bit} MO{bit} SAE RST CLAMP Q{bit} VDDI VSS rom_sense")
+        lines.append(f"Xsense{bit} MO{bit} SAE PCHB RST CLAMP Q{bit} VDDI VSS rom_sense")
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -116,7 +116,7 @@ def macro_netlist(config, kit):
     lines.append("Xreplica WLEN PCHB RBL DET VDDI VSS rom_replica")
     lines.append("Xcontrol EN PD DET SAE WLEN PCHB CLAMP RST VDDI VDD VSS rom_control")
     for bit in range(config.bits):
-        lines.append(f"Xsense{bit} MO{bit} SAE RST CLAMP Q[{bit}] VDDI VSS rom_sense")
+        lines.append(f"Xsense{bit} MO{bit} SAE PCHB RST CLAMP Q[{bit}] VDDI VSS rom_sense")
     lines.append("Xheader PD VDDI VDD VSS rom_header")
     lines += [".ends", ""]
     return "\n".join(lines)

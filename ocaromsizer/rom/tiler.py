@@ -436,6 +436,7 @@ class ColumnTiler:
 
         self._draw_rails()
         self._join_supplies()
+        self._join_precharge()
         self._draw_labels()
         return layout
 
@@ -482,6 +483,15 @@ class ColumnTiler:
             self.top.box("met1", cx - 130, bottom, cx + 130, landing)
             for y in supplies["VDDI"]:
                 self._via(cx, y)
+
+    def _join_precharge(self):
+        rows, plan = self.sense.rows, self.plan
+        rail = next((y1 + y2) // 2 for net, y1, y2 in rows.rails if net == "PCHB")
+        landing = self.array_y + plan.out_precharge_y + plan.precharge.contact_y
+
+        # Run the array's PCHB join at the left edge down to the slices' rail
+        self.top.box("met1", PCHB_X - 165, rail - plan.pitch.pad_half, PCHB_X + 165, landing)
+        self._via(PCHB_X, rail)
 
     def _draw_labels(self):
         rows, plan = self.sense.rows, self.plan

@@ -9,6 +9,11 @@ from .circuit import Circuit
 # Sense inverter pfet width over its nfet width
 SENSE_RATIO = 1.0
 
+# Length of the decision pair's DB-side nfet, in um. It sets the level of the mux output at which
+# the slice changes its result: at 1.0 um that level falls below 20% of the supply at ss, 1.62 V,
+# -40 C, and at 2.0 um above 70% of it at tt (study Decision stage of the sense slice).
+REF_LENGTH = 1.5
+
 
 def q_nfet_width(w_q):
     """Half the Q driver's pfet width, on the 5 nm grid, at least 0.42 um."""
@@ -25,7 +30,7 @@ def sense_bound_sizes():
 
 
 class SenseSlice:
-    ports = ["MO", "SAE", "RST", "CLAMP", "Q", "VDDI", "VSS"]
+    ports = ["MO", "SAE", "PCHB", "RST", "CLAMP", "Q", "VDDI", "VSS"]
 
     def __init__(self, kit, sizes, name="rom_sense"):
         self.kit = kit
@@ -38,21 +43,27 @@ class SenseSlice:
 
         # Sense the mux output against the inverter's own threshold
         c.inverter("MO", "SN", "VDDI", wn=self.w_sense, wp=SENSE_RATIO * self.w_sense)
-        c.inverter("SN", "SNB", "VDDI", wn=0.42, wp=0.42)
 
-        # Write the latch through one SAE foot
-        c.nfet("LB", "SN", "F", 0.42)
-        c.nfet("L", "SNB", "F", 0.42)
-        c.nfet("F", "SAE", "VSS", 0.84)
+        # Decide at SAE's rising edge in a regenerative pair: the tail pulls T low, the D side through
+        # SN in series with DB's gate, the DB side through one long nfet on D's gate. D falls if SN is
+        # high enough to beat the long nfet, else DB falls, and the fallen side turns the other's pull
+        # down off and its pfet on, so the pair holds its decision whatever SN does after it. D and DB
+        # are precharged with the bitlines, so no pfet holds either against SAE.
+        c.nfet("T", "SAE", "VSS", 0.42)
+        c.nfet("X", "SN", "T", 0.42)
+        c.nfet("D", "DB", "X", 0.42)
+        c.nfet("DB", "D", "T", 0.42, REF_LENGTH)
+        c.pfet("D", "DB", "VDDI", 0.42)
+        c.pfet("DB", "D", "VDDI", 0.42)
+        c.pfet("D", "PCHB", "VDDI", 0.42)
+        c.pfet("DB", "PCHB", "VDDI", 0.42)
 
-        # Hold the result; the write stack overpowers these pfets. LB's pfet is drawn long, because
-        # a read that writes a 1 pulls LB down against it, and a short one wastes that fight's charge
-        c.inverter("L", "LB", "VDDI", wn=0.42, wp=0.42, lp=0.3)
-        c.inverter("LB", "L", "VDDI", wn=0.42, wp=0.42)
+        # Hold the result in a set-reset latch that only D and DB write
+        c.nand(["D", "QB"], "L", "VDDI", wn=0.42, wp=0.42)
+        c.nand(["DB", "L"], "QB", "VDDI", wn=0.42, wp=0.42)
         c.nfet("L", "RST", "VSS", 0.42)
 
         # Drive Q, clamped low from the always-on side
-        c.inverter("L", "QB", "VDDI", wn=0.42, wp=0.84)
         c.inverter("QB", "Q", "VDDI", wn=q_nfet_width(self.w_q), wp=self.w_q)
         c.nfet("Q", "CLAMP", "VSS", 0.42)
         return c
@@ -61,9 +72,10 @@ class SenseSlice:
         return self.circuit().spice()
 
 
-# Slice layout, in nm. Four columns of the array wide, drawn as four rows of devices with vertical
-# poly: A senses, B writes the latch, C holds it, D drives Q. Device widths only move heights, so
-# every x below is fixed and the slice draws any size within the configured bounds.
+# Slice layout, in nm. Four columns of the array wide, drawn as rows of devices with vertical poly:
+# A senses, B decides in the regenerative pair, E carries the pair's long reference nfet, C holds the
+# result, D drives Q. Device widths only move heights, so every x below is fixed and the slice draws
+# any size within the configured bounds.
 SLICE_WIDTH = 2760
 MO_TRACK = (230, 460)
 
@@ -71,17 +83,28 @@ MO_TRACK = (230, 460)
 NODES = (420, 900, 1380, 1860, 2340)
 GATES = (660, 1140, 1620, 2100)
 
-# Row C makes room for the long latch pfet under its first gate
-C_NODES = (420, 1000, 1480, 1960)
-C_GATES = (710, 1240, 1720)
+# Row E's two nodes keep the node to gate space of the 480 nm pitch on either side of the long gate
+LONG_GATE = round(REF_LENGTH * 1000)
+E_NODES = (NODES[0], NODES[0] + LONG_GATE + 2 * 165)
 
-# Diffusion edge to a poly contact's licon centre, pad pitch and the gap between p and n diffusion
+# Pads beside their gate by this much, so that their li and met1 clear those of the next column
+PAD_SHIFT = 100
+
+# SN drops on met1 between the p strip's DB contact and its middle VDDI contact. D drops past row B's
+# n strip over the X node, and DB lands on its gate right of that drop.
+SN_DROP_X = 1040
+D_DROP_X = 1480
+DB_PAD_X = 1820
+
+# Diffusion edge to a poly contact's licon centre, pad pitch and the gap between p and n diffusion.
+# The far offset is taken where a gate of the other row ends on the pad's column, to keep poly space.
 PAD_OFFSET = 355
 FAR_PAD_OFFSET = 505
 LEVEL_PITCH = 540
 GAP = 700
 WELL_EDGE = 450
 TAP_HALF = (145, 205)
+FLAT_TAP_HALF = (210, 85)
 
 
 @dataclass(frozen=True)
@@ -106,20 +129,21 @@ class SliceRows:
 
     @property
     def d_p_widths(self):
-        return (840, *self.q_fingers)
+        return self.q_fingers
 
+    # Bottom up: Z0 pads (RST, CLAMP), row D (n, p), Z1 pads, row C (p, n), Z2 pads, row E, E pads,
+    # row B (n, gap pads low and high, p), Z3 pads, row A (p, n), Z4
     @property
-    def a_widths(self):
-        return (self.w_sense, 420)
-
-    # Bottom up: Z0 pads, row D (n, p), Z1 pads, row C (p, n), Z2 pads, row B, Z3 pads, row A (n, p), Z4
-    @property
-    def z0(self):
+    def z0_low(self):
         return 300
 
     @property
+    def z0_high(self):
+        return self.z0_low + LEVEL_PITCH
+
+    @property
     def d_n_top(self):
-        return self.z0 + PAD_OFFSET + max(self.d_n_widths)
+        return self.z0_high + PAD_OFFSET + max(self.d_n_widths)
 
     @property
     def d_p_bottom(self):
@@ -135,7 +159,7 @@ class SliceRows:
 
     @property
     def c_p_bottom(self):
-        return self.z1 + PAD_OFFSET
+        return self.z1 + FAR_PAD_OFFSET
 
     @property
     def c_p_top(self):
@@ -150,82 +174,119 @@ class SliceRows:
         return self.c_n_bottom + 420
 
     @property
-    def z2_low(self):
+    def z2(self):
         return self.c_n_top + PAD_OFFSET
 
     @property
-    def z2_high(self):
-        return self.z2_low + LEVEL_PITCH
+    def e_bottom(self):
+        return self.z2 + FAR_PAD_OFFSET
 
     @property
-    def b_bottom(self):
-        return self.z2_high + 695
+    def e_top(self):
+        return self.e_bottom + 420
 
     @property
-    def b_top(self):
-        return self.b_bottom + 420
+    def e_pads(self):
+        """Above row E, where D lands on the long gate and T crosses to row B."""
+        return self.e_top + PAD_OFFSET
 
     @property
-    def f_join(self):
-        return self.b_bottom - 275
+    def b_n_bottom(self):
+        return self.e_pads + FAR_PAD_OFFSET
+
+    @property
+    def b_n_top(self):
+        return self.b_n_bottom + 420
+
+    @property
+    def b_gap_low(self):
+        """Row B's lower pads: SAE, SN and DB on the n gates."""
+        return self.b_n_top + PAD_OFFSET
+
+    @property
+    def b_gap_high(self):
+        """Row B's upper pads: PCHB and D on the p gates."""
+        return self.b_gap_low + LEVEL_PITCH
+
+    @property
+    def b_p_bottom(self):
+        return self.b_gap_high + PAD_OFFSET
+
+    @property
+    def b_p_top(self):
+        return self.b_p_bottom + 420
 
     @property
     def z3(self):
-        return self.b_top + FAR_PAD_OFFSET
-
-    @property
-    def a_n_top(self):
-        return self.z3 + FAR_PAD_OFFSET + max(self.a_widths)
+        return self.b_p_top + PAD_OFFSET
 
     @property
     def a_p_bottom(self):
-        return self.a_n_top + GAP
+        return self.z3 + PAD_OFFSET
 
     @property
     def a_p_top(self):
-        return self.a_p_bottom + max(self.a_widths)
+        return self.a_p_bottom + self.w_sense
+
+    @property
+    def a_n_bottom(self):
+        return self.a_p_top + GAP
+
+    @property
+    def a_n_top(self):
+        return self.a_n_bottom + self.w_sense
 
     @property
     def z4(self):
-        return self.a_p_top + PAD_OFFSET
+        return self.a_n_top + PAD_OFFSET
 
     @property
     def height(self):
         return self.z4 + 400
 
     @property
+    def c_gap_middle(self):
+        """Row C's gap, where L meets its gate and QB crosses on met1."""
+        return self.c_p_top + GAP // 2
+
+    @property
     def rails(self):
         """Met2 rails and supply regions as (net, y1, y2)."""
         return [
-            ("CLAMP", self.z0 - 165, self.z0 + 165),
+            ("RST", self.z0_low - 165, self.z0_low + 165),
+            ("CLAMP", self.z0_high - 165, self.z0_high + 165),
             ("VSS", self.d_n_top - max(self.d_n_widths), self.d_n_top),
             ("VDDI", self.d_p_bottom, self.c_p_top),
-            ("VSS", self.c_n_bottom, self.c_n_top),
-            ("RST", self.z2_low - 165, self.z2_low + 165),
-            ("SAE", self.z2_high - 165, self.z2_high + 165),
-            ("VSS", self.b_bottom, self.a_n_top),
-            ("VDDI", self.a_p_bottom, self.a_p_top),
+            ("VSS", self.c_n_bottom, self.b_n_top),
+            ("SAE", self.b_gap_low - 165, self.b_gap_low + 165),
+            ("PCHB", self.b_gap_high - 165, self.b_gap_high + 165),
+            ("VDDI", self.b_p_bottom, self.a_p_top),
+            ("VSS", self.a_n_bottom, self.a_n_top),
         ]
 
     @property
     def wells(self):
         """The two nwells on VDDI, full width, as (y1, y2)."""
-        return [(self.d_n_top + WELL_EDGE, self.c_p_top + 250), (self.a_n_top + WELL_EDGE, self.height)]
+        return [(self.d_n_top + WELL_EDGE, self.c_p_top + 250), (self.b_n_top + WELL_EDGE, self.a_p_top + 250)]
 
     @property
     def taps(self):
         """Tap centres of the rows that hold one, as (x, y)."""
         return {
             "d_n": (2445, self.d_n_top - TAP_HALF[1]),
-            "c_p": (2100, self.c_p_bottom + 210),
-            "a_n": (1960, self.a_n_top - TAP_HALF[1]),
+            "d_p": (2425, self.d_p_bottom + TAP_HALF[1]),
             "a_p": (1960, self.a_p_bottom + TAP_HALF[1]),
+            "a_n": (1960, self.a_n_bottom + TAP_HALF[1]),
         }
 
     @property
-    def c_gap_middle(self):
-        """Row C's gap, where L arrives on met1 and the long gate narrows."""
-        return self.c_p_top + 350
+    def z2_tap(self):
+        """Centre of the flat tap in Z2, on the VSS bar between rows C and E.
+
+        Once slices abut, the two full-width nwells shut this substrate off from every other tap, and
+        Magic's latch-up reach does not cross a well, so the substrate between them needs a tap of its own.
+        """
+        return NODES[2], self.z2
 
 
 def licon_rows(y1, y2):
@@ -290,6 +351,9 @@ class SliceCanvas:
     def li_run(self, x1, x2, y):
         self.box("li", min(x1, x2) - 85, y - 85, max(x1, x2) + 85, y + 85)
 
+    def met1_bar(self, x, y1, y2):
+        self.box("met1", x - 70, min(y1, y2), x + 70, max(y1, y2))
+
     def poly(self, x, y1, y2, length=150):
         half = length // 2
         self.box("poly", x - half, min(y1, y2), x + length - half, max(y1, y2))
@@ -318,6 +382,11 @@ class SliceCanvas:
         self.square("licon", x, y, 170)
         self.box("li", x - 85, y - 165, x + 85, y + 165)
         self.stack(x, y, "met2")
+
+    def flat_tap(self, x, y):
+        hx, hy = FLAT_TAP_HALF
+        self.box("tap", x - hx, y - hy, x + hx, y + hy)
+        self.square("licon", x, y, 170)
 
     def via2(self, x, y):
         self.square("via2", x, y, 200)
@@ -349,6 +418,7 @@ class SenseLayout:
         rows = self.rows
         self._row_d(draw, rows)
         self._row_c(draw, rows)
+        self._row_e(draw, rows)
         self._row_b(draw, rows)
         self._row_a(draw, rows)
         self._wells_and_implants(draw, rows)
@@ -357,150 +427,172 @@ class SenseLayout:
             self._labels(canvas, rows)
         return canvas
 
-    # Row D: Q driver and clamp, n below p, Q down to the bottom edge
+    # Row D: Q driver, clamp and the L reset, n below p, Q down to the bottom edge
     def _row_d(self, draw, rows):
         n_top, p_bottom = rows.d_n_top, rows.d_p_bottom
-        nodes, gates = NODES[:4], GATES[:3]
-        n_spans = draw.strip(nodes, gates, rows.d_n_widths, n_top, up=False)
-        p_spans = draw.strip(nodes, gates, rows.d_p_widths, p_bottom, up=True)
+        n_nodes, p_nodes = NODES[:4], NODES[1:4]
+        n_spans = draw.strip(n_nodes, GATES[:3], rows.d_n_widths, n_top, up=False)
+        p_spans = draw.strip(p_nodes, GATES[1:3], rows.d_p_widths, p_bottom, up=True)
         p_far = p_bottom + max(rows.d_p_widths)
+        n_contacts = [draw.node_contacts(x, span) for x, span in zip(n_nodes, n_spans)]
+        p_contacts = [draw.node_contacts(x, span) for x, span in zip(p_nodes, p_spans)]
 
-        # Contact every node; QB and Q cross the gap
-        n_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, n_spans)]
-        p_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, p_spans)]
-        for index in (0, 2):
-            draw.li_bar(nodes[index], n_contacts[index][0], p_contacts[index][-1])
+        # Gates: RST and CLAMP from their rails at Z0, CLAMP jogging right; QB on through row C
+        draw.poly(GATES[0], rows.z0_low, n_top + 130)
+        draw.pad(GATES[0], rows.z0_low, "met2")
+        draw.poly(GATES[2], rows.z0_high, n_top + 130)
+        draw.box("poly", GATES[2] - 75, rows.z0_high - 165, GATES[3] + 135, rows.z0_high + 165)
+        draw.pad(GATES[3], rows.z0_high, "met2")
+        draw.poly(GATES[1], n_top - rows.q_nfet - 130, rows.c_n_top + 130)
+        draw.poly(GATES[2], p_bottom - 130, p_far + 130)
+        draw.box("poly", GATES[1] - 75, p_far + 130, GATES[2] + 75, p_far + 280)
 
-        # Gates: L from Z1, QB at Z0 and over the p row, CLAMP jogs right at Z0
-        draw.poly(gates[0], n_top - rows.d_n_widths[0] - 130, rows.z1)
-        draw.poly(gates[1], rows.z0, p_far + 130)
-        draw.poly(gates[2], p_bottom - 130, p_far + 130)
-        draw.box("poly", gates[1] - 75, p_far + 130, gates[2] + 75, p_far + 280)
-        draw.poly(gates[2], rows.z0, n_top + 130)
-        draw.box("poly", gates[2] - 75, rows.z0 - 165, GATES[3] + 135, rows.z0 + 165)
-        draw.pad(gates[1], rows.z0, across=True)
-        draw.pad(GATES[3], rows.z0, "met2")
-
-        # QB from its drains to the gate contact
-        draw.li_bar(nodes[0], rows.z0, n_contacts[0][0])
-        draw.li_run(nodes[0], gates[1], rows.z0)
-
-        # Q down to the bottom edge
+        # Q across the gap and down to the bottom edge
+        draw.li_bar(NODES[2], n_contacts[2][0], p_contacts[1][-1])
         q_y = n_contacts[2][0]
-        draw.stack(nodes[2], q_y, "met1")
-        draw.box("met1", nodes[2] - 70, 0, nodes[2] + 70, q_y)
+        draw.stack(NODES[2], q_y, "met1")
+        draw.met1_bar(NODES[2], 0, q_y)
 
-        # Supplies and the substrate tap
-        for index in (1, 3):
-            draw.stack(nodes[index], n_contacts[index][-1], "met2")
-            draw.stack(nodes[index], p_contacts[index][0], "met2")
-        draw.tap(*rows.taps["d_n"])
-
-    # Row C: latch, p below n
-    def _row_c(self, draw, rows):
-        p_top, n_bottom = rows.c_p_top, rows.c_n_bottom
-        p_spans = draw.strip(C_NODES[:3], C_GATES[:2], (420, 420), p_top, up=False, lengths=[300, 150])
-        n_spans = draw.strip(C_NODES, C_GATES, (420, 420, 420), n_bottom, up=True)
-        p_contacts = [draw.node_contacts(x, span) for x, span in zip(C_NODES[:3], p_spans)]
-        n_contacts = [draw.node_contacts(x, span) for x, span in zip(C_NODES, n_spans)]
-
-        # LB and L cross the gap
-        for index in (0, 2):
-            draw.li_bar(C_NODES[index], p_contacts[index][0], n_contacts[index][-1])
-
-        # Gate L: long over the pfet, shared contact with row D's L at Z1
-        middle = rows.c_gap_middle
-        draw.poly(C_GATES[0], rows.z1, middle, length=300)
-        draw.poly(C_GATES[0], middle, rows.c_n_top + 130)
-        shared = (GATES[0] + C_GATES[0]) // 2
-        draw.pad(shared, rows.z1, across=True)
-        draw.li_bar(C_NODES[2], rows.z1, p_contacts[2][0])
-        draw.li_run(shared, C_NODES[2], rows.z1)
-
-        # Gate LB from the LB drains at Z2; RST from its rail
-        draw.poly(C_GATES[1], rows.c_p_bottom - 130, rows.z2_low)
-        draw.pad(C_GATES[1], rows.z2_low, across=True)
-        draw.li_run(C_NODES[0], C_GATES[1], rows.z2_low)
-        draw.poly(C_GATES[2], n_bottom - 130, rows.z2_low)
-        draw.pad(C_GATES[2], rows.z2_low, "met2")
-
-        # L arrives on met1 from row B, across the gap
-        draw.stack(C_NODES[2], middle, "met1")
-        draw.box("met1", C_NODES[2], middle - 115, NODES[4] + 70, middle + 115)
-
-        # Supplies and the well tap
-        draw.stack(C_NODES[1], p_contacts[1][-1], "met2")
-        for index in (1, 3):
-            draw.stack(C_NODES[index], n_contacts[index][0], "met2")
-        draw.tap(*rows.taps["c_p"])
-
-    # Row B: the latch's write stack, two SAE fingers in the middle
-    def _row_b(self, draw, rows):
-        bottom, top = rows.b_bottom, rows.b_top
-        spans = draw.strip(NODES, GATES, (420,) * 4, bottom, up=True)
-        contacts = [draw.node_contacts(x, span) for x, span in zip(NODES, spans)]
-
-        # SN and SNB from Z3
-        for gate in (GATES[0], GATES[3]):
-            draw.poly(gate, bottom - 130, rows.z3)
-            draw.pad(gate, rows.z3, across=True)
-
-        # SAE: both fingers joined under the row
-        for gate in (GATES[1], GATES[2]):
-            draw.poly(gate, rows.z2_high, top + 130)
-        draw.box("poly", GATES[1] - 75, rows.z2_high - 165, GATES[2] + 75, rows.z2_high + 165)
-        draw.pad(NODES[2], rows.z2_high, "met2")
-
-        # Join the two F nodes under the row
-        for index in (1, 3):
-            draw.li_bar(NODES[index], rows.f_join, contacts[index][0])
-        draw.li_run(NODES[1], NODES[3], rows.f_join)
-
-        # LB straight down to row C; L on met1
-        c_p_contact = licon_rows(rows.c_p_bottom, rows.c_p_top)[0]
-        draw.li_bar(NODES[0], c_p_contact, contacts[0][-1])
-        draw.stack(NODES[4], contacts[4][0], "met1")
-        draw.box("met1", NODES[4] - 70, rows.c_gap_middle, NODES[4] + 70, contacts[4][0])
-
-        # Supply
-        draw.stack(NODES[2], contacts[2][0], "met2")
-
-    # Row A: sense inverter and its buffer, n below p, MO from the top edge
-    def _row_a(self, draw, rows):
-        n_top, p_bottom = rows.a_n_top, rows.a_p_bottom
-        nodes, gates = NODES[:3], GATES[:2]
-        n_spans = draw.strip(nodes, gates, rows.a_widths, n_top, up=False)
-        p_spans = draw.strip(nodes, gates, rows.a_widths, p_bottom, up=True)
-        n_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, n_spans)]
-        p_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, p_spans)]
-
-        # SN and SNB cross the gap
-        for index in (0, 2):
-            draw.li_bar(nodes[index], n_contacts[index][0], p_contacts[index][-1])
-
-        # MO gate from the top
-        draw.poly(gates[0], n_top - rows.w_sense - 130, rows.z4)
-        draw.pad(gates[0], rows.z4, "met1")
-        draw.box("met1", MO_TRACK[0], rows.z4 - 165, gates[0] + 130, rows.z4 + 165)
-        draw.box("met1", MO_TRACK[0], rows.z4 - 165, MO_TRACK[1], rows.height)
-
-        # SN to its own gate and to row B's, at Z3
-        draw.poly(gates[1], rows.z3, p_bottom + 420 + 130)
-        draw.pad(gates[1], rows.z3, across=True)
-        draw.li_bar(nodes[0], rows.z3, n_contacts[0][0])
-        draw.li_run(nodes[0], gates[1], rows.z3)
-
-        # SNB across the gap, down the right side to row B's gate
-        middle = n_top + GAP // 2
-        draw.li_run(nodes[2], NODES[4], middle)
-        draw.li_bar(NODES[4], rows.z3, middle)
-        draw.li_run(GATES[3], NODES[4], rows.z3)
+        # L up the left side to row C at Z1
+        draw.li_bar(NODES[0], n_contacts[0][0], rows.z1)
 
         # Supplies and taps
-        draw.stack(nodes[1], n_contacts[1][-1], "met2")
+        for index in (1, 3):
+            draw.stack(NODES[index], n_contacts[index][-1], "met2")
+        for index in (0, 2):
+            draw.stack(p_nodes[index], p_contacts[index][0], "met2")
+        draw.tap(*rows.taps["d_n"])
+        draw.tap(*rows.taps["d_p"])
+
+    # Row C: the set-reset latch, p below n, each output crossing to the other NAND's gate
+    def _row_c(self, draw, rows):
+        p_spans = draw.strip(NODES, GATES, (420,) * 4, rows.c_p_bottom, up=True)
+        n_spans = draw.strip(NODES, GATES, (420,) * 4, rows.c_n_bottom, up=True)
+        p_contacts = [draw.node_contacts(x, span) for x, span in zip(NODES, p_spans)]
+        n_contacts = {index: draw.node_contacts(NODES[index], n_spans[index]) for index in (0, 2, 4)}
+        middle = rows.c_gap_middle
+
+        # Gates: D on up to the long gate in row E, DB from Z2, L in the gap; QB is row D's line
+        draw.poly(GATES[0], rows.c_p_bottom - 130, rows.e_bottom)
+        draw.poly(GATES[3], rows.c_p_bottom - 130, rows.z2)
+        draw.pad(GATES[3], rows.z2, across=True)
+        draw.poly(GATES[2], rows.c_p_bottom - 130, rows.c_n_top + 130)
+        draw.pad(GATES[2], middle, across=True)
+
+        # L from both drains to its gate, and down to the reset pull-down at Z1
+        draw.li_bar(NODES[0], middle, n_contacts[0][0])
+        draw.li_bar(NODES[1], rows.z1, middle)
+        draw.li_run(NODES[0], GATES[2], middle)
+        draw.li_run(NODES[0], NODES[1], rows.z1)
+
+        # QB: drains joined on met1 over the gap, then down to its line at Z1
+        draw.stack(NODES[3], p_contacts[3][-1], "met1")
+        draw.stack(NODES[4], n_contacts[4][0], "met1")
+        draw.met1_bar(NODES[3], p_contacts[3][-1], middle)
+        draw.box("met1", NODES[3] - 70, middle - 115, NODES[4] + 70, middle + 115)
+        draw.met1_bar(NODES[4], middle, n_contacts[4][0])
+        draw.li_bar(NODES[3], rows.z1, p_contacts[3][-1])
+        draw.li_run(NODES[2], NODES[3], rows.z1)
+        draw.pad(NODES[2], rows.z1, across=True)
+        draw.box("poly", GATES[1] - 75, rows.z1 - 165, NODES[2] - 135, rows.z1 + 165)
+
+        # Supplies, and the tap in Z2 on the VSS bar
+        for index in (0, 2, 4):
+            draw.stack(NODES[index], p_contacts[index][0], "met2")
+        draw.stack(NODES[2], n_contacts[2][0], "met2")
+        draw.flat_tap(*rows.z2_tap)
+        draw.li_bar(NODES[2], n_contacts[2][0], rows.z2 + 165)
+
+    # Row E: the long reference nfet, T on the left, DB on the right, its gate on row C's D line
+    def _row_e(self, draw, rows):
+        gate = sum(E_NODES) // 2
+        spans = draw.strip(E_NODES, (gate,), (420,), rows.e_bottom, up=True, lengths=[LONG_GATE])
+        contacts = [draw.node_contacts(x, span) for x, span in zip(E_NODES, spans)]
+        draw.poly(gate, rows.e_bottom - 130, rows.e_top + 130, length=LONG_GATE)
+        b_n_contacts = licon_rows(rows.b_n_bottom, rows.b_n_top)
+
+        # T across to row B's tail node at the pads above
+        draw.li_bar(E_NODES[0], contacts[0][-1], rows.e_pads)
+        draw.li_run(E_NODES[0], NODES[1], rows.e_pads)
+        draw.li_bar(NODES[1], rows.e_pads, b_n_contacts[0])
+
+        # D lands on the long gate under row B's D node
+        draw.box("poly", NODES[3] - 135, rows.e_top, NODES[3] + 135, rows.e_pads)
+        draw.pad(NODES[3], rows.e_pads)
+        draw.li_bar(NODES[3], rows.e_pads, b_n_contacts[0])
+
+        # DB from row C's gate at Z2 up past row B's n strip to its pads in the gap
+        draw.li_run(GATES[3], E_NODES[1], rows.z2)
+        draw.li_bar(E_NODES[1], rows.z2, rows.b_gap_low)
+
+    # Row B: the regenerative pair, n below p. The n strip is the tail, then SN and DB in series up to D;
+    # the p strip holds the cross-coupled pfets between the two precharge pfets.
+    def _row_b(self, draw, rows):
+        n_nodes = NODES[:4]
+        n_spans = draw.strip(n_nodes, GATES[:3], (420,) * 3, rows.b_n_bottom, up=True)
+        p_spans = draw.strip(NODES, GATES, (420,) * 4, rows.b_p_bottom, up=True)
+        n_contacts = {index: draw.node_contacts(n_nodes[index], n_spans[index]) for index in (0, 1, 3)}
+        p_contacts = [draw.node_contacts(x, span) for x, span in zip(NODES, p_spans)]
+        low, high = rows.b_gap_low, rows.b_gap_high
+
+        # Gates: SAE and SN to the low pads, PCHB and D to the high pads, DB through both strips to Z3
+        draw.poly(GATES[0], rows.b_n_bottom - 130, low)
+        draw.pad(GATES[0] - PAD_SHIFT, low, "met2")
+        draw.poly(GATES[1], rows.b_n_bottom - 130, low)
+        draw.pad(GATES[1], low, "met1")
+        draw.poly(GATES[0], high, rows.b_p_top + 130)
+        draw.pad(GATES[0] - PAD_SHIFT, high, "met2")
+        draw.poly(GATES[1], high, rows.b_p_top + 130)
+        draw.pad(GATES[1], high)
+        draw.poly(GATES[3], high, rows.b_p_top + 130)
+        draw.pad(GATES[3] + PAD_SHIFT, high, "met2")
+        draw.poly(GATES[2], rows.b_n_bottom - 130, rows.z3)
+
+        # DB: from row E to its gate at the low pads, and from the p drain to its gate at Z3
+        draw.pad(DB_PAD_X, low)
+        draw.li_run(DB_PAD_X, E_NODES[1], low)
+        draw.li_bar(NODES[1], p_contacts[1][-1], rows.z3)
+        draw.li_run(NODES[1], GATES[2], rows.z3)
+        draw.pad(GATES[2], rows.z3, across=True)
+
+        # D: the p drain to its gate at the high pads, and down past the n strip to row E's pad
+        draw.li_bar(NODES[3], high, p_contacts[3][0])
+        draw.li_run(GATES[1], NODES[3], high)
+        draw.li_bar(D_DROP_X, rows.e_pads, high)
+        draw.li_run(D_DROP_X, NODES[3], rows.e_pads)
+
+        # SN on met1 from Z3, where row A hands it over, down to its pad
+        draw.box("met1", NODES[0] - 70, rows.z3 - 70, SN_DROP_X + 70, rows.z3 + 70)
+        draw.met1_bar(SN_DROP_X, low, rows.z3)
+
+        # Supplies
+        draw.stack(NODES[0], n_contacts[0][0], "met2")
+        for index in (0, 2, 4):
+            draw.stack(NODES[index], p_contacts[index][0], "met2")
+
+    # Row A: the sense inverter, p below n, MO from the top edge
+    def _row_a(self, draw, rows):
+        nodes, gate = NODES[:2], GATES[0]
+        p_spans = draw.strip(nodes, (gate,), (rows.w_sense,), rows.a_p_bottom, up=True)
+        n_spans = draw.strip(nodes, (gate,), (rows.w_sense,), rows.a_n_bottom, up=True)
+        p_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, p_spans)]
+        n_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, n_spans)]
+
+        # MO gate from the top
+        draw.poly(gate, rows.a_p_bottom - 130, rows.z4)
+        draw.pad(gate, rows.z4, "met1")
+        draw.box("met1", MO_TRACK[0], rows.z4 - 165, gate + 130, rows.z4 + 165)
+        draw.box("met1", MO_TRACK[0], rows.z4 - 165, MO_TRACK[1], rows.height)
+
+        # SN across the gap and down to Z3, where it rises to row B's met1
+        draw.li_bar(nodes[0], rows.z3 - 165, n_contacts[0][-1])
+        draw.stack(nodes[0], rows.z3, "met1")
+
+        # Supplies and taps
         draw.stack(nodes[1], p_contacts[1][0], "met2")
-        draw.tap(*rows.taps["a_n"])
+        draw.stack(nodes[1], n_contacts[1][0], "met2")
         draw.tap(*rows.taps["a_p"])
+        draw.tap(*rows.taps["a_n"])
 
     def _wells_and_implants(self, draw, rows):
         width = SLICE_WIDTH
@@ -529,26 +621,33 @@ class SenseLayout:
 
         d_n_far = rows.d_n_top - max(rows.d_n_widths)
         band("nsdm", d_n_far, rows.d_n_top, tap_box("d_n", to_edge=True))
-        band("psdm", rows.d_p_bottom, rows.d_p_top)
-        band("psdm", rows.c_p_bottom, rows.c_p_top, tap_box("c_p"))
+        band("psdm", rows.d_p_bottom, rows.d_p_top, tap_box("d_p", to_edge=True))
+        band("psdm", rows.c_p_bottom, rows.c_p_top)
         band("nsdm", rows.c_n_bottom, rows.c_n_top)
-        band("nsdm", rows.b_bottom, rows.b_top)
-        a_far = rows.a_n_top - max(rows.a_widths)
-        band("nsdm", a_far, rows.a_n_top, tap_box("a_n"))
+        band("nsdm", rows.e_bottom, rows.e_top)
+        band("nsdm", rows.b_n_bottom, rows.b_n_top)
+        band("psdm", rows.b_p_bottom, rows.b_p_top)
         band("psdm", rows.a_p_bottom, rows.a_p_top, tap_box("a_p"))
+        band("nsdm", rows.a_n_bottom, rows.a_n_top, tap_box("a_n"))
+        x, y = rows.z2_tap
+        draw.box("psdm", x - FLAT_TAP_HALF[0] - margin, y - FLAT_TAP_HALF[1] - margin,
+                 x + FLAT_TAP_HALF[0] + margin, y + FLAT_TAP_HALF[1] + margin)
 
-        # One npc band for each level of poly contacts
-        for y1, y2 in ((rows.z0, rows.z0), (rows.z1, rows.z1), (rows.z2_low, rows.z2_high),
-                       (rows.z3, rows.z3), (rows.z4, rows.z4)):
+        # One npc band for each level of poly contacts; Z2's stops 90 nm short of the tap's licon
+        for y1, y2 in ((rows.z0_low, rows.z0_high), (rows.z1, rows.z1), (rows.c_gap_middle, rows.c_gap_middle),
+                       (rows.e_pads, rows.e_pads), (rows.b_gap_low, rows.b_gap_high), (rows.z3, rows.z3),
+                       (rows.z4, rows.z4)):
             draw.box("npc", 0, y1 - 185, width, y2 + 185)
+        draw.box("npc", 0, y - 185, x - 175, y + 185)
+        draw.box("npc", x + 175, y - 185, width, y + 185)
 
     def _supplies(self, draw, rows):
         for net, y1, y2 in rows.rails:
             draw.box("met2", 0, y1, SLICE_WIDTH, y2)
 
         # Join the supply regions on met3
-        vss = [rows.d_n_top - 210, rows.c_n_bottom + 210, rows.b_bottom + 210]
-        vddi = [rows.d_p_bottom + 210, rows.a_p_bottom + 210]
+        vss = [rows.d_n_top - 210, rows.c_n_bottom + 210, rows.a_n_bottom + 210]
+        vddi = [rows.d_p_bottom + 210, rows.b_p_bottom + 210, rows.a_p_bottom + 210]
         for (x1, x2), centres in (((300, 700), vss), ((1500, 1900), vddi)):
             for y in centres:
                 draw.via2((x1 + x2) // 2, y)
@@ -561,8 +660,8 @@ class SenseLayout:
     def control_labels(self):
         """Labels of the controls on their met2 rails, as (metal, text, x, y)."""
         rows = self.rows
-        return [("met2", "CLAMP", 100, rows.z0), ("met2", "RST", 100, rows.z2_low),
-                ("met2", "SAE", 100, rows.z2_high)]
+        return [("met2", "RST", 100, rows.z0_low), ("met2", "CLAMP", 100, rows.z0_high),
+                ("met2", "SAE", 100, rows.b_gap_low), ("met2", "PCHB", 100, rows.b_gap_high)]
 
     def _labels(self, canvas, rows):
         canvas.label("met1", "MO", sum(MO_TRACK) // 2 // 5 * 5, rows.height - 100)
@@ -570,4 +669,4 @@ class SenseLayout:
         for metal, text, x, y in self.control_labels():
             canvas.label(metal, text, x, y)
         canvas.label("met2", "VDDI", 100, rows.a_p_bottom + 210)
-        canvas.label("met2", "VSS", 100, rows.b_bottom + 210)
+        canvas.label("met2", "VSS", 100, rows.c_n_bottom + 210)
