@@ -1,81 +1,69 @@
-rom16x16_column margin bench: least distance of the sense inputs from their thresholds at the SAE edge
-* Power up, read word 0 (0xFFFF, every input falls) at 20 ns and word 15 (0x0000) at 30 ns
-* A second transient sweeps all sixteen sense inputs together to find each slice's switching threshold
-
-* Read sequence of the macro
-* Edges of rom16x16's schematic at commit f07bf95, from `signoff sim CONFIG read --schematic --corner CORNER`
-* at tt, ss_hot and ff_cold, with a copy of benches/read.sp that probed xdut.pchb, xdut.wl0, xdut.wl3,
-* xdut.cs0, xdut.cs3, xdut.sae, xdut.rst and xdut.clamp. A time is the 50% crossing of VDD after EN, in the
-* read of word 0 at 30 ns; the falls of word 15 are from its read at 40 ns. A ramp is the edge's own
-* 30-to-70% time over 0.4, which leaves out the tails that VDDI's droop adds.
+rom16x16_column margin bench: distance of each sense input at the SAE edge from its slice's decision threshold
+* Written by benches/make_column_margin.py
+* Read word 0 (0xFFFF, every input falls) just after the power-on reset, then word 15 (0x0000).
+* Later reads bisect, for each slice, the level of its input at which the slice, fired by its own SAE
+* pulse, changes its result: once from the state before the first read, with the input held at VDD
+* and stepped to the level when the first read's last input crossed half the supply, and once from
+* the state before the second, with the input held at the level through the precharge.
+* The block has no EN, so sources drive its lines. A read starts at tfirst plus a whole number of
+* cycles, and each edge follows the start as it follows EN in rom16x16's schematic.
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss_hot, 1.98 V ff_cold, others tt.
-.param timing_corner = {vdd < 1.71 ? 1 : vdd > 1.89 ? 2 : 0}
-.func pick(typical, slow, fast) {timing_corner == 1 ? slow : timing_corner == 2 ? fast : typical}
+.options klu
+.param slow = {vdd < 1.71} fast = {vdd > 1.89}
+.param tfirst = {slow ? 13.5n : fast ? 5.5n : 8.5n} cycle = {slow ? 5.0n : fast ? 2.5n : 3.0n}
+.csparam tfirst = {tfirst}
+.csparam cycle = {cycle}
 
-* Each edge's time and ramp at tt, ss_hot and ff_cold; RST's fall is after power-up, CLAMP's after EN
-.param pchb_rise = {pick(0.946n, 1.326n, 0.709n)} pchb_rise_ramp = {pick(217p, 278p, 186p)}
-.param wl_rise = {pick(1.068n, 1.455n, 0.835n)} wl_rise_ramp = {pick(460p, 511p, 397p)}
-.param cs_rise = {pick(0.952n, 1.329n, 0.711n)} cs_rise_ramp = {pick(89p, 115p, 73p)}
-.param sae_rise = {pick(1.329n, 1.878n, 0.982n)} sae_rise_ramp = {pick(131p, 163p, 113p)}
-.param sae_fall0 = {pick(2.013n, 2.926n, 1.443n)} sae_fall0_ramp = {pick(118p, 166p, 92p)}
-.param wl_fall0 = {pick(1.754n, 2.500n, 1.269n)} wl_fall0_ramp = {pick(162p, 241p, 117p)}
-.param cs_fall0 = {pick(1.706n, 2.444n, 1.234n)} cs_fall0_ramp = {pick(144p, 237p, 100p)}
-.param pchb_fall0 = {pick(2.007n, 2.926n, 1.438n)} pchb_fall0_ramp = {pick(166p, 236p, 129p)}
-.param sae_fall15 = {pick(1.960n, 2.851n, 1.409n)} sae_fall15_ramp = {pick(119p, 168p, 92p)}
-.param wl_fall15 = {pick(1.710n, 2.444n, 1.241n)} wl_fall15_ramp = {pick(135p, 196p, 101p)}
-.param cs_fall15 = {pick(1.645n, 2.357n, 1.193n)} cs_fall15_ramp = {pick(87p, 145p, 62p)}
-.param pchb_fall15 = {pick(1.952n, 2.848n, 1.404n)} pchb_fall15_ramp = {pick(168p, 244p, 128p)}
-.param rst_fall = {pick(7.965n, 13.047n, 5.059n)} rst_fall_ramp = {pick(129p, 184p, 96p)}
-.param clamp_fall = {pick(1.912n, 2.709n, 1.406n)} clamp_fall_ramp = {pick(71p, 101p, 53p)}
-
-* Ends of each ramp
+* Time and ramp of each edge
+.param pchb_rise = {slow ? 1.326n : fast ? 0.709n : 0.946n} pchb_rise_ramp = {slow ? 278p : fast ? 186p : 217p}
 .param pchb_rise_start = {pchb_rise - pchb_rise_ramp/2} pchb_rise_end = {pchb_rise + pchb_rise_ramp/2}
+.param wl_rise = {slow ? 1.455n : fast ? 0.835n : 1.068n} wl_rise_ramp = {slow ? 511p : fast ? 397p : 460p}
 .param wl_rise_start = {wl_rise - wl_rise_ramp/2} wl_rise_end = {wl_rise + wl_rise_ramp/2}
+.param cs_rise = {slow ? 1.329n : fast ? 0.711n : 0.952n} cs_rise_ramp = {slow ? 115p : fast ? 73p : 89p}
 .param cs_rise_start = {cs_rise - cs_rise_ramp/2} cs_rise_end = {cs_rise + cs_rise_ramp/2}
+.param sae_rise = {slow ? 1.878n : fast ? 0.982n : 1.329n} sae_rise_ramp = {slow ? 163p : fast ? 113p : 131p}
 .param sae_rise_start = {sae_rise - sae_rise_ramp/2} sae_rise_end = {sae_rise + sae_rise_ramp/2}
+.param sae_fall0 = {slow ? 2.926n : fast ? 1.443n : 2.013n} sae_fall0_ramp = {slow ? 166p : fast ? 92p : 118p}
 .param sae_fall0_start = {sae_fall0 - sae_fall0_ramp/2} sae_fall0_end = {sae_fall0 + sae_fall0_ramp/2}
+.param wl_fall0 = {slow ? 2.5n : fast ? 1.269n : 1.754n} wl_fall0_ramp = {slow ? 241p : fast ? 117p : 162p}
 .param wl_fall0_start = {wl_fall0 - wl_fall0_ramp/2} wl_fall0_end = {wl_fall0 + wl_fall0_ramp/2}
+.param cs_fall0 = {slow ? 2.444n : fast ? 1.234n : 1.706n} cs_fall0_ramp = {slow ? 237p : fast ? 100p : 144p}
 .param cs_fall0_start = {cs_fall0 - cs_fall0_ramp/2} cs_fall0_end = {cs_fall0 + cs_fall0_ramp/2}
+.param pchb_fall0 = {slow ? 2.926n : fast ? 1.438n : 2.007n} pchb_fall0_ramp = {slow ? 236p : fast ? 129p : 166p}
 .param pchb_fall0_start = {pchb_fall0 - pchb_fall0_ramp/2} pchb_fall0_end = {pchb_fall0 + pchb_fall0_ramp/2}
+.param sae_fall15 = {slow ? 2.851n : fast ? 1.409n : 1.96n} sae_fall15_ramp = {slow ? 168p : fast ? 92p : 119p}
 .param sae_fall15_start = {sae_fall15 - sae_fall15_ramp/2} sae_fall15_end = {sae_fall15 + sae_fall15_ramp/2}
+.param wl_fall15 = {slow ? 2.444n : fast ? 1.241n : 1.71n} wl_fall15_ramp = {slow ? 196p : fast ? 101p : 135p}
 .param wl_fall15_start = {wl_fall15 - wl_fall15_ramp/2} wl_fall15_end = {wl_fall15 + wl_fall15_ramp/2}
+.param cs_fall15 = {slow ? 2.357n : fast ? 1.193n : 1.645n} cs_fall15_ramp = {slow ? 145p : fast ? 62p : 87p}
 .param cs_fall15_start = {cs_fall15 - cs_fall15_ramp/2} cs_fall15_end = {cs_fall15 + cs_fall15_ramp/2}
+.param pchb_fall15 = {slow ? 2.848n : fast ? 1.404n : 1.952n} pchb_fall15_ramp = {slow ? 244p : fast ? 128p : 168p}
 .param pchb_fall15_start = {pchb_fall15 - pchb_fall15_ramp/2} pchb_fall15_end = {pchb_fall15 + pchb_fall15_ramp/2}
+.param rst_fall = {slow ? 13.047n : fast ? 5.059n : 7.965n} rst_fall_ramp = {slow ? 184p : fast ? 96p : 129p}
 .param rst_fall_start = {rst_fall - rst_fall_ramp/2} rst_fall_end = {rst_fall + rst_fall_ramp/2}
+.param clamp_fall = {slow ? 2.709n : fast ? 1.406n : 1.912n} clamp_fall_ramp = {slow ? 101p : fast ? 53p : 71p}
 .param clamp_fall_start = {clamp_fall - clamp_fall_ramp/2} clamp_fall_end = {clamp_fall + clamp_fall_ramp/2}
 
 * Supply, reset and clamp as the always-on part drives them
 Vddi vddi 0 pwl(0 0 1n {vdd})
 Vrst rst 0 pwl(0 0 1n {vdd} {rst_fall_start} {vdd} {rst_fall_end} 0)
-Vclamp clamp 0 pwl(0 0 1n {vdd} {20n+clamp_fall_start} {vdd} {20n+clamp_fall_end} 0)
+Vclamp clamp 0 pwl(0 0 1n {vdd} {tfirst+clamp_fall_start} {vdd} {tfirst+clamp_fall_end} 0)
 
-* Wordlines, column selects, precharge and sense enable of each read
-Vwl0 wl0 0 pwl(0 0
-+ {20n+wl_rise_start} 0 {20n+wl_rise_end} {vdd}
-+ {20n+wl_fall0_start} {vdd} {20n+wl_fall0_end} 0)
+* Word 0 in the first read, word 15 in every later one
+Vwl0 wl0 0 pwl(0 0 {tfirst+wl_rise_start} 0 {tfirst+wl_rise_end} {vdd} {tfirst+wl_fall0_start} {vdd} {tfirst+wl_fall0_end} 0)
 Vwl1 wl1 0 0
 Vwl2 wl2 0 0
-Vwl3 wl3 0 pwl(0 0
-+ {30n+wl_rise_start} 0 {30n+wl_rise_end} {vdd}
-+ {30n+wl_fall15_start} {vdd} {30n+wl_fall15_end} 0)
-Vcs0 cs0 0 pwl(0 0
-+ {20n+cs_rise_start} 0 {20n+cs_rise_end} {vdd}
-+ {20n+cs_fall0_start} {vdd} {20n+cs_fall0_end} 0)
+Vwl3 wl3 0 pulse(0 {vdd} {tfirst+cycle+wl_rise_start} {wl_rise_ramp} {wl_fall15_ramp} {wl_fall15_start-wl_rise_end} {cycle})
+Vcs0 cs0 0 pwl(0 0 {tfirst+cs_rise_start} 0 {tfirst+cs_rise_end} {vdd} {tfirst+cs_fall0_start} {vdd} {tfirst+cs_fall0_end} 0)
 Vcs1 cs1 0 0
 Vcs2 cs2 0 0
-Vcs3 cs3 0 pwl(0 0
-+ {30n+cs_rise_start} 0 {30n+cs_rise_end} {vdd}
-+ {30n+cs_fall15_start} {vdd} {30n+cs_fall15_end} 0)
-Vpchb pchb 0 pwl(0 0
-+ {20n+pchb_rise_start} 0 {20n+pchb_rise_end} {vdd}
-+ {20n+pchb_fall0_start} {vdd} {20n+pchb_fall0_end} 0
-+ {30n+pchb_rise_start} 0 {30n+pchb_rise_end} {vdd}
-+ {30n+pchb_fall15_start} {vdd} {30n+pchb_fall15_end} 0)
-Vsae sae 0 pwl(0 0
-+ {20n+sae_rise_start} 0 {20n+sae_rise_end} {vdd}
-+ {20n+sae_fall0_start} {vdd} {20n+sae_fall0_end} 0
-+ {30n+sae_rise_start} 0 {30n+sae_rise_end} {vdd}
-+ {30n+sae_fall15_start} {vdd} {30n+sae_fall15_end} 0)
+Vcs3 cs3 0 pulse(0 {vdd} {tfirst+cycle+cs_rise_start} {cs_rise_ramp} {cs_fall15_ramp} {cs_fall15_start-cs_rise_end} {cycle})
+
+* Precharge and sense enable of every read, the first read's source in series with the later reads'
+Vpchb0 pchb pchb15 pwl(0 0 {tfirst+pchb_rise_start} 0 {tfirst+pchb_rise_end} {vdd} {tfirst+pchb_fall0_start} {vdd} {tfirst+pchb_fall0_end} 0)
+Vpchb15 pchb15 0 pulse(0 {vdd} {tfirst+cycle+pchb_rise_start} {pchb_rise_ramp} {pchb_fall15_ramp} {pchb_fall15_start-pchb_rise_end} {cycle})
+Vsae0 sae sae15 pwl(0 0 {tfirst+sae_rise_start} 0 {tfirst+sae_rise_end} {vdd} {tfirst+sae_fall0_start} {vdd} {tfirst+sae_fall0_end} 0)
+Vsae15 sae15 0 pulse(0 {vdd} {tfirst+cycle+sae_rise_start} {sae_rise_ramp} {sae_fall15_ramp} {sae_fall15_start-sae_rise_end} {cycle})
 
 Xdut wl0 wl1 wl2 wl3 cs0 cs1 cs2 cs3 pchb mo0 mo1 mo2 mo3 mo4 mo5 mo6 mo7 mo8 mo9 mo10 mo11 mo12 mo13 mo14 mo15 sae rst clamp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddi 0 rom16x16_column
 C0 q0 0 20f
@@ -95,69 +83,227 @@ C13 q13 0 20f
 C14 q14 0 20f
 C15 q15 0 20f
 
-* Sweep source, joined to the sense inputs only for the threshold sweep
-Vsweep sweep 0 pwl(0 {0.6*vdd} 1n {0.6*vdd} 9n {0.25*vdd})
-Rs0 mo0 sweep 1e15
-Rs1 mo1 sweep 1e15
-Rs2 mo2 sweep 1e15
-Rs3 mo3 sweep 1e15
-Rs4 mo4 sweep 1e15
-Rs5 mo5 sweep 1e15
-Rs6 mo6 sweep 1e15
-Rs7 mo7 sweep 1e15
-Rs8 mo8 sweep 1e15
-Rs9 mo9 sweep 1e15
-Rs10 mo10 sweep 1e15
-Rs11 mo11 sweep 1e15
-Rs12 mo12 sweep 1e15
-Rs13 mo13 sweep 1e15
-Rs14 mo14 sweep 1e15
-Rs15 mo15 sweep 1e15
+* Level sources, joined to the sense inputs from the third read on
+Vf0 f0 0 0
+Rf0 mo0 f0 1e15
+Vf1 f1 0 0
+Rf1 mo1 f1 1e15
+Vf2 f2 0 0
+Rf2 mo2 f2 1e15
+Vf3 f3 0 0
+Rf3 mo3 f3 1e15
+Vf4 f4 0 0
+Rf4 mo4 f4 1e15
+Vf5 f5 0 0
+Rf5 mo5 f5 1e15
+Vf6 f6 0 0
+Rf6 mo6 f6 1e15
+Vf7 f7 0 0
+Rf7 mo7 f7 1e15
+Vf8 f8 0 0
+Rf8 mo8 f8 1e15
+Vf9 f9 0 0
+Rf9 mo9 f9 1e15
+Vf10 f10 0 0
+Rf10 mo10 f10 1e15
+Vf11 f11 0 0
+Rf11 mo11 f11 1e15
+Vf12 f12 0 0
+Rf12 mo12 f12 1e15
+Vf13 f13 0 0
+Rf13 mo13 f13 1e15
+Vf14 f14 0 0
+Rf14 mo14 f14 1e15
+Vf15 f15 0 0
+Rf15 mo15 f15 1e15
 .control
-* Stop each run a few odd picoseconds past a round time. On a round stop time the steps can arrive
-* 1e-21 s short of it, and ngspice aborts on that last step (seen in the energy bench).
-tran 20p 34.00337n
+let steps = 7
+let limit = 3*steps + 4
+let t2 = tfirst + cycle
+let start = t2 + cycle
+let taken = start - 0.3e-9
+
+* Pause at the first step at or past each time: a stop on equality is passed over when no step lands
+* on it, and each pause clears the one before
+stop when time ge $&taken
+tran 20p 1u
 let supply = v(vddi)[length(v(vddi))-1]
 let half = 0.5*supply
 
-* sense inputs at each read's SAE edge
+* Time from the read's start to the last input's arrival in the first read, when a falling trial's level is applied
+let arrival = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran crossed when v(mo$bit)=half fall=1 from=$&tfirst
+  if crossed - tfirst gt arrival
+    let arrival = crossed - tfirst
+  end
+end
+
+* Measure each input at its read's SAE edge, and the state each read starts from
 let falling = vector(16)
 let steady = vector(16)
+let prior_a = vector(16)
+let prior_b = vector(16)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran first find v(mo$bit) when v(sae)=half rise=1 from=20n
-  meas tran second find v(mo$bit) when v(sae)=half rise=1 from=30n
+  meas tran first find v(mo$bit) when v(sae)=half rise=1 from=$&tfirst
+  meas tran second find v(mo$bit) when v(sae)=half rise=1 from=$&t2
+  meas tran before find v(q$bit) at=$&tfirst
+  meas tran after find v(q$bit) at=$&t2
   let falling[$bit] = first
   let steady[$bit] = second
+  let prior_a[$bit] = before gt half
+  let prior_b[$bit] = after gt half
 end
 
-* join the sweep with VDDI held at its final value
-alter @vddi[pwl] = [ 0 $&supply 1e-9 $&supply ]
+* Bisect each slice's threshold from both prior states, restoring the state between trials
+let low_a = 0*vector(16) + 0.2*supply
+let high_a = 0*vector(16) + 0.7*supply
+let low_b = 0*vector(16) + 0.2*supply
+let high_b = 0*vector(16) + 0.7*supply
+let count_a = 0*vector(16)
+let count_b = 0*vector(16)
+let ones_a = 0*vector(16)
+let zeros_a = 0*vector(16)
+let ones_b = 0*vector(16)
+let zeros_b = 0*vector(16)
+let trial = 0*vector(16)
+let level = 0*vector(16)
+let reads = 0
+let done = 0
+while reads le limit
+  let done = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let now = v(q$bit)[length(v(q$bit))-1] gt half
+
+    * Score the trial just read
+    if trial[$bit] eq 1
+      let count_a[$bit] = count_a[$bit] + 1
+      if now eq 1
+        let ones_a[$bit] = 1
+        let low_a[$bit] = level[$bit]
+      else
+        let zeros_a[$bit] = 1
+        let high_a[$bit] = level[$bit]
+      end
+    end
+    if trial[$bit] eq 2
+      let count_b[$bit] = count_b[$bit] + 1
+      if now eq 1
+        let ones_b[$bit] = 1
+        let low_b[$bit] = level[$bit]
+      else
+        let zeros_b[$bit] = 1
+        let high_b[$bit] = level[$bit]
+      end
+    end
+
+    * Pick the next trial, or a read that restores the state a search needs
+    let need_a = count_a[$bit] lt steps
+    let need_b = (count_b[$bit] lt steps) and (prior_b[$bit] ne prior_a[$bit])
+    let trial[$bit] = 0
+    let level[$bit] = supply
+    if need_a and (now eq prior_a[$bit])
+      let trial[$bit] = 1
+      let level[$bit] = 0.5*(low_a[$bit] + high_a[$bit])
+    else
+      if need_b and (now eq prior_b[$bit])
+        let trial[$bit] = 2
+        let level[$bit] = 0.5*(low_b[$bit] + high_b[$bit])
+      else
+        if need_a
+          let level[$bit] = supply*(1 - prior_a[$bit])
+        end
+        if need_b and not need_a
+          let level[$bit] = supply*(1 - prior_b[$bit])
+        end
+      end
+    end
+    if need_a or need_b
+      let done = 0
+    end
+    if trial[$bit] eq 1
+      alter vf$bit dc = $&supply
+    else
+      let held = level[$bit]
+      alter vf$bit dc = $&held
+    end
+    if reads eq 0
+      alter rf$bit = 1
+    end
+  end
+  if done eq 1
+    break
+  end
+
+  * Step the falling trials' inputs from VDD to their levels when the first read's inputs arrived
+  let applied = start + arrival
+  delete all
+  stop when time ge $&applied
+  resume
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if trial[$bit] eq 1
+      let held = level[$bit]
+      alter vf$bit dc = $&held
+    end
+  end
+  let start = start + cycle
+  let taken = start - 0.3e-9
+  delete all
+  stop when time ge $&taken
+  resume
+  let reads = reads + 1
+end
+
+* Refuse a search left short or a threshold outside the bracket
+let found = done
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rs$bit = 1
+  if (ones_a[$bit] eq 0) or (zeros_a[$bit] eq 0)
+    let found = 0
+    echo "error: bit $bit: the slice read one result over the whole bracket from the first read's state"
+  end
+  if (prior_b[$bit] ne prior_a[$bit]) and ((ones_b[$bit] eq 0) or (zeros_b[$bit] eq 0))
+    let found = 0
+    echo "error: bit $bit: the slice read one result over the whole bracket from the second read's state"
+  end
 end
-tran 10p 10.00337n
-
-* each slice's threshold, where its sense node crosses its input
-* A failed measure keeps its vector's last value, so each threshold starts at -1 and counts only if found
-let least = 10
-let found = 0
-let bit = 0
-foreach node xdut.xsense0.sn xdut.xsense1.sn xdut.xsense2.sn xdut.xsense3.sn xdut.xsense4.sn xdut.xsense5.sn xdut.xsense6.sn xdut.xsense7.sn xdut.xsense8.sn xdut.xsense9.sn xdut.xsense10.sn xdut.xsense11.sn xdut.xsense12.sn xdut.xsense13.sn xdut.xsense14.sn xdut.xsense15.sn
-  let threshold = -1
-  meas tran threshold find v(sweep) when v($node)=v(sweep) cross=1 from=1n
-  let found = found + (threshold gt 0)
-  let reads_one = threshold - tran1.falling[bit]
-  let reads_zero = tran1.steady[bit] - threshold
-  let least = min(least, min(reads_one, reads_zero))
-  let bit = bit + 1
+if done eq 0
+  echo "error: the searches did not end within $&limit reads"
 end
 
-* print nothing unless every slice switched in the sweep
-if found eq 16
-  let sense_margin_mv = least*1e3
-  print sense_margin_mv
-else
-  echo a sense node did not cross its input in the threshold sweep
+* Take the least distance of each read's inputs from their thresholds
+if found eq 1
+  let threshold_a = 0.5*(low_a + high_a)
+  let threshold_b = 0.5*(low_b + high_b)
+  let least_falling = 10
+  let least_steady = 10
+  let falling_bit = -1
+  let steady_bit = -1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if prior_b[$bit] eq prior_a[$bit]
+      let threshold_b[$bit] = threshold_a[$bit]
+    end
+    let reads_one = threshold_a[$bit] - falling[$bit]
+    let reads_zero = steady[$bit] - threshold_b[$bit]
+    if reads_one lt least_falling
+      let least_falling = reads_one
+      let falling_bit = $bit
+    end
+    if reads_zero lt least_steady
+      let least_steady = reads_zero
+      let steady_bit = $bit
+    end
+    let thr_a_mv = threshold_a[$bit]*1e3
+    let thr_b_mv = threshold_b[$bit]*1e3
+    let in_mv = falling[$bit]*1e3
+    let out_mv = steady[$bit]*1e3
+    echo "bit $bit: thresholds $&thr_a_mv and $&thr_b_mv mV, inputs at SAE $&in_mv and $&out_mv mV"
+  end
+  let sense_margin_mv = min(least_falling, least_steady)*1e3
+  let falling_margin_mv = least_falling*1e3
+  let steady_margin_mv = least_steady*1e3
+  let worst_threshold_mv = threshold_a[falling_bit]*1e3
+  let reads_taken = reads + 2
+  print sense_margin_mv falling_margin_mv steady_margin_mv falling_bit steady_bit worst_threshold_mv reads_taken
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Stand-ins for rom16x16_column made of sources, for the column margin and energy benches"""
+"""Stand-ins for rom16x16_column made of sources and switches, for the column margin and energy benches"""
 
 from stubs_more import fraction, pwl
 
@@ -12,9 +12,6 @@ ENERGY_END = 49
 
 # Stretch after EN in which the bench holds each driven line of a read at VDD, at tt
 HIGH = (1.42, 1.56)
-
-# Width of the stand-in sense step, in volts
-STEP = 1e-3
 
 
 def column_stub(inner, rises=None, falls=None, cells=()):
@@ -80,19 +77,41 @@ def energy_stub(charges, sources=((0, 0, 0, 0), (0, 0, 0, 0)), idle=20e-6, risin
     return column_stub(inner, rises, falls)
 
 
-def margin_stub(ratios, falling, steady, missing=()):
-    """Each slice's SN steps from VDDI to 0 as MO passes ratios[b] times VDDI; MO<b> is at
-    falling[b] volts at the bench's first SAE edge and steady[b] at the second. MO is driven
-    through 1 Mohm so that the bench's 1 ohm sweep wins. The slices in missing are left out."""
-    inner = []
-    for bit in range(16):
-        points = [(0, 0), (1, fraction(1)), (20.5, fraction(1)), (21, falling[bit]), (22.5, falling[bit]),
-                  (23.5, fraction(1)), (30.5, fraction(1)), (31, steady[bit])]
-        inner += [f"Vmo{bit} mo{bit}_drive VSS {pwl(points)}", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
-        if bit not in missing:
-            inner.append(f"Xsense{bit} MO{bit} VDDI VSS rom_sense_stub ratio={ratios[bit]:g}")
+def margin_stub(thresholds, falling, steady, recovered=None, second=True):
+    """Each slice's Q takes, while SAE is high, a 1 if MO is below its threshold in volts and a
+    0 if above; the threshold is thresholds[b] from a 0 and recovered[b] from a 1, the state
+    held when SAE rose. MO<b> is at falling[b] volts through the first read and steady[b]
+    through the second, driven through 1 Mohm so that the bench's level sources win. The
+    slices see only the first read's SAE pulse if second is false."""
+    recovered = recovered or thresholds
+    lines = [f".subckt rom16x16_column {PORTS}",
+             ".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
+             ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
 
-    sense = [".subckt rom_sense_stub MO VDDI VSS ratio=0.5",
-             f"Bsn SN VSS V = v(VDDI)*0.5*(1 - tanh((v(MO) - {{ratio}}*v(VDDI))/{STEP:g}))",
-             ".ends"]
-    return column_stub(inner, cells=sense)
+    # Pass the slices every SAE pulse, or the first only
+    fire = "SAE"
+    if not second:
+        fire = "fire"
+        lines.append("Bfire fire VSS V = time < {tfirst+cycle} ? v(SAE) : 0")
+
+    for bit in range(16):
+        # Drive the mux output: word 0 falls, word 15 settles
+        points = ["0 0", "1n {vdd}"]
+        for read, level in ((0, falling[bit]), (1, steady[bit])):
+            start = f"tfirst+{read}*cycle"
+            points += [f"{{{start}+0.5n}} {{vdd}}", f"{{{start}+1n}} {level:g}",
+                       f"{{{start}+cycle-0.8n}} {level:g}", f"{{{start}+cycle-0.5n}} {{vdd}}"]
+        lines += [f"Vmo{bit} mo{bit}_drive VSS pwl({' '.join(points)})", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
+
+        # Latch the comparison while SAE is high, and hold the state it started from
+        lines += [
+            f"Bt{bit} t{bit} VSS V = v(MO{bit}) < ({thresholds[bit]:g} + ({recovered[bit]:g} - {thresholds[bit]:g})"
+            f"*(v(p{bit}) > 0.9)) ? v(VDDI) : 0",
+            f"Sq{bit} Q{bit} t{bit} {fire} VSS closed_high",
+            f"Bc{bit} c{bit} VSS V = v(Q{bit})",
+            f"Sp{bit} p{bit} c{bit} VSS {fire} closed_low",
+            f"Cq{bit} Q{bit} VSS 100f", f"Cp{bit} p{bit} VSS 100f",
+            f"Rq{bit} Q{bit} VSS 1e12", f"Rp{bit} p{bit} VSS 1e12",
+        ]
+    lines += [".ends", ""]
+    return "\n".join(lines)

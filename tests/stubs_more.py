@@ -1,16 +1,10 @@
 """Stand-ins for rom16x16 with inner nets, for the energy, margin and wake benches"""
 
-from stubs import output_stub
+from stubs import PORTS, output_stub
 
 # Reads of the energy bench: EN rises at 30 ns and 40 ns
 ENERGY_READS = (30, 40)
 ENERGY_END = 49
-
-# SAE edges of the margin bench, one per read
-SAE_EDGES = (21.5, 31.5)
-
-# Width of the stand-in sense step, in volts
-STEP = 1e-3
 
 
 def pwl(points):
@@ -59,36 +53,47 @@ def energy_stub(charges, decoded=(0, 0), idle=20e-6, rising=range(16), late=(), 
     return with_inner(waveforms, inner)
 
 
-def margin_stub(ratios, falling, steady, vddi_sae=1.8, sae_edges=SAE_EDGES):
-    """Each slice's SN steps from VDDI to 0 as MO passes ratios[b] times VDDI; MO<b> is at
-    falling[b] volts at the first SAE edge and steady[b] at the second, and VDDI is at
-    vddi_sae at the first edge. MO and VDDI are driven through 1 Mohm so that the bench's
-    1 ohm forces win."""
-    inner = []
+def margin_stub(thresholds, falling, steady, recovered=None, second=True):
+    """Each slice's Q takes, while SAE is high, a 1 if MO is below its threshold in volts and a
+    0 if above; the threshold is thresholds[b] from a 0 and recovered[b] from a 1, the state
+    held when SAE rose. MO<b> is at falling[b] volts through the first read's SAE pulse and
+    steady[b] through the second's, driven through 1 Mohm so that the bench's level sources
+    win. SAE pulses 1.5 ns after each EN edge, and only once if second is false."""
+    recovered = recovered or thresholds
+    lines = [f".subckt rom16x16 {PORTS}", "Rvddi VDDI VDD 1",
+             ".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
+             ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
 
-    # Pulse SAE once in each read
-    points = [(0, 0)]
-    for edge in sae_edges:
-        points += [(edge, 0), (edge + 0.05, fraction(1)), (edge + 1, fraction(1)), (edge + 1.05, 0)]
-    inner.append(f"Vsae SAE VSS {pwl(points)}")
+    # Release the precharge 0.5 ns after each EN edge and pulse SAE 1 ns later
+    lines.append("Vpchb PCHB VSS pulse(0 {vdd} {tfirst+0.5n} 50p 50p {cycle-1n} {cycle})")
+    if second:
+        lines.append("Vsae SAE VSS pulse(0 {vdd} {tfirst+1.5n} 50p 50p 0.4n {cycle})")
+    else:
+        lines.append("Vsae SAE VSS pwl(0 0 {tfirst+1.5n} 0 {tfirst+1.55n} {vdd} {tfirst+1.95n} {vdd} "
+                     "{tfirst+2n} 0)")
 
-    # Droop VDDI around the first SAE edge
-    first = SAE_EDGES[0]
-    points = [(0, 0), (1, fraction(1)), (first - 0.5, fraction(1)), (first - 0.3, vddi_sae),
-              (first + 0.5, vddi_sae), (first + 0.7, fraction(1))]
-    inner += [f"Vvddi vddi_drive VSS {pwl(points)}", "Rvddi VDDI vddi_drive 1meg"]
-
-    # Drive the mux outputs: word 0 falls, word 15 settles
     for bit in range(16):
-        points = [(0, 0), (1, fraction(1)), (20.5, fraction(1)), (21, falling[bit]), (22.5, falling[bit]),
-                  (23.5, fraction(1)), (30.5, fraction(1)), (31, steady[bit])]
-        inner += [f"Vmo{bit} mo{bit}_drive VSS {pwl(points)}", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
-        inner.append(f"Xsense{bit} MO{bit} VDDI VSS rom_sense_stub ratio={ratios[bit]:g}")
+        # Drive the mux output: word 0 falls, word 15 settles
+        points = ["0 0", "1n {vdd}"]
+        for read, level in ((0, falling[bit]), (1, steady[bit])):
+            edge = f"tfirst+{read}*cycle"
+            points += [f"{{{edge}+0.5n}} {{vdd}}", f"{{{edge}+1n}} {level:g}",
+                       f"{{{edge}+cycle-0.8n}} {level:g}", f"{{{edge}+cycle-0.5n}} {{vdd}}"]
+        lines += [f"Vmo{bit} mo{bit}_drive VSS pwl({' '.join(points)})", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
 
-    sense = [".subckt rom_sense_stub MO VDDI VSS ratio=0.5",
-             f"Bsn SN VSS V = v(VDDI)*0.5*(1 - tanh((v(MO) - {{ratio}}*v(VDDI))/{STEP:g}))",
-             ".ends"]
-    return with_inner({}, inner, sense)
+        # Latch the comparison while SAE is high, and hold the state it started from in a copy
+    # that does not load Q
+        lines += [
+            f"Bt{bit} t{bit} VSS V = v(MO{bit}) < ({thresholds[bit]:g} + ({recovered[bit]:g} - {thresholds[bit]:g})"
+            f"*(v(p{bit}) > 0.9)) ? v(VDD) : 0",
+            f"Sq{bit} Q[{bit}] t{bit} SAE VSS closed_high",
+            f"Bc{bit} c{bit} VSS V = v(Q[{bit}])",
+            f"Sp{bit} p{bit} c{bit} VSS SAE closed_low",
+            f"Cq{bit} Q[{bit}] VSS 100f", f"Cp{bit} p{bit} VSS 100f",
+            f"Rq{bit} Q[{bit}] VSS 1e12", f"Rp{bit} p{bit} VSS 1e12",
+        ]
+    lines += [".ends", ""]
+    return "\n".join(lines)
 
 
 def wake_stub(rises, vddi_release=0.05, vddi=True, stray=(), after=()):

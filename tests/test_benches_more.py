@@ -14,7 +14,8 @@ TT = CORNERS["tt"]
 LOAD_PJ = 20e-3 * TT.vdd ** 2
 
 ENERGY = ["read_pj", "read_total_pj", "address_pj", "idle_ua"]
-MARGIN = ["sense_margin_mv", "vddi_sae_mv"]
+MARGIN = ["sense_margin_mv", "falling_margin_mv", "steady_margin_mv", "falling_bit", "steady_bit",
+          "worst_threshold_mv"]
 WAKE = ["wake_ns", "vddi_mv"]
 
 
@@ -81,68 +82,73 @@ def test_energy_fails_without_the_replica_bitline(tmp_path):
         run_on_stub(tmp_path, "energy", energy_stub((2.0, 1.0), omit=("RBL",)), ENERGY)
 
 
-# Margin: the stand-in's sense step is 1 mV wide and the sweep moves 0.8 mV per 10 ps step,
-# so each threshold lands within a fraction of a millivolt; 1 mV covers it.
+# Margin: the bench bisects each threshold 8 times over a bracket of 0.9 V at tt, so each
+# threshold lands within 1.8 mV of the stand-in's; 2 mV covers it.
 
 def margin_case(thresholds=None, falling=None, steady=None):
-    """Thresholds in volts at VDDI = 1.8 V; mux outputs at 0.3 V and 1.8 V unless given."""
-    ratios = [0.5] * 16
-    levels = {"falling": [0.3] * 16, "steady": [1.8] * 16}
-    for bit, volts in (thresholds or {}).items():
-        ratios[bit] = volts / 1.8
-    for bit, volts in (falling or {}).items():
-        levels["falling"][bit] = volts
-    for bit, volts in (steady or {}).items():
-        levels["steady"][bit] = volts
-    return ratios, levels["falling"], levels["steady"]
+    """Thresholds in volts, 0.9 V unless given; mux outputs at 0.3 V and 1.8 V unless given."""
+    levels = {"threshold": [0.9] * 16, "falling": [0.3] * 16, "steady": [1.8] * 16}
+    for name, given in (("threshold", thresholds), ("falling", falling), ("steady", steady)):
+        for bit, volts in (given or {}).items():
+            levels[name][bit] = volts
+    return levels["threshold"], levels["falling"], levels["steady"]
 
 
-def test_margin_is_taken_at_the_held_vddi(tmp_path):
-    # Droop VDDI to 1.7 V at the first SAE edge, so every threshold is 0.85 V
-    ratios, falling, steady = margin_case(falling={6: 0.55})
-    stub = margin_stub(ratios, falling, steady, vddi_sae=1.7, sae_edges=(10, 21.5, 31.5))
-    figures = run_on_stub(tmp_path, "margin", stub, MARGIN)
-    expected = {"sense_margin_mv": (0.85 - 0.55) * 1e3, "vddi_sae_mv": 1700.0}
-    report(figures, expected)
-    for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, abs=1.0)
-
-
-@pytest.mark.parametrize("falling,steady,expected", [
-    (0.56, 1.29, 250.0),
-    (0.46, 1.19, 200.0),
+@pytest.mark.parametrize("falling,steady,expected,bit", [
+    (0.56, 1.29, 250.0, 2),
+    (0.46, 1.19, 200.0, 13),
 ], ids=["word0_bit2", "word15_bit13"])
-def test_margin_takes_the_least_bit_and_read(tmp_path, falling, steady, expected):
+def test_margin_takes_the_least_bit_and_read(tmp_path, falling, steady, expected, bit):
     # Give bits 2 and 13 their own thresholds, 0.81 V and 0.99 V
-    ratios, falling, steady = margin_case({2: 0.81, 13: 0.99}, {2: falling}, {13: steady})
+    thresholds, falling, steady = margin_case({2: 0.81, 13: 0.99}, {2: falling}, {13: steady})
     print(f"  bit 2 reads one by {(0.81 - falling[2]) * 1e3:.0f} mV, "
           f"bit 13 reads zero by {(steady[13] - 0.99) * 1e3:.0f} mV")
-    figures = run_on_stub(tmp_path, "margin", margin_stub(ratios, falling, steady), MARGIN)
+    figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady), MARGIN)
     report(figures, {"sense_margin_mv": expected})
-    assert figures["sense_margin_mv"] == pytest.approx(expected, abs=1.0)
+    assert figures["sense_margin_mv"] == pytest.approx(expected, abs=4.0)
+    assert (figures["falling_bit"], figures["steady_bit"]) == (2, 13)
+    assert min(figures["falling_margin_mv"], figures["steady_margin_mv"]) == figures["sense_margin_mv"]
+    worst = "falling_margin_mv" if bit == 2 else "steady_margin_mv"
+    assert figures[worst] == figures["sense_margin_mv"]
 
 
-def test_margin_finds_a_threshold_just_above_the_sweep(tmp_path):
-    ratios, falling, steady = margin_case({9: 0.46})
-    figures = run_on_stub(tmp_path, "margin", margin_stub(ratios, falling, steady), MARGIN)
-    report(figures, {"sense_margin_mv": 160.0})
-    assert figures["sense_margin_mv"] == pytest.approx(160.0, abs=1.0)
+def test_margin_takes_the_threshold_from_each_reads_prior_state(tmp_path):
+    # Bit 4 switches at 0.9 V from a 0 and at 1.1 V from a 1; word 15 reads it from a 1
+    thresholds, falling, steady = margin_case(steady={4: 1.3})
+    recovered = list(thresholds)
+    recovered[4] = 1.1
+    figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady, recovered), MARGIN)
+    report(figures, {"steady_margin_mv": 200.0, "falling_margin_mv": 600.0})
+    assert figures["steady_margin_mv"] == pytest.approx(200.0, abs=4.0)
+    assert figures["falling_margin_mv"] == pytest.approx(600.0, abs=4.0)
+    assert figures["steady_bit"] == 4
 
 
-@pytest.mark.parametrize("threshold", [0.44, 1.09], ids=["below", "above"])
+@pytest.mark.parametrize("threshold,figure,expected", [
+    (0.37, "falling_margin_mv", 70.0),
+    (1.25, "steady_margin_mv", 550.0),
+], ids=["low", "high"])
+def test_margin_finds_a_threshold_just_inside_the_bracket(tmp_path, threshold, figure, expected):
+    # The bracket runs from 0.36 V to 1.26 V at tt
+    thresholds, falling, steady = margin_case({9: threshold})
+    figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady), MARGIN)
+    report(figures, {figure: expected})
+    assert figures[figure] == pytest.approx(expected, abs=4.0)
+    assert figures["sense_margin_mv"] == figures[figure]
+
+
+@pytest.mark.parametrize("threshold", [0.35, 1.27], ids=["below", "above"])
 def test_margin_fails_when_a_slice_never_switches(tmp_path, threshold):
-    # Sweep runs from 1.08 V down to 0.45 V
     print(f"  bit 9 threshold {threshold} V")
-    ratios, falling, steady = margin_case({9: threshold})
-    with pytest.raises(SpiceError, match="threshold"):
-        run_on_stub(tmp_path, "margin", margin_stub(ratios, falling, steady), MARGIN)
+    thresholds, falling, steady = margin_case({9: threshold})
+    with pytest.raises(SpiceError, match="whole bracket"):
+        run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady), MARGIN)
 
 
 def test_margin_fails_without_the_second_sae_edge(tmp_path):
-    ratios, falling, steady = margin_case()
-    stub = margin_stub(ratios, falling, steady, sae_edges=(21.5,))
-    with pytest.raises(SpiceError, match="second"):
-        run_on_stub(tmp_path, "margin", stub, MARGIN)
+    thresholds, falling, steady = margin_case()
+    with pytest.raises(SpiceError):
+        run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady, second=False), MARGIN)
 
 
 # Wake: PD and every Q step linearly over 50 ps and the simulator lands on the corners, so the
