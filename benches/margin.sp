@@ -8,7 +8,7 @@ rom16x16 margin bench: distance of each sense input at the SAE edge from its sli
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss, 1.98 V ff, others tt.
 .options klu
 .param slow = {vdd < 1.71} fast = {vdd > 1.89}
-.param tfirst = {slow ? 13.8n : fast ? 6.0n : 8.8n} cycle = {slow ? 5.0n : fast ? 2.5n : 3.0n}
+.param tfirst = {slow ? 16.0n : fast ? 6.5n : 10.0n} cycle = {slow ? 5.0n : fast ? 2.5n : 3.0n}
 .csparam tfirst = {tfirst}
 .csparam cycle = {cycle}
 Vdd vdd 0 pwl(0 0 1n {vdd})
