@@ -117,7 +117,7 @@ Rf14 mo14 f14 1e15
 Vf15 f15 0 0
 Rf15 mo15 f15 1e15
 .control
-let steps = 7
+let steps = 6
 let limit = 3*steps + 4
 let t2 = tfirst + cycle
 let start = t2 + cycle

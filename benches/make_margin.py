@@ -8,16 +8,17 @@ DECK = Path(__file__).resolve().parent / "margin.sp"
 BITS = 16
 
 # Bisection of each threshold: steps, and the bracket as fractions of VDD
-STEPS = 7
+STEPS = 6
 BRACKET = (0.2, 0.7)
 
 # First read after the power-on reset's fall, and the cycle, in ns, at tt, ss and ff. Over the
 # sixteen mismatch samples of sign-off, RST falls at 9.21, 15.07 and 5.77 ns at the latest at tt,
 # ss_hot and ff_cold (sample 5 at each, in runs of sign-off's margin decks cut short after power-up),
-# and an EN edge before that is lost; the first read leaves about 0.8 ns beyond. A read cycle takes 2.6, 3.9 and 2.2 ns at tt, ss_hot and ff_cold, and more
-# than 4.5 ns at ss, 1.62 V, -40 C.
+# and an EN edge before that is lost; the first read leaves about 0.8 ns beyond. A read cycle takes
+# 2.6, 3.9 and 2.2 ns at tt, ss_hot and ff_cold, and more than 4.5 ns at ss, 1.62 V, -40 C, where a
+# study must lengthen the slow cycle.
 FIRST = {"typical": 10.0, "slow": 16.0, "fast": 6.5}
-CYCLE = {"typical": 3.0, "slow": 5.0, "fast": 2.5}
+CYCLE = {"typical": 3.0, "slow": 4.5, "fast": 2.5}
 
 # Largest time step of the transient. Runs of this bench at tt without mismatch, on one core, with 7
 # bisection steps: 152 s at 10 ps, 108 s at 20 ps with margins 1.4 mV apart and the same thresholds,

@@ -8,7 +8,7 @@ rom16x16 margin bench: distance of each sense input at the SAE edge from its sli
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss, 1.98 V ff, others tt.
 .options klu
 .param slow = {vdd < 1.71} fast = {vdd > 1.89}
-.param tfirst = {slow ? 16.0n : fast ? 6.5n : 10.0n} cycle = {slow ? 5.0n : fast ? 2.5n : 3.0n}
+.param tfirst = {slow ? 16.0n : fast ? 6.5n : 10.0n} cycle = {slow ? 4.5n : fast ? 2.5n : 3.0n}
 .csparam tfirst = {tfirst}
 .csparam cycle = {cycle}
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -70,7 +70,7 @@ Rf14 xdut.mo14 f14 1e15
 Vf15 f15 0 0
 Rf15 xdut.mo15 f15 1e15
 .control
-let steps = 7
+let steps = 6
 let limit = 3*steps + 4
 let t2 = tfirst + cycle
 let start = t2 + cycle

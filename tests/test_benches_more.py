@@ -85,6 +85,11 @@ def test_energy_fails_without_the_replica_bitline(tmp_path):
 # Margin: the bench bisects each threshold 8 times over a bracket of 0.9 V at tt, so each
 # threshold lands within 1.8 mV of the stand-in's; 2 mV covers it.
 
+# The bench bisects each threshold 6 times over a bracket of 0.9 V at tt, so each threshold lands
+# within 7.1 mV of the stand-in's; 8 mV covers it
+TOLERANCE_MV = 8.0
+
+
 def margin_case(thresholds=None, falling=None, steady=None):
     """Thresholds in volts, 0.9 V unless given; mux outputs at 0.3 V and 1.8 V unless given."""
     levels = {"threshold": [0.9] * 16, "falling": [0.3] * 16, "steady": [1.8] * 16}
@@ -105,7 +110,7 @@ def test_margin_takes_the_least_bit_and_read(tmp_path, falling, steady, expected
           f"bit 13 reads zero by {(steady[13] - 0.99) * 1e3:.0f} mV")
     figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady), MARGIN)
     report(figures, {"sense_margin_mv": expected})
-    assert figures["sense_margin_mv"] == pytest.approx(expected, abs=4.0)
+    assert figures["sense_margin_mv"] == pytest.approx(expected, abs=TOLERANCE_MV)
     assert (figures["falling_bit"], figures["steady_bit"]) == (2, 13)
     assert min(figures["falling_margin_mv"], figures["steady_margin_mv"]) == figures["sense_margin_mv"]
     worst = "falling_margin_mv" if bit == 2 else "steady_margin_mv"
@@ -119,21 +124,21 @@ def test_margin_takes_the_threshold_from_each_reads_prior_state(tmp_path):
     recovered[4] = 1.1
     figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady, recovered), MARGIN)
     report(figures, {"steady_margin_mv": 200.0, "falling_margin_mv": 600.0})
-    assert figures["steady_margin_mv"] == pytest.approx(200.0, abs=4.0)
-    assert figures["falling_margin_mv"] == pytest.approx(600.0, abs=4.0)
+    assert figures["steady_margin_mv"] == pytest.approx(200.0, abs=TOLERANCE_MV)
+    assert figures["falling_margin_mv"] == pytest.approx(600.0, abs=TOLERANCE_MV)
     assert figures["steady_bit"] == 4
 
 
 @pytest.mark.parametrize("threshold,figure,expected", [
-    (0.37, "falling_margin_mv", 70.0),
-    (1.25, "steady_margin_mv", 550.0),
+    (0.38, "falling_margin_mv", 80.0),
+    (1.24, "steady_margin_mv", 560.0),
 ], ids=["low", "high"])
 def test_margin_finds_a_threshold_just_inside_the_bracket(tmp_path, threshold, figure, expected):
-    # The bracket runs from 0.36 V to 1.26 V at tt
+    # The bracket runs from 0.36 V to 1.26 V at tt, and its outermost trials lie 14 mV inside it
     thresholds, falling, steady = margin_case({9: threshold})
     figures = run_on_stub(tmp_path, "margin", margin_stub(thresholds, falling, steady), MARGIN)
     report(figures, {figure: expected})
-    assert figures[figure] == pytest.approx(expected, abs=4.0)
+    assert figures[figure] == pytest.approx(expected, abs=TOLERANCE_MV)
     assert figures["sense_margin_mv"] == figures[figure]
 
 

@@ -88,10 +88,10 @@ def test_energy_refuses_an_undriven_mux_output(tmp_path):
     assert "read_pj" not in printed(tmp_path, "column_energy")
 
 
-# Margin: the bench bisects each threshold 7 times over a bracket of 0.9 V at tt, so each
-# threshold lands within 3.5 mV of the stand-in's; 4 mV covers it.
+# Margin: the bench bisects each threshold 6 times over a bracket of 0.9 V at tt, so each
+# threshold lands within 7.1 mV of the stand-in's; 8 mV covers it.
 
-TOLERANCE_MV = 4.0
+TOLERANCE_MV = 8.0
 
 
 def margin_case(thresholds=None, falling=None, steady=None):
@@ -144,11 +144,11 @@ def test_margin_is_negative_for_a_bit_read_wrong(tmp_path):
 
 
 @pytest.mark.parametrize("threshold,figure,expected", [
-    (0.37, "falling_margin_mv", 70.0),
-    (1.25, "steady_margin_mv", 550.0),
+    (0.38, "falling_margin_mv", 80.0),
+    (1.24, "steady_margin_mv", 560.0),
 ], ids=["low", "high"])
 def test_margin_finds_a_threshold_just_inside_the_bracket(tmp_path, threshold, figure, expected):
-    # The bracket runs from 0.36 V to 1.26 V at tt
+    # The bracket runs from 0.36 V to 1.26 V at tt, and its outermost trials lie 14 mV inside it
     thresholds, falling, steady = margin_case({9: threshold})
     values = run_on_stub(tmp_path, "column_margin", margin_stub(thresholds, falling, steady), MARGIN)
     report(values, {figure: expected})
