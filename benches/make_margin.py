@@ -20,10 +20,11 @@ BRACKET = (0.2, 0.7)
 FIRST = {"typical": 10.0, "slow": 16.0, "fast": 6.5}
 CYCLE = {"typical": 3.0, "slow": 4.5, "fast": 2.5}
 
-# Largest time step of the transient. Runs of this bench at tt without mismatch, on one core, with 7
-# bisection steps: 152 s at 10 ps, 108 s at 20 ps with margins 1.4 mV apart and the same thresholds,
-# and 86 s at 20 ps with the KLU solver, with the same figures as without it.
-STEP = "20p"
+# Largest time step of the transient. Runs of this bench at tt without mismatch, on one core: with 7
+# bisection steps, 152 s at 10 ps and 108 s at 20 ps, with margins 1.4 mV apart and the same
+# thresholds, and 86 s at 20 ps with the KLU solver, with the same figures; with 6 steps and KLU,
+# 72 s at 20 ps and 57 s at 25 ps, with the same thresholds and margins 1.0 mV apart.
+STEP = "25p"
 
 # Time before the next EN edge at which a read's result is taken and the held levels change, in ns
 SETTLE = 0.3

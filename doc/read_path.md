@@ -28,11 +28,11 @@ In idle, PCHB is low, so the bitlines, the mux outputs and the replica bitline a
 1. A rising EN sets the request flip-flop on VDD.
 2. Once reset is released and the replica bitline is restored, the request sets the start latch. PCHB rises, and WLEN raises the addressed wordline, the column select and the replica wordline together. The replica wordline runs through a copy of the last decoder stage and a full row of gate load.
 3. The selected cells pull their bitlines and mux outputs down, and three replica cells pull down the replica bitline, which carries 48 cell drains.
-4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice latches its sense inverter's output through one SAE-gated foot device. WLEN falls with the SAE predriver, and the wordline follows a few gate delays later.
+4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice decides at SAE's rising edge: SAE turns on the tail of a regenerative pair, whose D side pulls down through the sense inverter's output SN and whose DB side pulls down through one long nfet. The side that falls first turns the other side's pull-down off and its pfet on, so from then on SN can no longer change the result, and D or DB sets or clears the output latch. WLEN falls with the SAE predriver, and the wordline follows a few gate delays later.
 5. The done latch sets a few gate delays after SAE and ends the SAE pulse. Precharge starts again two gate delays after SAE falls, and the done signal clears the request.
 6. Clearing the request resets the start latch and the done latch. The next request waits until the replica bitline is restored.
 
-A programmed bit pulls its mux output low, and the slice's latch and Q driver then drive Q high. Q changes only when the latch captures.
+A programmed bit pulls its mux output low, SN rises, D falls at SAE, and the latch and the Q driver drive Q high. Q changes only when the pair decides the other way from the latch's state. D and DB are precharged high with the bitlines, so no pfet holds either of them against SAE. In the read of a 1 after a 0, the nodes of a slice that swing fully are SN, T, X, D, L, QB and Q, seven, as many as in the first slice (SN, SNB, F, L, LB, QB and Q); the latch's stack node L_n0 also charges to a threshold below VDDI when the precharge raises D, and DB dips while the pair decides. A read that leaves the latch as it was switches only T and X, D and SN for a 1, or T and DB for a 0.
 
 ## Power-down and wake
 
@@ -75,38 +75,37 @@ Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}
 | benches/leak.sp | pd_na | The current into VDD at DC with PD high and EN and A low. |
 | benches/wake.sp | wake_ns | Reads word 15, holds PD high from 25 ns to 45 ns, and releases PD with EN rising at the same time and the address of word 0. The figure is PD at 50% to the last rise of the last Q through 50% of VDD. The run prints no figure unless VDDI is below 0.1 V at the release and every Q ends high. |
 | benches/energy.sp | read_pj, read_total_pj, address_pj | Reads word 15, then word 0 at 30 ns (every Q rises) and word 15 at 40 ns. For each read, the charge drawn from VDD from EN rising until the next address change 9 ns later, less the idle current measured from 26 ns to 28.9 ns, times VDD. read_total_pj is the worst of the two, and read_pj the worst after taking off C V squared of each 20 fF load that rose. address_pj is the energy of the address change in the nanosecond before EN, which the specification's read cycle leaves out. The run prints no figure unless every mux output and the replica bitline are above 98% of VDD at the end of each window. |
-| benches/margin.sp | sense_margin_mv | Reads word 0 at 20 ns and word 15 at 30 ns and takes each mux output at each read's SAE edge (SAE at 50%). A second transient in the same run then holds VDDI at its level at the first SAE edge and sweeps all sixteen mux outputs together from 0.6 VDD to 0.25 VDD in 8 ns, through 1 ohm, and finds each slice's threshold where its sense node crosses its input. The figure is the least over the sixteen bits of the threshold less the input for word 0 and the input less the threshold for word 15. |
+| benches/margin.sp | sense_margin_mv | Reads word 0 once the power-on reset has fallen in every one of the sixteen mismatch samples (10.0, 16.0 and 6.5 ns at tt, ss and ff) and word 15 one cycle later, and takes each mux output at each read's SAE edge (SAE at 50%). Later reads in the same run find each slice's decision threshold: the held input level at which the slice, fired by its own SAE pulse, changes its result, bisected in 6 steps between 20% and 70% of VDD, so each threshold lies within 7 mV at tt, once from the state before word 0 and once from the state before word 15. The figure is the least over the sixteen bits of the threshold less the input for word 0 and the input less the threshold for word 15. benches/make_margin.py writes the deck. |
 
-The margin bench reaches the mux outputs and VDDI by their hierarchical names (xdut.mo0, xdut.vddi) through resistors of 1e15 ohm that it sets to 1 ohm before the sweep, and it reads each slice's sense node (xdut.xsense0.sn). The kit's mismatch sample is the same in both transients, because they are one run.
+The margin bench reaches each mux output by its hierarchical name (xdut.mo0) through a resistor of 1e15 ohm that it sets to 1 ohm from the third read on, so a level source holds the input there. For a trial from word 0's state the input is held at VDD through the precharge and stepped to its level at the time, after EN, at which word 0's last input crossed half the supply; for a trial from word 15's state the level is held through the precharge. A read that leaves a slice in the wrong state for its next trial is spent restoring it. Every trial is in the same run, so the kit's mismatch sample is the same for the inputs and the thresholds. The run prints no figure when a search does not end or a threshold lies outside the bracket. It steps at 25 ps at most and uses the KLU solver. The read cycle is 3.0, 4.5 and 2.5 ns at tt, ss and ff.
 
 ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters the supply of each part of the read energy, and adds lines to the energy bench that print each part for the read of word 0. The view is never signed off.
 
 ## Figures on the schematic
 
-The figures below are from `signoff run signoff/rom16x16.toml` at commit 036e346, on seven cores. Each row is taken at the corner that the specification gives it. The ff_cold column is from `signoff sim signoff/rom16x16.toml read pattern leak wake energy --schematic --corner ff_cold` at the same commit, for reference; the specification holds none of these rows at ff_cold.
+The figures below are from `signoff run signoff/rom16x16.toml` at commit 3af8879, on five cores. Each row is taken at the corner that the specification gives it.
 
-| Figure | Row's corner | Value | The specification's limit | ff_cold, for reference |
+| Figure | Row's corner | Value | The specification's limit | First slice, commit 036e346 |
 |---|---|---|---|---|
-| access_ns | ss_hot | 2.459 ns | at most 4 ns | 1.287 ns |
-| access_ns (stretch row) | tt | 1.738 ns | at most 2 ns | |
-| wake_ns | ss_hot | 3.119 ns | at most 10 ns | 1.595 ns |
-| read_pj | tt | 1.899 pJ | at most 2 pJ | 2.196 pJ |
-| read_total_pj (stretch row) | tt | 2.936 pJ | at most 2 pJ, missed | 3.451 pJ |
-| address_pj (printed, no row) | tt | 0.135 pJ | | 0.162 pJ |
-| pd_na | tt | 0.956 nA | at most 10 nA | 0.312 nA |
+| access_ns | ss_hot | 2.996 ns | at most 4 ns | 2.459 ns |
+| access_ns (stretch row) | tt | 2.012 ns | at most 2 ns, missed | 1.738 ns |
+| wake_ns | ss_hot | 3.088 ns | at most 10 ns | 3.119 ns |
+| read_pj | tt | 1.920 pJ | at most 2 pJ | 1.899 pJ |
+| read_total_pj (stretch row) | tt | 2.957 pJ | at most 2 pJ, missed | 2.936 pJ |
+| pd_na | tt | 0.956 nA | at most 10 nA | 0.956 nA |
 | errors | tt, ss_hot, ff_cold | 0 at each | at most 0 | 0 |
 
-At ff_cold the supply is 1.98 V, and the read draws 2.196 pJ, over the 2 pJ that the specification holds at tt. The row is met where it is defined, but the figure shows how little room the energy has for the wiring that layout will add.
+The regenerative slice made the read slower: at tt, Q of bit 0 rises 1.791 ns after EN in the read of word 0 and falls 2.012 ns after EN in the read of word 15, because the read of a 0 waits for DB to fall through the 1.5 um nfet before the latch and the Q driver's 0.42 um nfet pull Q down (a run of the read bench at tt with probes on Q0, D and DB, on the tree of commit 3af8879). The access row at ss_hot still has 1 ns of room; the stretch row at tt is missed by 12 ps.
 
-The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) at each corner. The goal is the mean less four sigma, at least 0 mV.
+The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) at each corner. The goal is the mean less four sigma, at least 50 mV.
 
 | Corner | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal) |
 |---|---|---|---|---|---|---|
-| tt | 647.2 | 60.5 | 490.2 | 697.2 | met | 405 mV, met |
-| ss_hot | 571.6 | 97.7 | 302.5 | 665.1 | met | 181 mV, met |
-| ff_cold | 680.0 | 73.1 | 474.5 | 733.3 | met | 388 mV, met |
+| tt | 554.2 | 124.7 | 210 | 691 | met | 55.5 mV, met |
+| ss_hot | 457.8 | 146.7 | 68 | 613 | met | -129.2 mV, missed |
+| ff_cold | 583.7 | 138.2 | 214 | 740 | met | 31.0 mV, missed |
 
-With 8 replica cells on the replica wordline (the design until commit 036e346), the same run at commit 520d56b gave means of 260.7, 111.2 and 247.0 mV with sigmas of 173.3, 165.3 and 190.6 mV, and samples at every corner below 0 mV: SAE fired only 44 to 73 ps after the slowest mux output crossed its threshold, and mismatch moves the replica's timing and the thresholds by as much. Three pull-down cells move SAE 85 to 165 ps past the crossing (the study SAE time against replica cell count) for about 40 ps more access time at ss_hot and 20 fJ more read energy at tt.
+Every sample's least margin is a bit of word 0, and samples 9 and 15 set the spread at every corner: in sample 15, bit 0's mux output is still at 480, 616 and 592 mV at tt, ss_hot and ff_cold when SAE rises, against its thresholds of 690, 685 and 806 mV. The sixteen thresholds of one run spread over 56 to 155 mV, while the input at SAE of a slow bit is 400 to 600 mV, where most inputs have fallen below 100 mV, so it is mostly the slow bitline of a sample, not the slice, that costs the margin: SAE fires 73 to 144 ps after the slowest crossing without mismatch (study SAE time against replica cell count), and a weak bitcell delays its bitline by more than that. The two goals stay pending until the replica and its chain track a slow bitline better (design review R19). With the first slice, the same run at commit 036e346 gave means of 647.2, 571.6 and 680.0 mV and sigmas of 60.5, 97.7 and 73.1 mV.
 
 The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at commit 036e346, at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.410 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
 
@@ -122,7 +121,7 @@ tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt wi
 | Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 13% lower (allowed 30%). The rest is the always-on part. |
 | Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
 | Energy parts against a hand count of C V squared | Five of the eight parts lie within the allowed 25%, and three do not (below). |
-| Margin method against advancing SAE | Does not agree within 20 mV (below). |
+| Margin method check | Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not (below). |
 
 The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
 
@@ -145,13 +144,68 @@ ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after wo
 
 The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense part rose from +19.3% to +24.6% of the hand count when SAE moved later (commit 036e346), while the count, which takes every net at full swing, stayed the same; it now passes by 0.4%, and no run has isolated what the later SAE added.
 
-### Margin method against advancing SAE
+### Margin method check
 
-doc/studies/margin_check.py forces the replica detector's output high from a given time in the read of word 0 at tt without mismatch, which brings SAE, the wordline's fall and the column select's fall forward together, and halves the forcing time until a bit reads wrong. At commit 036e346, a bit first reads right with SAE at 20.9846 ns; at that edge the bench's margin at SAE is -1065.7 mV, not within 20 mV of zero. The output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, so the read is decided then, and the margin taken when the column select falls is 45.4 to 66.5 mV across the flip. The margin at the SAE edge that the specification defines therefore understates what the read can stand. The case is on signoff/pending as a listed miss and in the design review's table.
+tests/test_margin_method.py checks the margin bench against a second measurement at tt without mismatch. A voltage source in series with the worst bit's sense input is raised by bisection (8 steps between -100 and 1180 mV) until that bit reads wrong: for word 0 the source raises the falling input, for word 15 it lowers the steady one. The offset at the flip must agree with the bench's margin for that read within 20 mV. The check runs at the design's own SAE timing and with SAE driven by a source whose 50% edge comes 10 ps and 30 ps after the worst falling bit's crossing of its threshold, with the design's own SAE ramps and fall. A copy of the bench with a planted bug (tests/cases/margin_late.patch, which takes word 0's inputs 100 ps after the SAE edge) must fail the check at the design's timing.
+
+The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit 3af8879, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
+
+| Case | SAE edge (ps) | Worst crossing (ps) | Bench margin (mV) | Offset at the flip (mV) | Within 20 mV |
+|---|---|---|---|---|---|
+| word 0, design's timing | 1322.7 | 1218.7 | 715.2 | 707.5 | yes |
+| word 15, design's timing | 1322.7 | 1218.7 | 1066.2 | 1017.5 | no, a listed miss |
+| word 0, SAE 10 ps after the crossing | 1228.7 | 1221.8 | 109.4 | 582.5 | no, a listed miss |
+| word 15, SAE 10 ps after the crossing | 1228.7 | 1221.8 | 1069.4 | 1017.5 | no, a listed miss |
+| word 0, SAE 30 ps after the crossing | 1248.7 | 1220.9 | 389.7 | 617.5 | no, a listed miss |
+| word 15, SAE 30 ps after the crossing | 1248.7 | 1220.9 | 1069.2 | 1017.5 | no, a listed miss |
+| word 0, design's timing, bench with the planted bug | 1322.7 | 1218.7 | 742.2 | 707.5 | no, as it must |
+
+Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not (below). |
+
+The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
+
+tests/test_benches.py checks what each bench measures on stand-ins of known behaviour made of sources: the read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches; the pattern bench must count no error on the image and exactly the expected count with two bits exchanged; the leak bench must read a 1.8 GOhm load as 1.0 nA.
+
+### Energy parts against a hand count
+
+ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after word 15, the nets that the part charges from the supply and how often each rises, and sums C V squared with each net's capacitance taken from the netlist's devices (gate, junction and overlap capacitance per um from a one-device deck at tt). The simulated part is the split view's meter for that part over the bench's first read window.
+
+| Part | Simulated (pJ) | Hand count (pJ) | Difference |
+|---|---|---|---|
+| Q drivers (without the 20 fF loads) | 0.0696 | 0.0803 | -13.3% |
+| bitlines and sense inputs | 0.3435 | 0.3647 | -5.8% |
+| wordline | 0.1160 | 0.0741 | +56.6%, a miss |
+| precharge gate line | 0.1315 | 0.1173 | +12.1% |
+| column select | 0.0384 | 0.0205 | +87.2%, a miss |
+| SAE and latch clocks | 0.0939 | 0.0735 | +27.8%, a miss |
+| sense amplifiers and latches | 0.4974 | 0.3991 | +24.6%, just within |
+| decoder, replica and control | 0.6087 | 0.5321 | +14.4% |
+
+The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense part rose from +19.3% to +24.6% of the hand count when SAE moved later (commit 036e346), while the count, which takes every net at full swing, stayed the same; it now passes by 0.4%, and no run has isolated what the later SAE added.
+
+### Margin method check
+
+tests/test_margin_method.py checks the margin bench against a second measurement at tt without mismatch. A voltage source in series with the worst bit's sense input is raised by bisection (8 steps between -100 and 1180 mV) until that bit reads wrong: for word 0 the source raises the falling input, for word 15 it lowers the steady one. The offset at the flip must agree with the bench's margin for that read within 20 mV. The check runs at the design's own SAE timing and with SAE driven by a source whose 50% edge comes 10 ps and 30 ps after the worst falling bit's crossing of its threshold, with the design's own SAE ramps and fall. A copy of the bench with a planted bug (tests/cases/margin_late.patch, which takes word 0's inputs 100 ps after the SAE edge) must fail the check at the design's timing.
+
+The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit 3af8879, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
+
+| Case | SAE edge (ps) | Worst crossing (ps) | Bench margin (mV) | Offset at the flip (mV) | Within 20 mV |
+|---|---|---|---|---|---|
+| word 0, design's timing | 1321.6 | 1217.7 | 711.7 | 707.5 | yes |
+| word 15, design's timing | 1321.6 | 1217.7 | 1062.7 | 1017.5 | no, a listed miss |
+| word 0, SAE 10 ps after the crossing | 1227.7 | 1220.8 | 109.4 | 577.5 | no, a listed miss |
+| word 15, SAE 10 ps after the crossing | 1227.7 | 1220.8 | 1065.9 | 1017.5 | no, a listed miss |
+| word 0, SAE 30 ps after the crossing | 1247.7 | 1219.5 | 395.6 | 617.5 | no, a listed miss |
+| word 15, SAE 30 ps after the crossing | 1247.7 | 1219.5 | 1065.7 | 1017.5 | no, a listed miss |
+| word 0, design's timing, bench with the planted bug | 1321.6 | 1217.7 | 738.7 | 707.5 | no, as it must |
+
+Word 0 agrees at the design's own timing, where the falling input moves slowly at the SAE edge, and the late copy of the bench is caught there. The other five cases disagree and stay in the test as strict expected failures, each a listed miss on signoff/pending. With SAE forced close to the crossing, the input is still falling fast while the pair regenerates, so the bit stands a larger offset than the threshold of a held input gives: the bench's figure is the safe one there. Word 15's offset is 49 to 52 mV below the bench's figure at every timing, so the bench overstates word 15's margin by that much; word 15's margin is about 1 V in these runs, and the row's figure comes from word 0. In the offset run the source shifts the input through the precharge as well, so the input reaches its level from below, where the bench holds a level through the precharge; no run has isolated which of the two the slice follows.
+
+The study Margin method against advancing SAE, which showed the first slice's latch deciding after the SAE edge, was run at commit 036e346 and is replaced by this check.
 
 ### The benches on stand-ins
 
-tests/test_benches.py and tests/test_benches_more.py check what each bench measures on stand-ins of known behaviour made of sources. The read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches. The pattern bench must count no error on the image and exactly the expected count with two bits exchanged. The leak bench must read a 1.8 GOhm load as 1.0 nA. The wake bench must report the last Q to rise, time a Q that glitches low from its last rise, and print nothing when VDDI is not below 0.1 V at the release, when a Q ends low or never rises. The energy bench must read a known charge above the idle current times the supply, take the worse read whichever of the two it is, take off C V squared only for the loads that rise, and print nothing when a mux output or the replica bitline is not restored. The margin bench must take the least bit whether it lies in the read of word 0 or of word 15, take the thresholds at the held VDDI, and fail when a slice never switches in the sweep or the second SAE edge is missing.
+tests/test_benches.py and tests/test_benches_more.py check what each bench measures on stand-ins of known behaviour made of sources. The read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches. The pattern bench must count no error on the image and exactly the expected count with two bits exchanged. The leak bench must read a 1.8 GOhm load as 1.0 nA. The wake bench must report the last Q to rise, time a Q that glitches low from its last rise, and print nothing when VDDI is not below 0.1 V at the release, when a Q ends low or never rises. The energy bench must read a known charge above the idle current times the supply, take the worse read whichever of the two it is, take off C V squared only for the loads that rise, and print nothing when a mux output or the replica bitline is not restored. The margin bench runs on a stand-in whose slices switch a Q at a set threshold, which differs with the state before the read. It must take the least bit whether it lies in the read of word 0 or of word 15, in either order of two unequal bits, use the threshold of word 15's prior state for word 15, find thresholds just inside the bracket at either end, and fail when a slice reads one result over the whole bracket or the second SAE edge is missing.
 
 ## The column block after extraction
 
