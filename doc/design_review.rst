@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, three reviewers who had no part in the architecture, and who got only the requirements and the architecture, worked failing cases through it. Findings R1 to R11 come from them, and R12 was found while the architecture was being changed to fix those findings. The table keeps each finding with its fix and the test or run that covers it. Where the last column says Planned, the architecture names a test or run that is not built yet.
+Before any design work, three reviewers who had no part in the architecture, and who got only the requirements and the architecture, worked failing cases through it. Findings R1 to R11 come from them, and R12 was found while the architecture was being changed to fix those findings. R17, R18, R19 and R21 come from the second review of the Design review of the architecture, which took the read path on its schematic and the column block after extraction. The table keeps each finding with its fix and the test or run that covers it. Where the last column says Planned, the architecture names a test or run that is not built yet.
 
 Findings
 --------
@@ -77,6 +77,27 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - high
      - Two adjacent rows share a source line, and every cell has a drain and a contact site of its own.
      - The drain-contact count against programmed bits for every supported size in ``tests/test_array.py``, the LVS of the array block in sign-off, and the pattern bench on the macro's schematic.
+   * - R17 Margin instant
+     - With SAE forced early at tt, the first slice's latch stayed open through the SAE pulse and the mux output kept falling until the column select closed, so a bit first read right where the bench's margin at the SAE edge was -1065.7 mV (study Margin method against advancing SAE, on the first slice). The margin was taken at an instant that did not decide the read.
+     - high
+     - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 715.2 mV and the offset 707.5 mV. Word 15 does not: 1066.2 mV against 1017.5 mV (commit 3af8879).
+     - ``tests/test_margin_method.py``; the cases that disagree are strict expected failures and listed misses (``miss:margin_method_*`` on ``signoff/pending``).
+   * - R18 Decision threshold
+     - With the input cut off at SAE, the first slice decided by a ratioed write of its latch against the holding pfets, and its held-input trip lay 26 mV below the sense inverter's switching point at tt and 168 mV below it at ss, 1.62 V, -40 C, so a bench that used the inverter's switching point overstated word 0's margin.
+     - high
+     - The pair writes against no holding pfet: D and DB are precharged by PCHB and only the pair's own cross-coupled pfets pull up. The margin benches bisect each slice's held-input decision threshold through its own SAE pulse from the read's prior state, in the same run and mismatch sample. The length of the DB-side nfet was chosen so that the threshold lies inside the bench's bracket at all four corners.
+     - The study Decision stage of the sense slice (thresholds at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C against the nfet's length), the margin bench with 16 samples a corner in ``signoff run``, and the study Sense margin at ss, 1.62 V, -40 C.
+   * - R19 Replica quarter
+     - A quarter replica fired SAE 43 to 67 ps after the slowest crossing on the first slice: T_rbl was 55 to 128 ps and the detector-to-SAE chain lagged the data path by 29 to 35 ps. Cutting the input off at SAE changes none of this.
+     - high
+     - Not made in this change; the sweep was rerun on the new slice to measure the terms, and no design value was changed. With the design's 48 replica cells, T_rbl is 154, 261 and 87 ps and the detector-to-SAE chain leads the data path by 50, 117 and 13 ps at tt, ss_hot and ff_cold, so both conditions hold at tt and ss_hot and neither holds at ff_cold. A quarter replica shortens T_rbl by only 36% to 51%, not the 75% that both conditions assume, and still fires SAE 35, 40 and 27 ps after the slowest crossing, with margins of 448, 331 and 505 mV without mismatch. The case stays a listed miss.
+     - The study SAE time against replica cell count, rerun on the new slice; the ``replica_quarter`` fault waits on the replica's layout.
+   * - R21 Method check sensitivity
+     - At the design's own timing the falling input moves slowly at SAE and word 15's input is steady, so a bench instant 20 ps late would still agree with the series source within 20 mV.
+     - medium
+     - The check also runs with SAE forced 10 ps and 30 ps after the worst bit's crossing, and a copy of the bench that takes the input 100 ps after the SAE edge must fail it. It does: that copy gives 742.2 mV against the offset's 707.5 mV at the design's timing. With SAE forced, word 0 disagrees widely: 109.4 mV against an offset of 582.5 mV at 10 ps and 389.7 mV against 617.5 mV at 30 ps, because the input keeps falling fast while the pair regenerates, and the held-input threshold does not see that.
+     - ``tests/test_margin_method.py`` (the planted copy is ``tests/cases/margin_late.patch``); the forced cases are listed misses.
+
 
 Cases from a second reading of the architecture
 -----------------------------------------------
@@ -135,8 +156,8 @@ The wake, energy and margin benches and their studies turned up the cases below.
    * - Margin taken at the wrong instant
      - The specification takes the sense margin at the SAE edge, but the output latch stays open for the whole SAE pulse and the mux output keeps falling until the column select closes, several gate delays later. With SAE forced early, word 0 still reads right with the margin at the SAE edge near -1 V, so the margin method's zero is not where a bit flips.
      - medium
-     - None yet. The margin at the SAE edge understates what the read can stand, so the rows err on the safe side. For the method to agree within 20 mV, the sense input must be cut off at the SAE edge (the column select or a pass gate dropped by SAE itself), and even then the mux output falls so steeply in the schematic that 20 mV is a matter of picoseconds. The case stays a listed miss.
-     - The study Margin method against advancing SAE, and ``miss:margin_method_check`` on ``signoff/pending``.
+     - The slice now decides at SAE's rising edge (R17 above). The study Margin method against advancing SAE was run on the first slice and has not been run again; the method check that replaces it is ``tests/test_margin_method.py``.
+     - ``tests/test_margin_method.py`` and its listed misses ``miss:margin_method_*`` on ``signoff/pending``.
    * - Quarter replica against the margin rows
      - A quarter replica (12 cells, with the design's pull-down cells on the replica wordline) still fires SAE after the slowest mux output crosses its threshold at every corner, so the planned ``replica_quarter`` fault would leave the mean margin above 50 mV: 509 to 679 mV with 3 pull-down cells. Three attempts, on the design with 8 pull-down cells, sped up the SAE path. The one that moved the quarter replica ahead of the crossing at all three corners also moved the design's own SAE so close to the crossing that the mismatch samples put the mean margin below 50 mV at every corner.
      - high

@@ -81,7 +81,7 @@ Below the array lie the bitline precharge row, the 4:1 mux and the mux output pr
 
 ## The column block
 
-`rom16x16_column` is the array block with a sense slice under every four columns. Each slice holds the single-ended sense amplifier (an inverter whose own threshold decides the read), the output latch with its SAE-gated write stack and its reset, the Q driver and the Q clamp. The slice is 2.76 um wide, the pitch of four columns, and carries its own well and substrate taps, so it passes drc and lvs on its own. Its devices are drawn with vertical poly in four rows (sense, latch write, latch, Q driver), so w_sense and w_q change only the heights of the rows, and every size within the bounds is drawn with the same x positions. The Q driver's pfet is drawn as two fingers and the SAE foot as two, which lvs merges with the single devices of the schematic.
+`rom16x16_column` is the array block with a sense slice under every four columns. Each slice holds the sense inverter on its mux output, a regenerative pair that decides at SAE's rising edge (SAE drives one tail nfet; the D side pulls down through the inverter's output, the DB side through one 1.5 um long nfet), the set-reset output latch that D and DB write, with its reset, the Q driver and the Q clamp. D and DB are precharged by PCHB, so the slice also takes PCHB. The slice is 2.76 um wide, the pitch of four columns, and carries its own well and substrate taps, so it passes drc and lvs on its own. Its devices are drawn with vertical poly in five rows (sense inverter, decision pair, long nfet, latch, Q driver), so w_sense and w_q change only the heights of the rows, and every size within the bounds is drawn with the same x positions. The Q driver's pfet is drawn as two fingers, which lvs merges with the single device of the schematic.
 
 Inside a slice, local wiring is on li, the signals that pass between rows run on metal1, and the supplies and the controls run across the slice on metal2. The two VDDI regions and the three VSS regions of a slice are joined by metal3 straps. In the column block the metal2 rails continue across the strap columns, and each strap column joins them to the array's supplies: its VSS track runs down from the mux's taps, and a VDDI track runs down from the output precharge row's VDDI landing.
 
@@ -89,7 +89,7 @@ Inside a slice, local wiring is on li, the signals that pass between rows run on
 |---|---|---|
 | WL0 to WL3, CS0 to CS3, PCHB, VDDI, VSS | as in the array block | |
 | MO0 to MO15 | metal1 | sense inputs, labelled so that a bench can probe them |
-| SAE | metal2, left edge | sense enable, writes the output latches |
+| SAE | metal2, left edge | sense enable, fires each slice's decision pair |
 | RST | metal2, left edge | clears the output latches |
 | CLAMP | metal2, left edge | holds every Q low |
 | Q0 to Q15 | metal1, bottom edge | read data |
@@ -102,9 +102,9 @@ pytest builds the array block at all twelve supported sizes. For each it counts 
 
 For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files.
 
-For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
+For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. tests/test_margin_method.py checks the margin bench against a source in series with the worst bit's sense input, bisected until the bit reads wrong, at the design's SAE timing and with SAE forced 10 ps and 30 ps after the worst crossing; the cases that disagree are strict expected failures and listed misses. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, the margin with 16 mismatch samples at each; their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
