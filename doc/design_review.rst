@@ -80,13 +80,13 @@ The numbers in the failing cases come from the probes and counts of the review. 
    * - R17 Margin instant
      - With SAE forced early at tt, the first slice's latch stayed open through the SAE pulse and the mux output kept falling until the column select closed, so a bit first read right where the bench's margin at the SAE edge was -1065.7 mV (study Margin method against advancing SAE, on the first slice). The margin was taken at an instant that did not decide the read.
      - high
-     - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 715.2 mV and the offset 707.5 mV. Word 15 does not: 1066.2 mV against 1017.5 mV (commit 3af8879).
+     - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 716.2 mV and the offset 707.5 mV. Word 15 does not: 1067.2 mV against 1017.5 mV (commit ebe9f7c).
      - ``tests/test_margin_method.py``; the cases that disagree are strict expected failures and listed misses (``miss:margin_method_*`` on ``signoff/pending``).
    * - R18 Decision threshold
      - With the input cut off at SAE, the first slice decided by a ratioed write of its latch against the holding pfets, and its held-input trip lay 26 mV below the sense inverter's switching point at tt and 168 mV below it at ss, 1.62 V, -40 C, so a bench that used the inverter's switching point overstated word 0's margin.
      - high
-     - The pair writes against no holding pfet: D and DB are precharged by PCHB and only the pair's own cross-coupled pfets pull up. The margin benches bisect each slice's held-input decision threshold through its own SAE pulse from the read's prior state, in the same run and mismatch sample. The length of the DB-side nfet was chosen so that the threshold lies inside the bench's bracket at all four corners.
-     - The study Decision stage of the sense slice (thresholds at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C against the nfet's length), the margin bench with 16 samples a corner in ``signoff run``, and the study Sense margin at ss, 1.62 V, -40 C.
+     - The pair writes against no holding pfet: D and DB are precharged by PCHB and only the pair's own cross-coupled pfets pull up. The margin benches bisect each slice's held-input decision threshold through its own SAE pulse from the read's prior state, in the same run and mismatch sample. The length of the DB-side nfet, 1.5 um, was chosen from the study Decision stage of the sense slice: at 1.0 um the threshold falls below the bench's bracket at ss, 1.62 V, -40 C, and at 2.0 um it rises above it at tt and ss_hot. Without mismatch the threshold is 747, 710 and 790 mV at tt, ss_hot and ff_cold but only 381 mV at ss, 1.62 V, -40 C. With mismatch at that corner (study Sense margin at ss, 1.62 V, -40 C, commit ebe9f7c) the thresholds fall to 0.14 to 0.34 V, the mean margin is 106.2 mV with a sigma of 252.5 mV, and 3 of 16 samples read a bit wrong at the SAE edge. That is lower than the first slice's held-input trip of 0.581 V at the same corner, so this finding is not closed at ss, 1.62 V, -40 C; the case is a listed miss.
+     - The study Decision stage of the sense slice (thresholds at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C against the nfet's length), the margin bench with 16 samples a corner in ``signoff run``, the study Sense margin at ss, 1.62 V, -40 C, and ``miss:margin_ss_cold`` on ``signoff/pending``.
    * - R19 Replica quarter
      - A quarter replica fired SAE 43 to 67 ps after the slowest crossing on the first slice: T_rbl was 55 to 128 ps and the detector-to-SAE chain lagged the data path by 29 to 35 ps. Cutting the input off at SAE changes none of this.
      - high
@@ -95,7 +95,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
    * - R21 Method check sensitivity
      - At the design's own timing the falling input moves slowly at SAE and word 15's input is steady, so a bench instant 20 ps late would still agree with the series source within 20 mV.
      - medium
-     - The check also runs with SAE forced 10 ps and 30 ps after the worst bit's crossing, and a copy of the bench that takes the input 100 ps after the SAE edge must fail it. It does: that copy gives 742.2 mV against the offset's 707.5 mV at the design's timing. With SAE forced, word 0 disagrees widely: 109.4 mV against an offset of 582.5 mV at 10 ps and 389.7 mV against 617.5 mV at 30 ps, because the input keeps falling fast while the pair regenerates, and the held-input threshold does not see that.
+     - The check also runs with SAE forced 10 ps and 30 ps after the worst bit's crossing, and a copy of the bench that takes the input 100 ps after the SAE edge must fail it. It does: that copy gives 742.3 mV against the offset's 707.5 mV at the design's timing. With SAE forced, word 0 disagrees widely: 109.3 mV against an offset of 577.5 mV at 10 ps and 379.2 mV against 617.5 mV at 30 ps, because the input keeps falling fast while the pair regenerates, and the held-input threshold does not see that.
      - ``tests/test_margin_method.py`` (the planted copy is ``tests/cases/margin_late.patch``); the forced cases are listed misses.
 
 

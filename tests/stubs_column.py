@@ -1,6 +1,6 @@
 """Stand-ins for rom16x16_column made of sources and switches, for the column margin and energy benches"""
 
-from stubs_more import fraction, pwl
+from stubs_more import SWITCHES, fraction, pwl, slice_stand_ins
 
 PORTS = " ".join([f"WL{row}" for row in range(4)] + [f"CS{select}" for select in range(4)] + ["PCHB"]
                  + [f"MO{bit}" for bit in range(16)] + ["SAE", "RST", "CLAMP"]
@@ -84,9 +84,7 @@ def margin_stub(thresholds, falling, steady, recovered=None, second=True):
     through the second, driven through 1 Mohm so that the bench's level sources win. The
     slices see only the first read's SAE pulse if second is false."""
     recovered = recovered or thresholds
-    lines = [f".subckt rom16x16_column {PORTS}",
-             ".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
-             ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
+    lines = [f".subckt rom16x16_column {PORTS}"] + SWITCHES
 
     # Pass the slices every SAE pulse, or the first only
     fire = "SAE"
@@ -94,24 +92,6 @@ def margin_stub(thresholds, falling, steady, recovered=None, second=True):
         fire = "fire"
         lines.append("Bfire fire VSS V = time < {tfirst+cycle} ? v(SAE) : 0")
 
-    for bit in range(16):
-        # Drive the mux output: word 0 falls, word 15 settles
-        points = ["0 0", "1n {vdd}"]
-        for read, level in ((0, falling[bit]), (1, steady[bit])):
-            start = f"tfirst+{read}*cycle"
-            points += [f"{{{start}+0.5n}} {{vdd}}", f"{{{start}+1n}} {level:g}",
-                       f"{{{start}+cycle-0.8n}} {level:g}", f"{{{start}+cycle-0.5n}} {{vdd}}"]
-        lines += [f"Vmo{bit} mo{bit}_drive VSS pwl({' '.join(points)})", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
-
-        # Latch the comparison while SAE is high, and hold the state it started from
-        lines += [
-            f"Bt{bit} t{bit} VSS V = v(MO{bit}) < ({thresholds[bit]:g} + ({recovered[bit]:g} - {thresholds[bit]:g})"
-            f"*(v(p{bit}) > 0.9)) ? v(VDDI) : 0",
-            f"Sq{bit} Q{bit} t{bit} {fire} VSS closed_high",
-            f"Bc{bit} c{bit} VSS V = v(Q{bit})",
-            f"Sp{bit} p{bit} c{bit} VSS {fire} closed_low",
-            f"Cq{bit} Q{bit} VSS 100f", f"Cp{bit} p{bit} VSS 100f",
-            f"Rq{bit} Q{bit} VSS 1e12", f"Rp{bit} p{bit} VSS 1e12",
-        ]
+    lines += slice_stand_ins(thresholds, falling, steady, recovered, "Q{bit}", fire, "VDDI")
     lines += [".ends", ""]
     return "\n".join(lines)

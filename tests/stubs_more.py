@@ -53,6 +53,39 @@ def energy_stub(charges, decoded=(0, 0), idle=20e-6, rising=range(16), late=(), 
     return with_inner(waveforms, inner)
 
 
+SWITCHES = [".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
+            ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
+
+
+def slice_stand_ins(thresholds, falling, steady, recovered, q, fire, supply):
+    """Mux outputs and slices for the margin stubs: MO<b> at falling[b] volts through the first
+    read and steady[b] through the second, through 1 Mohm; each slice's Q (q with {bit}) takes,
+    while fire is high, a 1 if MO is below thresholds[b] from a 0 or recovered[b] from a 1."""
+    lines = []
+    for bit in range(16):
+        # Drive the mux output: word 0 falls, word 15 settles
+        points = ["0 0", "1n {vdd}"]
+        for read, level in ((0, falling[bit]), (1, steady[bit])):
+            start = f"tfirst+{read}*cycle"
+            points += [f"{{{start}+0.5n}} {{vdd}}", f"{{{start}+1n}} {level:g}",
+                       f"{{{start}+cycle-0.8n}} {level:g}", f"{{{start}+cycle-0.5n}} {{vdd}}"]
+        lines += [f"Vmo{bit} mo{bit}_drive VSS pwl({' '.join(points)})", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
+
+        # Latch the comparison while fire is high, and hold the state it started from in a copy
+        # that does not load Q
+        out = q.format(bit=bit)
+        lines += [
+            f"Bt{bit} t{bit} VSS V = v(MO{bit}) < ({thresholds[bit]:g} + ({recovered[bit]:g} - {thresholds[bit]:g})"
+            f"*(v(p{bit}) > 0.9)) ? v({supply}) : 0",
+            f"Sq{bit} {out} t{bit} {fire} VSS closed_high",
+            f"Bc{bit} c{bit} VSS V = v({out})",
+            f"Sp{bit} p{bit} c{bit} VSS {fire} closed_low",
+            f"Cq{bit} {out} VSS 100f", f"Cp{bit} p{bit} VSS 100f",
+            f"Rq{bit} {out} VSS 1e12", f"Rp{bit} p{bit} VSS 1e12",
+        ]
+    return lines
+
+
 def margin_stub(thresholds, falling, steady, recovered=None, second=True):
     """Each slice's Q takes, while SAE is high, a 1 if MO is below its threshold in volts and a
     0 if above; the threshold is thresholds[b] from a 0 and recovered[b] from a 1, the state
@@ -60,9 +93,7 @@ def margin_stub(thresholds, falling, steady, recovered=None, second=True):
     steady[b] through the second's, driven through 1 Mohm so that the bench's level sources
     win. SAE pulses 1.5 ns after each EN edge, and only once if second is false."""
     recovered = recovered or thresholds
-    lines = [f".subckt rom16x16 {PORTS}", "Rvddi VDDI VDD 1",
-             ".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
-             ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
+    lines = [f".subckt rom16x16 {PORTS}", "Rvddi VDDI VDD 1"] + SWITCHES
 
     # Release the precharge 0.5 ns after each EN edge and pulse SAE 1 ns later
     lines.append("Vpchb PCHB VSS pulse(0 {vdd} {tfirst+0.5n} 50p 50p {cycle-1n} {cycle})")
@@ -72,26 +103,7 @@ def margin_stub(thresholds, falling, steady, recovered=None, second=True):
         lines.append("Vsae SAE VSS pwl(0 0 {tfirst+1.5n} 0 {tfirst+1.55n} {vdd} {tfirst+1.95n} {vdd} "
                      "{tfirst+2n} 0)")
 
-    for bit in range(16):
-        # Drive the mux output: word 0 falls, word 15 settles
-        points = ["0 0", "1n {vdd}"]
-        for read, level in ((0, falling[bit]), (1, steady[bit])):
-            edge = f"tfirst+{read}*cycle"
-            points += [f"{{{edge}+0.5n}} {{vdd}}", f"{{{edge}+1n}} {level:g}",
-                       f"{{{edge}+cycle-0.8n}} {level:g}", f"{{{edge}+cycle-0.5n}} {{vdd}}"]
-        lines += [f"Vmo{bit} mo{bit}_drive VSS pwl({' '.join(points)})", f"Rmo{bit} MO{bit} mo{bit}_drive 1meg"]
-
-        # Latch the comparison while SAE is high, and hold the state it started from in a copy
-    # that does not load Q
-        lines += [
-            f"Bt{bit} t{bit} VSS V = v(MO{bit}) < ({thresholds[bit]:g} + ({recovered[bit]:g} - {thresholds[bit]:g})"
-            f"*(v(p{bit}) > 0.9)) ? v(VDD) : 0",
-            f"Sq{bit} Q[{bit}] t{bit} SAE VSS closed_high",
-            f"Bc{bit} c{bit} VSS V = v(Q[{bit}])",
-            f"Sp{bit} p{bit} c{bit} VSS SAE closed_low",
-            f"Cq{bit} Q[{bit}] VSS 100f", f"Cp{bit} p{bit} VSS 100f",
-            f"Rq{bit} Q[{bit}] VSS 1e12", f"Rp{bit} p{bit} VSS 1e12",
-        ]
+    lines += slice_stand_ins(thresholds, falling, steady, recovered, "Q[{bit}]", "SAE", "VDD")
     lines += [".ends", ""]
     return "\n".join(lines)
 

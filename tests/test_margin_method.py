@@ -25,7 +25,7 @@ CASES = [f"{timing}-{word}" for timing in TIMINGS for word in WORDS]
 # Cases where the offset and the bench disagree, each kept as a listed miss. Word 0 agrees at the
 # design's own timing, where the input moves slowly at SAE. With SAE forced close to the crossing,
 # the falling input still moves fast while the pair regenerates, and the bit stands a larger offset
-# than the held-input threshold gives. Word 15's offset is 49 to 52 mV below the bench's figure at
+# than the held-input threshold gives. Word 15's offset is 50 to 53 mV below the bench's figure at
 # every timing; the offset run shifts the input through the precharge too, where the bench holds a
 # level, and no run has isolated which of the two the slice follows.
 MISSES = {

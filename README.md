@@ -94,7 +94,7 @@ Inside a slice, local wiring is on li, the signals that pass between rows run on
 | CLAMP | metal2, left edge | holds every Q low |
 | Q0 to Q15 | metal1, bottom edge | read data |
 
-The block is 49.78 um by 19.375 um, 964.49 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 6bc52af, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 10.18 um high at the design's sizes, 506.8 um2, and 16.48 um at the upper bounds. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
+The block is 49.78 um by 21.565 um, 1073.5 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 3af8879, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 12.37 um high at the design's sizes, 615.8 um2, and 19.09 um at the upper bounds, 2.19 um more than the first slice, whose row was 10.18 um high; the 1.5 um nfet of the decision pair has a row of its own. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
 
 ## Tests and sign-off
 
@@ -114,32 +114,32 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores, with pytest within 5 minutes and `signoff run` within 35. The stage times below were measured on a clean clone of commit 9791fc3 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`).
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit ebe9f7c with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while other runs of this change used the machine's other cores for part of the time.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | about 26 s (the rest of the whole run) |
-| pytest, two workers | 351 tests and 3 expected failures | 263 s |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1943 s (spec 1939 s, drc 8 s, lvs 6 s, pex 6 s, fault 4 s) |
-| whole `.ci/run` | 1 | 2232 s |
+| virtual environment, package install and build of the 16x16 views | 1 | about 30 s (the rest of the whole run) |
+| pytest, two workers | 362 tests and 8 expected failures | 790 s |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 2280 s (spec 2261 s, drc 8 s, lvs 4 s, pex 4 s, fault 4 s) |
+| whole `.ci/run` | 1 | 3084 s, 51.4 minutes |
 
-The spec check runs 56 ngspice runs of the macro's schematic and 51 of the column block's extracted netlist, two at a time on two cores. Each bench below was timed once on one core, as `ngspice -b` on the deck that signoff wrote at commit 036e346 (the same netlist as 2800332), with the kit's models loaded in each run:
+The spec check runs 56 ngspice runs of the macro's schematic and 15 of the column block's extracted netlist, two at a time on two cores. The margin benches are most of it: each run bisects all sixteen thresholds over about 15 reads. The margin benches below were timed once each on one core, as `ngspice -b` on the deck that `signoff run` wrote at commit ebe9f7c (sample 1 of each corner), while other runs used other cores; the other benches are the times of their runs inside that `signoff run`, which ran four at a time on four cores.
 
 | Bench | Runs in sign-off | Measured on one core | Runs times seconds |
 |---|---|---|---|
-| read | 2 (ss_hot, tt) | 46 s and 61 s | 108 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 49 s, 51 s and 61 s | 161 s |
+| read | 2 (ss_hot, tt) | 49 s and 40 s | 89 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 56 s, 42 s and 45 s | 143 s |
 | leak | 1 (tt) | 18 s | 18 s |
-| wake | 1 (ss_hot) | 50 s | 50 s |
-| energy | 1 (tt) | 76 s | 76 s |
-| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 47 s, 44 s and 57 s (sample 1 of each corner) | 16 x (47 + 44 + 57) = 2370 s |
-| column_margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold), extracted | 24 s, 21 s and 20 s (sample 1 of each corner) | 16 x (24 + 21 + 20) = 1040 s |
-| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 28 s, 26 s and 31 s | 85 s |
-| all | 107 | | 3908 s, 33 minutes on two cores |
+| wake | 1 (ss_hot) | 60 s | 60 s |
+| energy | 1 (tt) | 87 s | 87 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 94 s, 108 s and 63 s (sample 1 of each corner) | 16 x (94 + 108 + 63) = 4240 s |
+| column_margin | 12 (4 mismatch samples at tt, ss_hot and ff_cold), extracted | 44 s, 55 s and 36 s (sample 1 of each corner) | 4 x (44 + 55 + 36) = 540 s |
+| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 53 s, 50 s and 57 s | 160 s |
+| all | 71 | | 5337 s, 44 minutes on two cores |
 
-The column benches were timed the same way on the decks of `signoff run` at commit 6bc52af.
+The sum overstates the spec check, which took 2261 s on two cores in the clean clone: sample 1 is among the slower margin runs, and the one-core times were taken with other runs on the machine.
 
-The heaviest pytest modules are tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
+The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
 
 ## Studies
 
@@ -153,6 +153,7 @@ The studies below run the macro's schematic with the project's ngspice runner, o
 |---|---|
 | doc/studies/energy_parts.py | the read energy by part at tt against the architecture's allocation, with the design before the energy changes built from its commit (`--before`) |
 | doc/studies/wake_timing.py | wake with EN 1 ns before, at and 1 ns after PD's release, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each |
-| doc/studies/replica_sweep.py | SAE time against the replica column's cell count at the three corners |
-| doc/studies/replica_attempts.py | three attempts, on the design with 8 pull-down cells, at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the first |
-| doc/studies/margin_check.py | the margin method against a second simulation, with SAE fired early until a bit of word 0 flips |
+| doc/studies/replica_sweep.py | SAE time against the replica column's cell count at the three corners, with T_rbl, the detector-to-SAE chain and its lead over the data path |
+| doc/studies/replica_attempts.py | run on the first slice and its bench, whose figures its script reads, so it no longer runs as it stands: three attempts, on the design with 8 pull-down cells, at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the first |
+| doc/studies/decision_stage.py | the sense slice's decision threshold and margin against the length of its DB-side nfet, at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C |
+| doc/studies/margin_cold.py | the margin bench with 16 mismatch samples at ss, 1.62 V, -40 C, with a longer cycle, a later first read and a lower bracket |

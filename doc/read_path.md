@@ -83,7 +83,7 @@ ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V so
 
 ## Figures on the schematic
 
-The figures below are from `signoff run signoff/rom16x16.toml` at commit 3af8879, on five cores. Each row is taken at the corner that the specification gives it.
+The figures below are from `signoff run signoff/rom16x16.toml` at commit ebe9f7c, on four cores. Each row is taken at the corner that the specification gives it.
 
 | Figure | Row's corner | Value | The specification's limit | First slice, commit 036e346 |
 |---|---|---|---|---|
@@ -101,11 +101,13 @@ The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) 
 
 | Corner | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal) |
 |---|---|---|---|---|---|---|
-| tt | 554.2 | 124.7 | 210 | 691 | met | 55.5 mV, met |
-| ss_hot | 457.8 | 146.7 | 68 | 613 | met | -129.2 mV, missed |
-| ff_cold | 583.7 | 138.2 | 214 | 740 | met | 31.0 mV, missed |
+| tt | 556.7 | 128.1 | 194 | 690 | met | 44.3 mV, missed |
+| ss_hot | 458.7 | 146.0 | 75 | 614 | met | -125.2 mV, missed |
+| ff_cold | 592.5 | 134.0 | 230 | 741 | met | 56.6 mV, met |
 
-Every sample's least margin is a bit of word 0, and samples 9 and 15 set the spread at every corner: in sample 15, bit 0's mux output is still at 480, 616 and 592 mV at tt, ss_hot and ff_cold when SAE rises, against its thresholds of 690, 685 and 806 mV. The sixteen thresholds of one run spread over 56 to 155 mV, while the input at SAE of a slow bit is 400 to 600 mV, where most inputs have fallen below 100 mV, so it is mostly the slow bitline of a sample, not the slice, that costs the margin: SAE fires 73 to 144 ps after the slowest crossing without mismatch (study SAE time against replica cell count), and a weak bitcell delays its bitline by more than that. The two goals stay pending until the replica and its chain track a slow bitline better (design review R19). With the first slice, the same run at commit 036e346 gave means of 647.2, 571.6 and 680.0 mV and sigmas of 60.5, 97.7 and 73.1 mV.
+Every sample's least margin is a bit of word 0, and samples 9 and 15 set the spread at every corner: in sample 15, bit 0's mux output is still at 496, 610 and 576 mV at tt, ss_hot and ff_cold when SAE rises, against its thresholds of 690, 685 and 806 mV. The sixteen thresholds of one run spread over 51 to 155 mV, while the input at SAE of a slow bit is 400 to 600 mV, where most inputs have fallen below 100 mV, so it is mostly the slow bitline of a sample, not the slice, that costs the margin: SAE fires 73 to 144 ps after the slowest crossing without mismatch (study SAE time against replica cell count), and a weak bitcell delays its bitline by more than that. The two missed goals stay pending until the replica and its chain track a slow bitline better (design review R19). With the first slice, the same run at commit 036e346 gave means of 647.2, 571.6 and 680.0 mV and sigmas of 60.5, 97.7 and 73.1 mV. At commit 3af8879, with the bench stepping at 20 ps, the goals came to 55.5, -129.2 and 31.0 mV, so with 16 samples the tt and ff_cold goals move across 50 mV with the time step alone.
+
+At ss, 1.62 V, -40 C, which the specification does not hold, the decision pair's threshold drops: 381 mV without mismatch (study Decision stage of the sense slice) and 0.14 to 0.34 V with it. The study Sense margin at ss, 1.62 V, -40 C ran the margin bench there with 16 mismatch samples at commit ebe9f7c, with a longer cycle, a later first read and a lower bracket: the mean is 106.2 mV and the sigma 252.5 mV, and samples 4, 9 and 15 read a bit wrong at the SAE edge. The case is on signoff/pending as a listed miss.
 
 The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at commit 036e346, at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.410 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
 
@@ -113,93 +115,52 @@ The first periphery, before the energy changes, was run at commit 5502611 with `
 
 ## Checks of the figures
 
-tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 036e346.
+tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 3af8879.
 
-| Check | Result at commit 036e346 |
+| Check | Result at commit 3af8879 |
 |---|---|
-| Access time against a sum of stage delays | The read bench gives 1.738 ns and the stage sum 1.725 ns, 1% apart (allowed 30%). |
-| Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 13% lower (allowed 30%). The rest is the always-on part. |
+| Access time against a sum of stage delays | The read bench gives 2.012 ns and the stage sum 1.758 ns, 14.4% apart (allowed 30%). The sum follows the read of a 1, and the bench's worst is the read of a 0 (Figures on the schematic). |
+| Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 12.8% lower (allowed 30%). The rest is the always-on part. |
 | Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
 | Energy parts against a hand count of C V squared | Five of the eight parts lie within the allowed 25%, and three do not (below). |
 | Margin method check | Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not (below). |
 
 The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
 
-tests/test_benches.py checks what each bench measures on stand-ins of known behaviour made of sources: the read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches; the pattern bench must count no error on the image and exactly the expected count with two bits exchanged; the leak bench must read a 1.8 GOhm load as 1.0 nA.
-
 ### Energy parts against a hand count
 
 ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after word 15, the nets that the part charges from the supply and how often each rises, and sums C V squared with each net's capacitance taken from the netlist's devices (gate, junction and overlap capacitance per um from a one-device deck at tt). The simulated part is the split view's meter for that part over the bench's first read window.
 
 | Part | Simulated (pJ) | Hand count (pJ) | Difference |
 |---|---|---|---|
-| Q drivers (without the 20 fF loads) | 0.0696 | 0.0803 | -13.3% |
-| bitlines and sense inputs | 0.3435 | 0.3647 | -5.8% |
-| wordline | 0.1160 | 0.0741 | +56.6%, a miss |
-| precharge gate line | 0.1315 | 0.1173 | +12.1% |
-| column select | 0.0384 | 0.0205 | +87.2%, a miss |
-| SAE and latch clocks | 0.0939 | 0.0735 | +27.8%, a miss |
-| sense amplifiers and latches | 0.4974 | 0.3991 | +24.6%, just within |
-| decoder, replica and control | 0.6087 | 0.5321 | +14.4% |
+| Q drivers (without the 20 fF loads) | 0.0958 | 0.0803 | +19.3% |
+| bitlines and sense inputs | 0.3356 | 0.3647 | -8.0% |
+| wordline | 0.1197 | 0.0741 | +61.6%, a miss |
+| precharge gate line | 0.1791 | 0.1590 | +12.6% |
+| column select | 0.0397 | 0.0205 | +93.6%, a miss |
+| SAE | 0.0712 | 0.0569 | +25.2%, a miss |
+| sense slices | 0.4662 | 0.4419 | +5.5% |
+| decoder, replica and control | 0.6127 | 0.5321 | +15.2% |
 
-The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense part rose from +19.3% to +24.6% of the hand count when SAE moved later (commit 036e346), while the count, which takes every net at full swing, stayed the same; it now passes by 0.4%, and no run has isolated what the later SAE added.
-
-### Margin method check
-
-tests/test_margin_method.py checks the margin bench against a second measurement at tt without mismatch. A voltage source in series with the worst bit's sense input is raised by bisection (8 steps between -100 and 1180 mV) until that bit reads wrong: for word 0 the source raises the falling input, for word 15 it lowers the steady one. The offset at the flip must agree with the bench's margin for that read within 20 mV. The check runs at the design's own SAE timing and with SAE driven by a source whose 50% edge comes 10 ps and 30 ps after the worst falling bit's crossing of its threshold, with the design's own SAE ramps and fall. A copy of the bench with a planted bug (tests/cases/margin_late.patch, which takes word 0's inputs 100 ps after the SAE edge) must fail the check at the design's timing.
-
-The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit 3af8879, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
-
-| Case | SAE edge (ps) | Worst crossing (ps) | Bench margin (mV) | Offset at the flip (mV) | Within 20 mV |
-|---|---|---|---|---|---|
-| word 0, design's timing | 1322.7 | 1218.7 | 715.2 | 707.5 | yes |
-| word 15, design's timing | 1322.7 | 1218.7 | 1066.2 | 1017.5 | no, a listed miss |
-| word 0, SAE 10 ps after the crossing | 1228.7 | 1221.8 | 109.4 | 582.5 | no, a listed miss |
-| word 15, SAE 10 ps after the crossing | 1228.7 | 1221.8 | 1069.4 | 1017.5 | no, a listed miss |
-| word 0, SAE 30 ps after the crossing | 1248.7 | 1220.9 | 389.7 | 617.5 | no, a listed miss |
-| word 15, SAE 30 ps after the crossing | 1248.7 | 1220.9 | 1069.2 | 1017.5 | no, a listed miss |
-| word 0, design's timing, bench with the planted bug | 1322.7 | 1218.7 | 742.2 | 707.5 | no, as it must |
-
-Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not (below). |
-
-The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
-
-tests/test_benches.py checks what each bench measures on stand-ins of known behaviour made of sources: the read bench must report the slowest bit whether it is on the rising or the falling read, and fail when a bit never switches; the pattern bench must count no error on the image and exactly the expected count with two bits exchanged; the leak bench must read a 1.8 GOhm load as 1.0 nA.
-
-### Energy parts against a hand count
-
-ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after word 15, the nets that the part charges from the supply and how often each rises, and sums C V squared with each net's capacitance taken from the netlist's devices (gate, junction and overlap capacitance per um from a one-device deck at tt). The simulated part is the split view's meter for that part over the bench's first read window.
-
-| Part | Simulated (pJ) | Hand count (pJ) | Difference |
-|---|---|---|---|
-| Q drivers (without the 20 fF loads) | 0.0696 | 0.0803 | -13.3% |
-| bitlines and sense inputs | 0.3435 | 0.3647 | -5.8% |
-| wordline | 0.1160 | 0.0741 | +56.6%, a miss |
-| precharge gate line | 0.1315 | 0.1173 | +12.1% |
-| column select | 0.0384 | 0.0205 | +87.2%, a miss |
-| SAE and latch clocks | 0.0939 | 0.0735 | +27.8%, a miss |
-| sense amplifiers and latches | 0.4974 | 0.3991 | +24.6%, just within |
-| decoder, replica and control | 0.6087 | 0.5321 | +14.4% |
-
-The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense part rose from +19.3% to +24.6% of the hand count when SAE moved later (commit 036e346), while the count, which takes every net at full swing, stayed the same; it now passes by 0.4%, and no run has isolated what the later SAE added.
+The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense slices draw 0.466 pJ, against the first slice's 0.497 pJ at commit 036e346; the precharge gate line gained the sixteen slices' PCHB pfets.
 
 ### Margin method check
 
 tests/test_margin_method.py checks the margin bench against a second measurement at tt without mismatch. A voltage source in series with the worst bit's sense input is raised by bisection (8 steps between -100 and 1180 mV) until that bit reads wrong: for word 0 the source raises the falling input, for word 15 it lowers the steady one. The offset at the flip must agree with the bench's margin for that read within 20 mV. The check runs at the design's own SAE timing and with SAE driven by a source whose 50% edge comes 10 ps and 30 ps after the worst falling bit's crossing of its threshold, with the design's own SAE ramps and fall. A copy of the bench with a planted bug (tests/cases/margin_late.patch, which takes word 0's inputs 100 ps after the SAE edge) must fail the check at the design's timing.
 
-The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit 3af8879, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
+The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit ebe9f7c, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
 
 | Case | SAE edge (ps) | Worst crossing (ps) | Bench margin (mV) | Offset at the flip (mV) | Within 20 mV |
 |---|---|---|---|---|---|
-| word 0, design's timing | 1321.6 | 1217.7 | 711.7 | 707.5 | yes |
-| word 15, design's timing | 1321.6 | 1217.7 | 1062.7 | 1017.5 | no, a listed miss |
-| word 0, SAE 10 ps after the crossing | 1227.7 | 1220.8 | 109.4 | 577.5 | no, a listed miss |
-| word 15, SAE 10 ps after the crossing | 1227.7 | 1220.8 | 1065.9 | 1017.5 | no, a listed miss |
-| word 0, SAE 30 ps after the crossing | 1247.7 | 1219.5 | 395.6 | 617.5 | no, a listed miss |
-| word 15, SAE 30 ps after the crossing | 1247.7 | 1219.5 | 1065.7 | 1017.5 | no, a listed miss |
-| word 0, design's timing, bench with the planted bug | 1321.6 | 1217.7 | 738.7 | 707.5 | no, as it must |
+| word 0, design's timing | 1324.1 | 1219.0 | 716.2 | 707.5 | yes |
+| word 15, design's timing | 1324.1 | 1219.0 | 1067.2 | 1017.5 | no, a listed miss |
+| word 0, SAE 10 ps after the crossing | 1229.0 | 1222.4 | 109.3 | 577.5 | no, a listed miss |
+| word 15, SAE 10 ps after the crossing | 1229.0 | 1222.4 | 1070.1 | 1017.5 | no, a listed miss |
+| word 0, SAE 30 ps after the crossing | 1249.0 | 1221.1 | 379.2 | 617.5 | no, a listed miss |
+| word 15, SAE 30 ps after the crossing | 1249.0 | 1221.1 | 1069.9 | 1017.5 | no, a listed miss |
+| word 0, design's timing, bench with the planted bug | 1324.1 | 1219.0 | 742.3 | 707.5 | no, as it must |
 
-Word 0 agrees at the design's own timing, where the falling input moves slowly at the SAE edge, and the late copy of the bench is caught there. The other five cases disagree and stay in the test as strict expected failures, each a listed miss on signoff/pending. With SAE forced close to the crossing, the input is still falling fast while the pair regenerates, so the bit stands a larger offset than the threshold of a held input gives: the bench's figure is the safe one there. Word 15's offset is 49 to 52 mV below the bench's figure at every timing, so the bench overstates word 15's margin by that much; word 15's margin is about 1 V in these runs, and the row's figure comes from word 0. In the offset run the source shifts the input through the precharge as well, so the input reaches its level from below, where the bench holds a level through the precharge; no run has isolated which of the two the slice follows.
+Word 0 agrees at the design's own timing, where the falling input moves slowly at the SAE edge, and the late copy of the bench is caught there. The other five cases disagree and stay in the test as strict expected failures, each a listed miss on signoff/pending. With SAE forced close to the crossing, the input is still falling fast while the pair regenerates, so the bit stands a larger offset than the threshold of a held input gives: the bench's figure is the safe one there. Word 15's offset is 50 to 53 mV below the bench's figure at every timing, so the bench overstates word 15's margin by that much; word 15's margin is about 1 V in these runs, and the row's figure comes from word 0. In the offset run the source shifts the input through the precharge as well, so the input reaches its level from below, where the bench holds a level through the precharge; no run has isolated which of the two the slice follows.
 
 The study Margin method against advancing SAE, which showed the first slice's latch deciding after the SAE edge, was run at commit 036e346 and is replaced by this check.
 
@@ -224,9 +185,24 @@ The column block `rom16x16_column` (the array block and the sixteen sense slices
 
 Extraction adds 0.407 pJ from VDDI at tt and 0.287 pJ on the four driven lines, 0.694 pJ in all. The macro's read_pj on the schematic is 1.899 pJ, and the two add up to 2.59 pJ before the periphery's own wiring is counted, past the specification's 2 pJ. For each driven line, C V squared of the extracted wiring of the line that switches agrees with the simulated rise to within 15%. The margin stays far above 50 mV, but at ff_cold its sigma grows fourfold. In this bench SAE fires at the schematic's time while each extracted mux output carries 1.95 fF of wiring, and in the macro the replica would gain wiring too; the runs did not separate the causes of the spread.
 
+With the regenerative slice, `signoff run` at commit ebe9f7c ran the column block's benches on its extracted netlist at the three corners. The margin bench now bisects each slice's decision threshold as the macro's does, with 4 mismatch samples a corner; the edges of its sources are still the first slice's schematic times.
+
+| Figure, extracted | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| margin mean of 4 samples (mV) | 605.6 | 568.4 | 469.4 |
+| margin sigma (mV) | 13.0 | 5.4 | 58.4 |
+| energy from VDDI, less the loads (pJ) | 1.389 | 1.170 | 1.623 |
+| wordline, charge delivered times VDD (pJ) | 0.167 | 0.132 | 0.209 |
+| column select (pJ) | 0.100 | 0.079 | 0.123 |
+| precharge gate line (pJ) | 0.365 | 0.297 | 0.444 |
+| SAE (pJ) | 0.091 | 0.073 | 0.108 |
+
+The precharge gate line draws 0.123 pJ more at tt than with the first slice, since PCHB now also precharges each slice's D and DB; the energy from VDDI is about the same (1.389 against 1.400 pJ). The schematic's figure of the column block was not run again, so extraction's share of this slice's read is not shown.
+
 ## Not yet shown
 
 - The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
+- A margin method that agrees with a series source when SAE comes close to the crossing, and for word 15 (Margin method check).
 - A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
 - The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures above do.
