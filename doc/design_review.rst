@@ -78,7 +78,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - Two adjacent rows share a source line, and every cell has a drain and a contact site of its own.
      - The drain-contact count against programmed bits for every supported size in ``tests/test_array.py``, the LVS of the array block in sign-off, and the pattern bench on the macro's schematic.
    * - R17 Margin instant
-     - With SAE forced early at tt, the first slice's latch stayed open through the SAE pulse and the mux output kept falling until the column select closed, so a bit first read right where the bench's margin at the SAE edge was -1065.7 mV (study Margin method against advancing SAE, on the first slice). The margin was taken at an instant that did not decide the read.
+     - With SAE forced early at tt, the first slice's latch stayed open through the SAE pulse and the mux output kept falling until the column select closed, so a bit first read right where the bench's margin at the SAE edge was -1065.7 mV (study Margin method against advancing SAE at commit 036e346, on the first slice). The margin was taken at an instant that did not decide the read.
      - high
      - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 716.2 mV and the offset 707.5 mV. Word 15 does not: 1067.2 mV against 1017.5 mV (commit ebe9f7c).
      - ``tests/test_margin_method.py``; the cases that disagree are strict expected failures and listed misses (``miss:margin_method_*`` on ``signoff/pending``).

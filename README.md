@@ -123,6 +123,8 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 | `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 2280 s (spec 2261 s, drc 8 s, lvs 4 s, pex 4 s, fault 4 s) |
 | whole `.ci/run` | 1 | 3084 s, 51.4 minutes |
 
+A second clean-clone run at commit 221f8d2, the same way but with the machine otherwise idle, took 3158 s in all, with pytest at 940 s and the spec check at 2182 s. The run has about seven minutes of room under its hour.
+
 The spec check runs 56 ngspice runs of the macro's schematic and 15 of the column block's extracted netlist, two at a time on two cores. The margin benches are most of it: each run bisects all sixteen thresholds over about 15 reads. The margin benches below were timed once each on one core, as `ngspice -b` on the deck that `signoff run` wrote at commit ebe9f7c (sample 1 of each corner), while other runs used other cores; the other benches are the times of their runs inside that `signoff run`, which ran four at a time on four cores.
 
 | Bench | Runs in sign-off | Measured on one core | Runs times seconds |

@@ -62,11 +62,11 @@ The first sizes are written directly in designs/rom16x16.toml. The sizing engine
 | l_header | header length | 0.16 um | 0.15 to 0.5 um |
 | w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.42 um | 0.42, 0.84, 1.26, 1.68 |
 
-The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. These two are fixed in the generators. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
+The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. The sense slice's decision pair is drawn at 0.42 um throughout, with its DB-side nfet 1.5 um long. These are fixed in the generators. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
 
 ## Benches
 
-Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}. Each bench ramps VDD from 0 to {vdd} in 1 ns, so the power-on reset clears the request, and the first read comes at 20 ns.
+Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}. Each bench ramps VDD from 0 to {vdd} in 1 ns, so the power-on reset clears the request, and the first read comes at 20 ns, except in the margin bench, which starts as soon as the reset has fallen in every mismatch sample.
 
 | Bench | Figure | What it does |
 |---|---|---|
