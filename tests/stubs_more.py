@@ -53,6 +53,20 @@ def energy_stub(charges, decoded=(0, 0), idle=20e-6, rising=range(16), late=(), 
     return with_inner(waveforms, inner)
 
 
+# The margin benches bisect each threshold 6 times over a bracket of 0.9 V at tt, so each threshold
+# lands within 7.1 mV of the stand-in's; 8 mV covers it
+MARGIN_TOLERANCE_MV = 8.0
+
+
+def margin_case(thresholds=None, falling=None, steady=None):
+    """Thresholds in volts, 0.9 V unless given; mux outputs at 0.3 V and 1.8 V unless given."""
+    levels = {"threshold": [0.9] * 16, "falling": [0.3] * 16, "steady": [1.8] * 16}
+    for name, given in (("threshold", thresholds), ("falling", falling), ("steady", steady)):
+        for bit, volts in (given or {}).items():
+            levels[name][bit] = volts
+    return levels["threshold"], levels["falling"], levels["steady"]
+
+
 SWITCHES = [".model closed_high sw vt=0.9 vh=0.05 ron=1k roff=1e12",
             ".model closed_low sw vt=-0.9 vh=0.05 ron=1k roff=1e12"]
 

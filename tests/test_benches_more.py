@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, run
-from stubs_more import energy_stub, margin_stub, wake_stub
+from stubs_more import MARGIN_TOLERANCE_MV as TOLERANCE_MV, energy_stub, margin_case, margin_stub, wake_stub
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = CORNERS["tt"]
@@ -82,22 +82,7 @@ def test_energy_fails_without_the_replica_bitline(tmp_path):
         run_on_stub(tmp_path, "energy", energy_stub((2.0, 1.0), omit=("RBL",)), ENERGY)
 
 
-# Margin: the bench bisects each threshold 8 times over a bracket of 0.9 V at tt, so each
-# threshold lands within 1.8 mV of the stand-in's; 2 mV covers it.
-
-# The bench bisects each threshold 6 times over a bracket of 0.9 V at tt, so each threshold lands
-# within 7.1 mV of the stand-in's; 8 mV covers it
-TOLERANCE_MV = 8.0
-
-
-def margin_case(thresholds=None, falling=None, steady=None):
-    """Thresholds in volts, 0.9 V unless given; mux outputs at 0.3 V and 1.8 V unless given."""
-    levels = {"threshold": [0.9] * 16, "falling": [0.3] * 16, "steady": [1.8] * 16}
-    for name, given in (("threshold", thresholds), ("falling", falling), ("steady", steady)):
-        for bit, volts in (given or {}).items():
-            levels[name][bit] = volts
-    return levels["threshold"], levels["falling"], levels["steady"]
-
+# Margin, within the tolerance that the bisection's resolution leaves
 
 @pytest.mark.parametrize("falling,steady,expected,bit", [
     (0.56, 1.29, 250.0, 2),

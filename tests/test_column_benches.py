@@ -4,6 +4,7 @@ import pytest
 
 from ocaromsizer.spice.runner import CORNERS, SpiceError, figures
 from stubs_column import energy_stub, margin_stub
+from stubs_more import MARGIN_TOLERANCE_MV as TOLERANCE_MV, margin_case
 from test_benches_more import report, run_on_stub
 
 TT = CORNERS["tt"]
@@ -88,20 +89,7 @@ def test_energy_refuses_an_undriven_mux_output(tmp_path):
     assert "read_pj" not in printed(tmp_path, "column_energy")
 
 
-# Margin: the bench bisects each threshold 6 times over a bracket of 0.9 V at tt, so each
-# threshold lands within 7.1 mV of the stand-in's; 8 mV covers it.
-
-TOLERANCE_MV = 8.0
-
-
-def margin_case(thresholds=None, falling=None, steady=None):
-    """Thresholds in volts, 0.9 V unless given; mux outputs at 0.3 V and 1.8 V unless given."""
-    levels = {"threshold": [0.9] * 16, "falling": [0.3] * 16, "steady": [1.8] * 16}
-    for name, given in (("threshold", thresholds), ("falling", falling), ("steady", steady)):
-        for bit, volts in (given or {}).items():
-            levels[name][bit] = volts
-    return levels["threshold"], levels["falling"], levels["steady"]
-
+# Margin, within the tolerance that the bisection's resolution leaves
 
 @pytest.mark.parametrize("falling,steady,expected,bit", [
     (0.56, 1.29, 250.0, 2),
