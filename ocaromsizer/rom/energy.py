@@ -39,10 +39,12 @@ def part_of(cell, drain):
     if cell == "rom_sense":
         return "q_drivers" if drain in ("QB", "Q") else "sense"
     if cell == "rom_rowdec":
-        if re.fullmatch(r"WL\d+", drain):
+        if re.fullmatch(r"WL\d+(_\d+)?", drain):
             return "wordline"
         if re.fullmatch(r"CS\d+", drain):
             return "column_select"
+        if re.fullmatch(r"PCHB_\d+", drain):
+            return "precharge"
         return "decoder"
     if cell == "rom_control":
         if drain == "PCHB":
@@ -52,25 +54,38 @@ def part_of(cell, drain):
         return "sequencer"
     if cell == "rom_replica":
         return "replica"
+    if cell.endswith("_column"):
+        if re.fullmatch(r"xarray_bl\d+|MO\d+", drain):
+            return "bitlines"
+        if re.fullmatch(r"xsense\d+_qb|Q\d+", drain):
+            return "q_drivers"
+        if re.fullmatch(r"xsense\d+_\w+", drain):
+            return "sense"
     raise EnergyError(f"no part is assigned to the devices of {cell}")
 
 
 def split_cell(name, ports, lines):
     """Give each part its own supply ports in one periphery cell."""
-    split, used = [], []
+    split, used, shared = [], [], []
     for words in lines:
         words = list(words)
         if len(words) > 5 and words[5].startswith("sky130_fd_pr__"):
-            part = part_of(name, words[1])
-            if part == "sequencer" and "VDD" in words[1:5]:
-                part = "always_on"
-            for index in range(1, 5):
-                if words[index] in SUPPLIES:
-                    words[index] = f"{words[index]}_{part}"
-                    if words[index] not in used:
-                        used.append(words[index])
+            if any(word in SUPPLIES for word in words[1:5]):
+                # An extracted device may name its source first
+                part = part_of(name, words[3] if words[1] in SUPPLIES else words[1])
+                if part == "sequencer" and "VDD" in words[1:5]:
+                    part = "always_on"
+                for index in range(1, 5):
+                    if words[index] in SUPPLIES:
+                        words[index] = f"{words[index]}_{part}"
+                        if words[index] not in used:
+                            used.append(words[index])
+        else:
+            shared += [word for word in words[1:3] if word in SUPPLIES and word not in shared]
         split.append(words)
-    return [port for port in ports if port not in SUPPLIES] + used, split
+
+    # Keep a supply port that wiring capacitance still reaches, unmetered
+    return [port for port in ports if port not in SUPPLIES or port in shared] + used, split
 
 
 def split_view(netlist, top):
