@@ -321,11 +321,14 @@ def report(record):
               f"bottom of its bracket at {BRACKET_LOW:g} of the supply, because on these views a read takes longer "
               "and the thresholds lie lower than on the schematic. "
               f"The limits are the specification's: access {ACCESS_LIMIT:g} ns, wake {WAKE_LIMIT:g} ns, leakage "
-              f"{LEAK_LIMIT:g} nA, pattern errors 0, and a mean margin of {MARGIN_LIMIT:g} mV.", "",
+              f"{LEAK_LIMIT:g} nA, pattern errors 0, and a mean margin of {MARGIN_LIMIT:g} mV. The view 'mixed' "
+              "runs the energy bench only.", "",
               "| View | Access at ss_hot (ns) | Pattern errors at tt | Wake at ss_hot (ns) | Leakage at tt (nA) "
               "| Margin at tt | Margin at ss_hot | Rows missed |",
               "|---|---|---|---|---|---|---|---|"]
     for key in keys:
+        if key == "mixed":
+            continue
         cells = [show(figure(results, f"{key} access ss_hot", "access_ns")),
                  show(figure(results, f"{key} pattern tt", "errors"), 0),
                  show(figure(results, f"{key} wake ss_hot", "wake_ns")),
@@ -366,19 +369,28 @@ def report(record):
                              f"{parts['chain_lead']:.0f} | {parts['lead']:.0f} | {first} | {second} | "
                              + (f"{cut['t_rbl']:.0f} | {cut['lead']:.0f} |" if cut else "failed | failed |"))
 
-    # The best views
-    ranked = sorted((figure(results, f"{key} energy", "read_pj"), key) for key in keys
-                    if figure(results, f"{key} energy", "read_pj") is not None and key != "own_slice")
+    # The best views, each by its worse row's read, since the signed-off figure is the worst over a row's contents
+    ranked = []
+    for key in keys:
+        reads = [figure(results, f"{key} {suffix}", "read_pj") for suffix in ("energy", "full row energy")]
+        if None not in reads and key not in ("mixed", "own_slice"):
+            ranked.append((max(reads), key))
+    ranked.sort()
     met = [(value, key) for value, key in ranked if not rows_met(results, key)]
-    lines += ["", "## Ranking", ""]
+    lines += ["", "## Ranking", "",
+              "Each view is ranked by the worse of its two reads, the CI image's row 0 and row 0 fully programmed, "
+              "because the signed-off read energy is the worst over the row's contents.", ""]
     if met:
         best = ", ".join(f"{key} ({value:.3f} pJ)" for value, key in met[:3])
         reached = [key for value, key in met if value <= TARGET]
-        lines.append(f"Of the views that meet every other row run here, the three lowest reads at tt are {best}. "
+        lines.append(f"Of the views that meet every other row run here, the three lowest are {best}. "
                      + (f"{', '.join(reached)} reach the {TARGET:g} pJ that the plan holds the mixed view to."
                         if reached else f"None reaches the {TARGET:g} pJ that the plan holds the mixed view to."))
     else:
         lines.append("No view meets every other row run here.")
+    missing = [f"{key} ({', '.join(rows_met(results, key))})" for value, key in ranked if rows_met(results, key)]
+    if missing:
+        lines += ["", "Views that miss a row run here: " + "; ".join(missing) + "."]
     return "\n".join(lines) + "\n"
 
 
@@ -393,7 +405,11 @@ def main():
     parser.add_argument("--from-json", action="store_true", help="write the report from an earlier run's record")
     args = parser.parse_args()
     if args.from_json:
-        Path(args.report).write_text(report(json.loads(Path(args.json).read_text())))
+        record = json.loads(Path(args.json).read_text())
+        text = report(record).splitlines()
+        text.insert(3, f"This report was written again from that run's record by `python3 doc/studies/read_topology.py "
+                       f"--from-json` at commit {provenance()}; no run was repeated.")
+        Path(args.report).write_text("\n".join(text) + "\n")
         print(f"wrote {args.report}")
         return
 
