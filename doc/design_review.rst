@@ -168,3 +168,63 @@ The wake, energy and margin benches and their studies turned up the cases below.
      - high
      - The replica bitline is pulled down by 3 cells (commit 036e346), so SAE fires 85 to 165 ps after the slowest crossing. The access time at ss_hot rose by about 40 ps and the read energy at tt by about 20 fJ.
      - The margin bench with 16 samples a corner in ``signoff run`` (Read path of the ROM macro, Figures on the schematic), and the study SAE time against replica cell count.
+
+Review of the read path topology
+--------------------------------
+
+Extraction of the column block put the read past its limit, so the read path's topology was changed on the mixed view (Read path of the ROM macro, Read path to build). One reviewer, who got only the requirements, the architecture and a description of the proposed change, worked failing cases through it. Each severity is a judgement from that reading, and the reviewer ran no simulation. The proposal described the four candidates together; the findings below are the reviewer's cases, with what the study Read path topology on the mixed view (commit 0cf3cc6) showed where it bears on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23 Precharge held off after a wake
+     - With precharge released by START and DONEB or SAE, a VDDI ramp with the replica bitline at 0 V would raise SAE through the detector, hold every precharge off, and leave the bitlines and the replica unrestored for the first read.
+     - high
+     - None needed: SAE is the detector gated by ARM, which START drives, and reset holds START clear, so SAE cannot rise outside a read. The proposal's text left ARM out.
+     - The wake bench at ss_hot ran on every view of the study (3.49 to 4.14 ns, the read of word 0 right) and the pattern bench at tt read every word of the image with no error. The three wake sequence runs are not built and stay in the open row ``rom16x16:spec:wake_time``.
+   * - R24 Replica load and pull-down alike
+     - With three cells on each of sixteen local wordlines, the replica bitline's 48 drains are all pull-down cells, so every cell count gives about 16 drains a pulling cell, and a replica drawn with a quarter of its cells either leaves words without a replica cell or keeps the same ratio, so ``replica_quarter`` cannot be planted as the table words it.
+     - high
+     - Load cells with their gates on VSS stand beside the pull-down cells, and their count is sized with the pull-down count. The view with two pull-down cells on each local wordline has 32 pulling and 16 load cells.
+     - The study's replica timing on that view: the quarter replica fires SAE 89, 106 and 72 ps after the slowest crossing at tt, ss_hot and ff_cold, and the replica rules hold only at ss_hot. Planned: the replica sized by the rules in the build, and the ``replica_quarter`` fault with its layout.
+   * - R25 Sense input on the pair after SAE's edge
+     - Without the sense inverter, MO gates the pair's D-side nfet while SAE is high, and the pair kicks MO down by up to 0.38 V, which a held-input threshold never sees. The margin rows would then stop measuring the read.
+     - high
+     - Open. The build must bring the margin method check within its 20 mV on the new slice, or give the slice an input stage that SAE cuts off. The present slice costs about 0.17 pJ more on the mixed view.
+     - A run of the margin method check's functions on the new slice at tt (commit 3cd7fa5's tree with the study slice in place) gave 827.5 mV at the flip against the bench's 864.0 mV for word 0, outside 20 mV, and 737.5 against 901.5 mV for word 15. Listed as ``miss:lean_slice_margin_method`` on ``signoff/pending``.
+   * - R26 Replica at the near end
+     - Replica cells beside the decoder see a local wordline's rise before its far end does, and the margin bench reads only word 0 as a falling read, so a word of another group with its replica cells strong in a mismatch sample can fire SAE early at its far bit without the bench seeing it.
+     - medium
+     - The replica cells sit at the far end of the local wordlines. Reading a falling word of each column group in the margin bench is a change to the plan's bench, not made yet.
+     - Planned: the margin bench with a falling read in each column group, and the corner crossings study with the wiring at plus 15%.
+   * - R27 Done latch reset and the request clear
+     - If the done latch's reset were not tied to START, the request clear could hold every later EN off, clear a request made in power-down, or let a request set again while EN is held high.
+     - medium
+     - None needed: the done latch clears when START falls (DONEB is NAND of START and DONE), so the clear is a pulse that ends with the read, and reset blocks the clear.
+     - The pattern bench's sixteen reads at the stated cycle and the wake bench, on every view of the study with the new control. Planned: the three wake sequence runs, with word 0 requested.
+   * - R28 Q clamp cleared from the VDDI side
+     - A clamp latch written through a pass nfet from SAE could be cleared by a glitch while VDDI ramps, or fail to clear at ss, 1.62 V, -40 C and hold Q against its driver.
+     - medium
+     - None needed: SAE reaches the clamp latch through a full-swing NAND on VDD that reset and the clamp's own state qualify, not through a pass device. The proposal's text did not say so.
+     - The wake bench at ss_hot on the study's views. Planned: the study Wake timing with EN before, at and after PD's release on the new control.
+   * - R29 Capture window
+     - SAE's width now comes from a few control gates while a programmed bit resolves through the 1.5 um nfet, so at ss, 1.62 V, -40 C a bit just past its threshold might not write the latch before D and DB are precharged again.
+     - medium
+     - The new control's SAE pulse is longer than the present one's, because the done latch waits for WLEN's fall. Whether it is long enough at the cold slow corner is not shown.
+     - Planned: the margin bench at ss, 1.62 V, -40 C on the built slice and control.
+   * - R30 Four local wordlines per row
+     - With the default column map each local wordline runs the full width, so each row needs four tracks, which may grow the row by about 1.1 to 1.5 um and press the area row, and the wordline saves only its gate share.
+     - medium
+     - The build draws one row with its four tracks and extracts it before the rest, and falls back to two local wordlines per row if the area does not close. The study estimated each local wordline with the whole row's extracted wiring.
+     - Planned: the area figure and drc and lvs of the redrawn array block, with ``bl_wl_short``.
+   * - R31 Figures for each candidate
+     - The proposal gave no figure for each candidate, so a smaller set might reach the target or the set might miss it.
+     - medium
+     - Each candidate was simulated alone and in combination on the mixed view. None reaches 1.75 pJ, and the best, 2.187 pJ, needs all four.
+     - The study Read path topology on the mixed view.

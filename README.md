@@ -159,3 +159,4 @@ The studies below run the macro's schematic with the project's ngspice runner, o
 | doc/studies/replica_attempts.py | run on the first slice and its bench, whose figures its script reads, so it no longer runs as it stands: three attempts, on the design with 8 pull-down cells, at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the first |
 | doc/studies/decision_stage.py | the sense slice's decision threshold and margin against the length of its DB-side nfet, at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C |
 | doc/studies/margin_cold.py | the margin bench with 16 mismatch samples at ss, 1.62 V, -40 C, with a longer cycle, a later first read and a lower bracket |
+| doc/studies/read_topology.py | the read energy by part, access, pattern, wake, leakage and margin with 4 mismatch samples of candidate read paths, each a netlist change to the mixed view (the macro's schematic with the column block's extracted netlist, written by ocaromsizer/rom/mixed.py), and the replica timing of the candidate replicas; it runs `signoff extract` first |

@@ -199,10 +199,41 @@ With the regenerative slice, `signoff run` at commit ebe9f7c ran the column bloc
 
 The precharge gate line draws 0.123 pJ more at tt than with the first slice, since PCHB now also precharges each slice's D and DB; the energy from VDDI is about the same (1.389 against 1.400 pJ). The schematic's figure of the column block was not run again, so extraction's share of this slice's read is not shown.
 
+## Read path to build
+
+The study Read path topology on the mixed view (run at commit 0cf3cc6) ran the macro with the column block's extracted netlist in place of the array, precharge, mux and slices, and the decoder, replica, control and header as schematics. On that view the present design reads at 2.654 pJ at tt. The schematic's 1.920 pJ plus the 0.799 pJ that extraction adds to the column block's own energy bench comes to 2.719 pJ, 2.4% from the mixed view's figure. With the replica's bitline and dummy wordline given wiring estimated from the extraction, the present design reads at 2.713 pJ, and at 2.850 pJ with every cell of row 0 programmed, against the 1.75 pJ that the plan holds the mixed view to.
+
+Each candidate of the plan was written as a netlist change to a study copy of that view, with the wiring of the nets it changes estimated from the extracted capacitance per um. The figures below are at tt for the read energy, at ss_hot for access, and over 4 mismatch samples for the margin; the margin bench ran with longer cycles and a lower bracket than the signed-off bench, as the study says.
+
+| View | read_pj (pJ) | Row 0 fully programmed (pJ) | Access at ss_hot (ns) | Mean margin at tt / ss_hot (mV) |
+|---|---|---|---|---|
+| present design | 2.713 | 2.850 | 3.425 | 187.1 / -0.3, missed |
+| divided wordlines, precharge split by column group | 2.584 | 2.584 | 3.379 | 44.1, missed / no figure |
+| replica cells on the real wordlines | 2.560 | 2.701 | 3.438 | 469.1 / 290.7 |
+| slice without the sense inverter | 2.539 | 2.677 | 3.624 | 659.6 / 516.4 |
+| control with fewer gates switching | 2.635 | 2.767 | 3.073 | 246.8 / 84.1 |
+| replica, slice and control | 2.306 | 2.444 | 3.260 | 741.6 / 580.9 |
+| all four | 2.189 | 2.189 | 3.317 | 753.4 / 623.6 |
+| all four, two replica cells on each wordline | 2.187 | 2.187 | 3.383 | 806.5 / 714.9 |
+
+No combination reaches 1.75 pJ. The three best attempts are all four candidates with two replica cells on each local wordline (2.187 pJ), all four with three (2.189 pJ), and the replica, slice and control without divided wordlines (2.444 pJ on the fully programmed row). The read energy row stays open with 2.187 pJ as its best figure on the mixed view. The periphery's wiring will add to it, and the 2 pJ of the specification is not met by any view of this study.
+
+Divided wordlines save less than the plan expected, because with the default column map a local wordline and a group's precharge line still run the full width of the array. They save 0.129 pJ on the CI image and 0.266 pJ on a fully programmed row, since the read then no longer depends on the other words of its row. On its own the divided decoder's two levels left the replica's dummy path ahead of the data path, and the margin mean at tt came to 44.1 mV. The present design misses the mean margin at ss_hot on the mixed view as well (a listed miss), because the replica on its schematic timing fires SAE before a weak cell's extracted bitline has fallen.
+
+The design to build is the best attempt:
+
+- Each row has four local wordlines, one for each column group, and the decoder gates a short global row line with the group's predecode into sixteen local drivers. The bitline precharge of each group has its own line, held low for the groups not read, and the mux output and slice precharge stay on PCHB.
+- The replica has two pull-down cells on each local wordline and load cells with their gates on VSS, 48 drains in all, at the far end of the local wordlines. The dummy decoder stage and dummy wordline go.
+- The slice drops its sense inverter: MO gates the D-side nfet of the regenerative pair, and the latch takes its inputs the other way round, 20 devices in place of 22.
+- The control releases precharge from SAE's fall and sets the done latch from WLEN's fall, with a request latch clocked by EN's inverse alone and a Q clamp latch that SAE reaches only while the clamp is set.
+
+The design review of this change (Design review, Review of the read path topology) raised nine findings, and the review table says how each is met. Two are not met by this design as simulated. The slice without an inverter leaves MO on the pair after SAE's edge, which kicks MO down by up to 0.38 V, and in a run of the margin method check's functions (tests/margin_method.py) at tt, on the tree of commit 3cd7fa5 with that slice in place, the series offset that flips word 0's worst bit was 827.5 mV against the bench's 864.0 mV, outside the check's 20 mV. The build must show the check within 20 mV or keep an input stage that SAE cuts off, and the present slice costs about 0.17 pJ more. The replica rules also fail: with two cells the rule of T_rbl and the chain's lead hold at ss_hot and not at tt or ff_cold, and a quarter replica fires SAE 89, 106 and 72 ps after the slowest crossing at tt, ss_hot and ff_cold.
+
 ## Not yet shown
 
 - The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
 - A margin method that agrees with a series source when SAE comes close to the crossing, and for word 15 (Margin method check).
 - A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
+- The read path chosen on the mixed view (Read path to build) is not built: its generators, layout and figures.
 - The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures above do.
