@@ -4,7 +4,7 @@ import pytest
 
 from ocaromsizer.kit import load_kit
 from ocaromsizer.rom.config import load_config
-from ocaromsizer.rom.energy import EnergyError, split_view
+from ocaromsizer.rom.energy import EnergyError, part_of, split_view
 from ocaromsizer.rom.flat import subcircuits
 from ocaromsizer.rom.mixed import MixedError, column_instance, mixed_view, read_extracted, write_mixed_view
 from ocaromsizer.rom.netlister import column_ports, macro_netlist
@@ -137,3 +137,19 @@ def test_a_slice_off_its_bit_fails(design):
     slices[5][2] = "SAE2"
     with pytest.raises(MixedError, match="SAE on SAE2"):
         column_instance(config, array, slices)
+
+
+@pytest.mark.parametrize("drain,part", [
+    ("WL2", "wordline"), ("WL2_3", "wordline"), ("CS1", "column_select"), ("PCHB_1", "precharge"),
+    ("WL2B", "decoder"), ("PCHB_1B", "decoder"),
+])
+def test_a_divided_decoder_is_metered_by_the_line_it_drives(drain, part):
+    assert part_of("rom_rowdec", drain) == part
+
+
+@pytest.mark.parametrize("drain,part", [
+    ("xarray_bl63", "bitlines"), ("MO15", "bitlines"), ("xsense3_qb", "q_drivers"), ("Q3", "q_drivers"),
+    ("xsense3_d", "sense"), ("xsense3_l_n0", "sense"),
+])
+def test_an_extracted_column_device_is_metered_by_its_drain(drain, part):
+    assert part_of("rom16x16_column", drain) == part
