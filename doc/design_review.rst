@@ -201,7 +201,7 @@ Extraction of the column block put the read past its limit, so the read path's t
    * - R26 Replica at the near end
      - Replica cells beside the decoder see a local wordline's rise before its far end does, and the margin bench reads only word 0 as a falling read, so a word of another group with its replica cells strong in a mismatch sample can fire SAE early at its far bit without the bench seeing it.
      - medium
-     - The replica cells sit at the far end of the local wordlines. Reading a falling word of each column group in the margin bench is a change to the plan's bench, not made yet.
+     - The replica cells sit at the far end of the local wordlines. Reading a falling word of each column group in the margin bench is a change to the architecture's bench table, not made yet.
      - Planned: the margin bench with a falling read in each column group, and the corner crossings study with the wiring at plus 15%.
    * - R27 Done latch reset and the request clear
      - If the done latch's reset were not tied to START, the request clear could hold every later EN off, clear a request made in power-down, or let a request set again while EN is held high.

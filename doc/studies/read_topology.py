@@ -348,7 +348,7 @@ def report(record):
                   "runs from the wordline that carries the replica cells at 50% to the detector's 50% rise, the "
                   "chain from there to SAE's 50% rise, and the data path from that wordline to the slowest mux "
                   "output's crossing of its own threshold. Lead is that crossing less SAE, so a positive lead fires "
-                  "SAE before the slowest crossing. The plan asks T_rbl of at least 4/3 of the lead that SAE needs "
+                  "SAE before the slowest crossing. The architecture asks T_rbl of at least 4/3 of the lead that SAE needs "
                   "and a chain lead over the data path of at least T_rbl/4, in ps.", "",
                   "| View | Corner | T_rbl | Chain | Data path | Chain lead | Lead | T_rbl at least 4/3 of the need "
                   "| Chain lead at least T_rbl/4 | Quarter's T_rbl | Quarter's lead |",
@@ -384,8 +384,8 @@ def report(record):
         best = ", ".join(f"{key} ({value:.3f} pJ)" for value, key in met[:3])
         reached = [key for value, key in met if value <= TARGET]
         lines.append(f"Of the views that meet every other row run here, the three lowest are {best}. "
-                     + (f"{', '.join(reached)} reach the {TARGET:g} pJ that the plan holds the mixed view to."
-                        if reached else f"None reaches the {TARGET:g} pJ that the plan holds the mixed view to."))
+                     + (f"{', '.join(reached)} reach the {TARGET:g} pJ that the architecture holds the mixed view to."
+                        if reached else f"None reaches the {TARGET:g} pJ that the architecture holds the mixed view to."))
     else:
         lines.append("No view meets every other row run here.")
     missing = [f"{key} ({', '.join(rows_met(results, key))})" for value, key in ranked if rows_met(results, key)]

@@ -201,9 +201,9 @@ The precharge gate line draws 0.123 pJ more at tt than with the first slice, sin
 
 ## Read path to build
 
-The study Read path topology on the mixed view (run at commit 0cf3cc6) ran the macro with the column block's extracted netlist in place of the array, precharge, mux and slices, and the decoder, replica, control and header as schematics. On that view the present design reads at 2.654 pJ at tt. The schematic's 1.920 pJ plus the 0.799 pJ that extraction adds to the column block's own energy bench comes to 2.719 pJ, 2.4% from the mixed view's figure. With the replica's bitline and dummy wordline given wiring estimated from the extraction, the present design reads at 2.713 pJ, and at 2.850 pJ with every cell of row 0 programmed, against the 1.75 pJ that the plan holds the mixed view to.
+The study Read path topology on the mixed view (run at commit 0cf3cc6) ran the macro with the column block's extracted netlist in place of the array, precharge, mux and slices, and the decoder, replica, control and header as schematics. On that view the present design reads at 2.654 pJ at tt. The schematic's 1.920 pJ plus the 0.799 pJ that extraction adds to the column block's own energy bench comes to 2.719 pJ, 2.4% from the mixed view's figure. With the replica's bitline and dummy wordline given wiring estimated from the extraction, the present design reads at 2.713 pJ, and at 2.850 pJ with every cell of row 0 programmed, against the 1.75 pJ that the architecture holds the mixed view to.
 
-Each candidate of the plan was written as a netlist change to a study copy of that view, with the wiring of the nets it changes estimated from the extracted capacitance per um. The figures below are at tt for the read energy, at ss_hot for access, and over 4 mismatch samples for the margin; the margin bench ran with longer cycles and a lower bracket than the signed-off bench, as the study says.
+Each candidate of the architecture's Budgets section was written as a netlist change to a study copy of that view, with the wiring of the nets it changes estimated from the extracted capacitance per um. The figures below are at tt for the read energy, at ss_hot for access, and over 4 mismatch samples for the margin; the margin bench ran with longer cycles and a lower bracket than the signed-off bench, as the study says.
 
 | View | read_pj (pJ) | Row 0 fully programmed (pJ) | Access at ss_hot (ns) | Mean margin at tt / ss_hot (mV) |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ Each candidate of the plan was written as a netlist change to a study copy of th
 
 No combination reaches 1.75 pJ. The three best attempts are all four candidates with two replica cells on each local wordline (2.187 pJ), all four with three (2.189 pJ), and the replica, slice and control without divided wordlines (2.444 pJ on the fully programmed row). The read energy row stays open with 2.187 pJ as its best figure on the mixed view. The periphery's wiring will add to it, and the 2 pJ of the specification is not met by any view of this study.
 
-Divided wordlines save less than the plan expected, because with the default column map a local wordline and a group's precharge line still run the full width of the array. They save 0.129 pJ on the CI image and 0.266 pJ on a fully programmed row, since the read then no longer depends on the other words of its row. On its own the divided decoder's two levels left the replica's dummy path ahead of the data path, and the margin mean at tt came to 44.1 mV. The present design misses the mean margin at ss_hot on the mixed view as well (a listed miss), because the replica on its schematic timing fires SAE before a weak cell's extracted bitline has fallen.
+Divided wordlines save less than the architecture expected, because with the default column map a local wordline and a group's precharge line still run the full width of the array. They save 0.129 pJ on the CI image and 0.266 pJ on a fully programmed row, since the read then no longer depends on the other words of its row. On its own the divided decoder's two levels left the replica's dummy path ahead of the data path, and the margin mean at tt came to 44.1 mV. The present design misses the mean margin at ss_hot on the mixed view as well (a listed miss), because the replica on its schematic timing fires SAE before a weak cell's extracted bitline has fallen.
 
 The design to build is the best attempt:
 
