@@ -1,7 +1,7 @@
 # Read path topology on the mixed view
 
 Written by `python3 doc/studies/read_topology.py --workers 6` at commit 0cf3cc6, 159 runs on 6 workers, one core each, in 47 minutes.
-This report was written again from that run's record by `python3 doc/studies/read_topology.py --from-json` at commit edb28e4; no run was repeated.
+This report was written again from that run's record by `python3 doc/studies/read_topology.py --from-json` at commit 8d92f9e; no run was repeated.
 
 The mixed view (ocaromsizer/rom/mixed.py) is the macro's schematic with the extracted netlist of
 rom16x16_column, written by `signoff extract`, in place of the array, precharge, mux and sense slices.
@@ -67,7 +67,7 @@ Margins are over seeds 1 to 4 of the kit's mismatch models (mean, sigma, least),
 
 ## Replica timing
 
-The margin bench's first read (word 0) without mismatch, on the view and on its quarter replica (a quarter of the replica bitline's drains, the same pull-down cells on the lines read). T_rbl runs from the wordline that carries the replica cells at 50% to the detector's 50% rise, the chain from there to SAE's 50% rise, and the data path from that wordline to the slowest mux output's crossing of its own threshold. Lead is that crossing less SAE, so a positive lead fires SAE before the slowest crossing. The plan asks T_rbl of at least 4/3 of the lead that SAE needs and a chain lead over the data path of at least T_rbl/4, in ps.
+The margin bench's first read (word 0) without mismatch, on the view and on its quarter replica (a quarter of the replica bitline's drains, the same pull-down cells on the lines read). T_rbl runs from the wordline that carries the replica cells at 50% to the detector's 50% rise, the chain from there to SAE's 50% rise, and the data path from that wordline to the slowest mux output's crossing of its own threshold. Lead is that crossing less SAE, so a positive lead fires SAE before the slowest crossing. The architecture asks T_rbl of at least 4/3 of the lead that SAE needs and a chain lead over the data path of at least T_rbl/4, in ps.
 
 | View | Corner | T_rbl | Chain | Data path | Chain lead | Lead | T_rbl at least 4/3 of the need | Chain lead at least T_rbl/4 | Quarter's T_rbl | Quarter's lead |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -91,6 +91,6 @@ The margin bench's first read (word 0) without mismatch, on the view and on its 
 
 Each view is ranked by the worse of its two reads, the CI image's row 0 and row 0 fully programmed, because the signed-off read energy is the worst over the row's contents.
 
-Of the views that meet every other row run here, the three lowest are all_two_cells (2.187 pJ), all (2.189 pJ), replica_slice_control (2.444 pJ). None reaches the 1.75 pJ that the plan holds the mixed view to.
+Of the views that meet every other row run here, the three lowest are all_two_cells (2.187 pJ), all (2.189 pJ), replica_slice_control (2.444 pJ). None reaches the 1.75 pJ that the architecture holds the mixed view to.
 
 Views that miss a row run here: divided (margin mean at tt, margin mean at ss_hot (no figure)); present (margin mean at ss_hot).
