@@ -187,7 +187,7 @@ Extraction of the column block put the read past its limit, so the read path's t
      - With precharge released by START and DONEB or SAE, a VDDI ramp with the replica bitline at 0 V would raise SAE through the detector, hold every precharge off, and leave the bitlines and the replica unrestored for the first read.
      - high
      - None needed: SAE is the detector gated by ARM, which START drives, and reset holds START clear, so SAE cannot rise outside a read. The proposal's text left ARM out.
-     - The wake bench at ss_hot ran on every view of the study (3.49 to 4.14 ns, the read of word 0 right) and the pattern bench at tt read every word of the image with no error. The three wake sequence runs are not built and stay in the open row ``rom16x16:spec:wake_time``.
+     - The wake bench at ss_hot ran on every view of the study but the bare mixed view (3.49 to 4.14 ns, the read of word 0 right), and on the same views the pattern bench at tt read every word of the image with no error. The three wake sequence runs are not built and stay in the open row ``rom16x16:spec:wake_time``.
    * - R24 Replica load and pull-down alike
      - With three cells on each of sixteen local wordlines, the replica bitline's 48 drains are all pull-down cells, so every cell count gives about 16 drains a pulling cell, and a replica drawn with a quarter of its cells either leaves words without a replica cell or keeps the same ratio, so ``replica_quarter`` cannot be planted as the table words it.
      - high

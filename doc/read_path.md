@@ -223,7 +223,7 @@ Divided wordlines save less than the architecture expected, because with the def
 The design to build is the best attempt:
 
 - Each row has four local wordlines, one for each column group, and the decoder gates a short global row line with the group's predecode into sixteen local drivers. The bitline precharge of each group has its own line, held low for the groups not read, and the mux output and slice precharge stay on PCHB.
-- The replica has two pull-down cells on each local wordline and load cells with their gates on VSS, 48 drains in all, at the far end of the local wordlines. The dummy decoder stage and dummy wordline go.
+- The replica has two pull-down cells on each local wordline and load cells with their gates on VSS, 48 drains in all. The dummy decoder stage and dummy wordline go. The cells sit at the far end of the local wordlines (design review R26), a placement that the study's views do not model.
 - The slice drops its sense inverter: MO gates the D-side nfet of the regenerative pair, and the latch takes its inputs the other way round, 20 devices in place of 22.
 - The control releases precharge from SAE's fall and sets the done latch from WLEN's fall, with a request latch clocked by EN's inverse alone and a Q clamp latch that SAE reaches only while the clamp is set.
 
