@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from ocaromsizer.rom.cells.circuit import Circuit  # noqa: E402
-from ocaromsizer.rom.cells.replica import DETECTOR_P  # noqa: E402
-from ocaromsizer.rom.cells.rowdec import RowDecoder, predecode, select_lines  # noqa: E402
+from ocaromsizer.rom.cells.replica import replica_bitline  # noqa: E402
+from ocaromsizer.rom.cells.rowdec import RowDecoder, select_lines  # noqa: E402
 from ocaromsizer.rom.extracted import SCALE, net_capacitance  # noqa: E402
 from ocaromsizer.rom.flat import subcircuits  # noqa: E402
 from ocaromsizer.rom.netlister import REPLICA_LOAD, address_bits  # noqa: E402
@@ -172,15 +172,10 @@ class DividedDecoder(RowDecoder):
     def circuit(self):
         c = Circuit(self.kit, self.name, self.ports)
 
-        # Predecode the column bits and the row bits in pairs
-        columns = predecode(c, [0, 1], "PC")
-        row_bits = list(range(2, self.address_bits))
-        groups = [predecode(c, row_bits[i:i + 2], f"PR{i // 2}_") for i in range(0, len(row_bits), 2)]
+        columns, groups = self.predecoded(c)
 
         # Drive the column selects
-        for select, line in enumerate(columns):
-            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
-            c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
+        self.column_selects(c, columns)
 
         # Gate each row's short global line with the column group's predecode into the local wordlines
         for row, lines in enumerate(select_lines(groups)):
@@ -286,10 +281,7 @@ class DividedReplica:
             c.nfet(f"RD{c.count}", "RWL", "VSS", 0.42)
 
         # Replica bitline and detector as in the design
-        for index in range(self.drains):
-            c.nfet("RBL", "RWL" if index < self.cells else "VSS", "VSS", 0.42)
-        c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
-        c.inverter("RBL", "DET", "VDDI", wn=0.42, wp=DETECTOR_P)
+        replica_bitline(c, ["RWL"] * self.cells + ["VSS"] * (self.drains - self.cells))
         return c
 
     def spice(self):
@@ -325,13 +317,7 @@ class WordlineReplica:
 
         # Replica bitline: every drain contacted, the given count on each real wordline
         gates = [line for line in self.lines for _ in range(self.cells)]
-        gates += ["VSS"] * (self.drains - len(gates))
-        for gate in gates:
-            c.nfet("RBL", gate, "VSS", 0.42)
-        c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
-
-        # Detect early on the replica bitline with a high-threshold inverter
-        c.inverter("RBL", "DET", "VDDI", wn=0.42, wp=DETECTOR_P)
+        replica_bitline(c, gates + ["VSS"] * (self.drains - len(gates)))
         return c
 
     def spice(self):

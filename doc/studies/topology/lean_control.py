@@ -1,7 +1,7 @@
 """Lean control: the read sequencer and always-on part with fewer nets switching on every read"""
 
 from ocaromsizer.rom.cells.circuit import Circuit
-from ocaromsizer.rom.cells.control import AON_LP, AON_NOR_WP, AON_WP, SEQ_WN, SEQ_WP
+from ocaromsizer.rom.cells.control import AON_LP, AON_NOR_WP, AON_WP, SEQ_WN, SEQ_WP, Control
 
 
 def aoi21(c, pair, single, y, supply, wn=(0.42, 0.42, 0.42), wp=(0.42, 0.42, 0.42), lp=0.15):
@@ -31,42 +31,10 @@ def oai21(c, single, pair, y, supply, wn=0.42, wp=0.42, lp=0.15, single_on_top=F
     c.pfet(y, b, f"{y}_p0", wp, lp, body=supply)
 
 
-class LeanControl:
-    name = "rom_control"
-    ports = ["EN", "PD", "DET", "SAE", "WLEN", "PCHB", "CLAMP", "RST", "VDDI", "VDD", "VSS"]
-
-    def __init__(self, kit):
-        self.kit = kit
-
+class LeanControl(Control):
     def always_on(self, c):
+        self.wake_logic(c)
         lp = AON_LP
-
-        # Power-on reset: a weak pfet charging a gate capacitor
-        c.pfet("PX", "VSS", "VDD", 0.42, 4.0, body="VDD")
-        c.nfet("VSS", "PX", "VSS", 2.0, 2.0)
-        c.inverter("PX", "POR1", "VDD", lp=lp)
-        c.inverter("POR1", "POR2", "VDD", lp=lp)
-        c.inverter("POR2", "POR", "VDD", lp=lp)
-
-        # Pulse on PD's rising edge
-        c.inverter("PD", "PDB", "VDD", lp=lp)
-        delayed = "PD"
-        for stage in range(4):
-            c.inverter(delayed, f"PDD{stage}", "VDD", ln=0.5, lp=0.5)
-            delayed = f"PDD{stage}"
-        c.nor(["PDB", delayed], "PDP", "VDD", lp=lp)
-
-        # VDDI-good latch, set when VDDI passes the skewed inverter's threshold
-        c.inverter("VDDI", "VLOW", "VDD", wn=0.42, wp=0.84, ln=1.0, lp=lp)
-        c.inverter("VLOW", "VHIGH", "VDD", lp=lp)
-        c.nor(["PD", "POR"], "AWAKE", "VDD", lp=lp)
-        c.inverter("AWAKE", "SLEEP", "VDD", lp=lp)
-        c.nor(["SLEEP", "GOODB"], "GOOD", "VDD", lp=lp)
-        c.nor(["VHIGH", "GOOD"], "GOODB", "VDD", lp=lp)
-
-        # Reset of the VDDI side
-        c.inverter("GOOD", "RST", "VDD", wn=0.84, wp=1.68, lp=lp)
-        c.inverter("RST", "RSTB", "VDD", lp=lp)
 
         # Clear the request at power-up, on PD rising, and on a capture out of reset
         c.nor(["POR", "PDP"], "QUIET", "VDD", lp=lp)
@@ -102,25 +70,8 @@ class LeanControl:
         c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.nand(["START", "DONE"], "DONEB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
 
-        # Sense enable from the detector, ended by DONE
-        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
-        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
-        c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
-
-        # Wordline enable, dropped with SAE
-        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wp=SEQ_WP)
-        c.inverter("WLENB", "WLEN", "VDDI", wn=1.26, wp=1.68)
+        self.enables(c)
 
         # Precharge off from START until SAE has fallen after DONE
         aoi21(c, ("START", "DONEB"), "SAE", "PCHBB", "VDDI", wn=(0.84, 0.84, SEQ_WN), wp=(SEQ_WP, 0.84, 0.84))
         c.inverter("PCHBB", "PCHB", "VDDI", wn=1.26, wp=2.52)
-
-    def circuit(self):
-        c = Circuit(self.kit, self.name, self.ports)
-        self.always_on(c)
-        self.sequencer(c)
-        return c
-
-    def spice(self):
-        return self.circuit().spice()

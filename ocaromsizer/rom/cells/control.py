@@ -19,7 +19,8 @@ class Control:
     def __init__(self, kit):
         self.kit = kit
 
-    def always_on(self, c):
+    def wake_logic(self, c):
+        """Power-on reset, PD pulse, VDDI-good latch and reset, which every always-on part holds."""
         lp = AON_LP
 
         # Power-on reset: a weak pfet charging a gate capacitor
@@ -49,6 +50,10 @@ class Control:
         c.inverter("GOOD", "RST", "VDD", wn=0.84, wp=1.68, lp=lp)
         c.inverter("RST", "RSTB", "VDD", lp=lp)
 
+    def always_on(self, c):
+        lp = AON_LP
+        self.wake_logic(c)
+
         # Clear the request at power-up, on PD rising, and on a capture out of reset
         c.inverter("DONE", "DONEV", "VDD", wp=AON_WP, lp=lp)
         c.nor(["DONEV", "RST"], "DONEG", "VDD", wp=AON_NOR_WP, lp=lp)
@@ -75,6 +80,20 @@ class Control:
         c.inverter("CQ", "CLAMPB", "VDD", lp=lp)
         c.inverter("CLAMPB", "CLAMP", "VDD", wn=0.84, wp=1.68, lp=lp)
 
+    @staticmethod
+    def enables(c):
+        """SAE from the detector while a read is armed, and WLEN, which falls with SAE."""
+
+        # End the sense enable with DONE
+        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
+        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
+        c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
+
+        # Drop WLEN with SAE
+        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wp=SEQ_WP)
+        c.inverter("WLENB", "WLEN", "VDDI", wn=1.26, wp=1.68)
+
     def sequencer(self, c):
         # Start latch: set by a request once the replica bitline is restored
         c.inverter("DET", "DETB", "VDDI", wp=SEQ_WP)
@@ -91,15 +110,7 @@ class Control:
         c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.nand(["START", "DONE"], "DONEB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
 
-        # Sense enable from the detector, ended by DONE
-        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
-        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
-        c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
-
-        # Wordline enable, dropped with SAE
-        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wp=SEQ_WP)
-        c.inverter("WLENB", "WLEN", "VDDI", wn=1.26, wp=1.68)
+        self.enables(c)
 
         # Precharge off from START until well after SAE has fallen
         delayed = "DONEB"

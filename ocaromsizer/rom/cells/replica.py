@@ -6,6 +6,16 @@ from .circuit import Circuit
 DETECTOR_P = 1.68
 
 
+def replica_bitline(c, gates):
+    """Contacted cells on RBL with the given gates, its precharge, and the detector."""
+    for gate in gates:
+        c.nfet("RBL", gate, "VSS", 0.42)
+    c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
+
+    # Detect early on the replica bitline with a high-threshold inverter
+    c.inverter("RBL", "DET", "VDDI", wn=0.42, wp=DETECTOR_P)
+
+
 class Replica:
     name = "rom_replica"
     ports = ["WLEN", "PCHB", "RBL", "DET", "VDDI", "VSS"]
@@ -33,13 +43,7 @@ class Replica:
             c.nfet(f"RD{c.count}", "RWL", "VSS", 0.42)
 
         # Replica bitline: every cell's drain contacted, k of them on the replica wordline
-        for index in range(self.length):
-            gate = "RWL" if index < self.cells else "VSS"
-            c.nfet("RBL", gate, "VSS", 0.42)
-        c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
-
-        # Detect early on the replica bitline with a high-threshold inverter
-        c.inverter("RBL", "DET", "VDDI", wn=0.42, wp=DETECTOR_P)
+        replica_bitline(c, ["RWL"] * self.cells + ["VSS"] * (self.length - self.cells))
         return c
 
     def spice(self):

@@ -41,13 +41,22 @@ class RowDecoder:
                       + [f"WL{row}" for row in range(rows)] + [f"CS{select}" for select in range(4)]
                       + ["VDDI", "VSS"])
 
-    def circuit(self):
-        c = Circuit(self.kit, self.name, self.ports)
-
-        # Predecode the column bits and the row bits in pairs
+    def predecoded(self, c):
+        """Predecode the column bits and the row bits in pairs; return the column lines and the row groups."""
         columns = predecode(c, [0, 1], "PC")
         row_bits = list(range(2, self.address_bits))
         groups = [predecode(c, row_bits[i:i + 2], f"PR{i // 2}_") for i in range(0, len(row_bits), 2)]
+        return columns, groups
+
+    @staticmethod
+    def column_selects(c, columns):
+        for select, line in enumerate(columns):
+            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
+            c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
+
+    def circuit(self):
+        c = Circuit(self.kit, self.name, self.ports)
+        columns, groups = self.predecoded(c)
 
         # Drive the wordlines
         for row, lines in enumerate(select_lines(groups)):
@@ -56,9 +65,7 @@ class RowDecoder:
                        wp=self.w_wordline)
 
         # Drive the column selects
-        for select, line in enumerate(columns):
-            c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
-            c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
+        self.column_selects(c, columns)
         return c
 
     def spice(self):
