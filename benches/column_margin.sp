@@ -7,6 +7,20 @@ rom16x16_column margin bench: distance of each sense input at the SAE edge from 
 * the state before the second, with the input held at the level through the precharge.
 * The block has no EN, so sources drive its lines. A read starts at tfirst plus a whole number of
 * cycles, and each edge follows the start as it follows EN in rom16x16's schematic.
+* Edges of rom16x16's schematic at commit 2aa915e with uncommitted changes to designs/rom16x16.toml,
+* ocaromsizer/rom/cells/circuit.py, ocaromsizer/rom/cells/control.py, ocaromsizer/rom/cells/replica.py,
+* ocaromsizer/rom/cells/rowdec.py, ocaromsizer/rom/config.py, ocaromsizer/rom/draw.py,
+* ocaromsizer/rom/handcount.py, ocaromsizer/rom/leafcells.py, ocaromsizer/rom/mixed.py,
+* ocaromsizer/rom/netlister.py, ocaromsizer/rom/tiler.py (its netlist's sha256 begins 6d58bd0963fa), from
+* `python benches/column_edges.py`, which wrote benches/column_edges.json. A time is the 50% crossing of VDD
+* after EN rises, in ns, in the read of word 0 at 30 ns of benches/read.sp; the falls of word 15 are from its
+* read at 40 ns, RST's fall from power-up and CLAMP's from the first read at 20 ns. wl is WL0_0 in word 0 and
+* WL3_3 in word 15, cs is CS0 and CS3, and pchb_group is PCHB_0 and PCHB_3. A ramp is the time from 30% to 70%
+* of the line's own peak (the highest level within 2 ns of the crossing) over 0.4, in ps, which leaves out the
+* tails that VDDI's droop adds.
+* RST ends its fall at 8.03, 13.14 and 5.11 ns at tt, ss_hot and ff_cold, and a read's first edge comes 0.53,
+* 0.78 and 0.39 ns after its start. Its last edge (pchb_group_fall0) ends 2.23, 3.30 and 1.59 ns after the
+* start, 1.30, 2.48 and 1.30 ns before the next read's first edge.
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss_hot, 1.98 V ff_cold, others tt.
 .options klu
 .param slow = {vdd < 1.71} fast = {vdd > 1.89}
@@ -15,33 +29,39 @@ rom16x16_column margin bench: distance of each sense input at the SAE edge from 
 .csparam cycle = {cycle}
 
 * Time and ramp of each edge
-.param pchb_rise = {slow ? 1.326n : fast ? 0.709n : 0.946n} pchb_rise_ramp = {slow ? 278p : fast ? 186p : 217p}
+.param pchb_rise = {slow ? 0.886n : fast ? 0.461n : 0.618n} pchb_rise_ramp = {slow ? 217p : fast ? 150p : 176p}
 .param pchb_rise_start = {pchb_rise - pchb_rise_ramp/2} pchb_rise_end = {pchb_rise + pchb_rise_ramp/2}
-.param wl_rise = {slow ? 1.455n : fast ? 0.835n : 1.068n} wl_rise_ramp = {slow ? 511p : fast ? 397p : 460p}
+.param pchb_group_rise = {slow ? 1.047n : fast ? 0.539n : 0.729n} pchb_group_rise_ramp = {slow ? 99p : fast ? 65p : 77p}
+.param pchb_group_rise_start = {pchb_group_rise - pchb_group_rise_ramp/2} pchb_group_rise_end = {pchb_group_rise + pchb_group_rise_ramp/2}
+.param wl_rise = {slow ? 1.147n : fast ? 0.592n : 0.795n} wl_rise_ramp = {slow ? 157p : fast ? 137p : 147p}
 .param wl_rise_start = {wl_rise - wl_rise_ramp/2} wl_rise_end = {wl_rise + wl_rise_ramp/2}
-.param cs_rise = {slow ? 1.329n : fast ? 0.711n : 0.952n} cs_rise_ramp = {slow ? 115p : fast ? 73p : 89p}
+.param cs_rise = {slow ? 0.998n : fast ? 0.51n : 0.69n} cs_rise_ramp = {slow ? 118p : fast ? 76p : 93p}
 .param cs_rise_start = {cs_rise - cs_rise_ramp/2} cs_rise_end = {cs_rise + cs_rise_ramp/2}
-.param sae_rise = {slow ? 1.878n : fast ? 0.982n : 1.329n} sae_rise_ramp = {slow ? 163p : fast ? 113p : 131p}
+.param sae_rise = {slow ? 1.514n : fast ? 0.759n : 1.037n} sae_rise_ramp = {slow ? 111p : fast ? 73p : 88p}
 .param sae_rise_start = {sae_rise - sae_rise_ramp/2} sae_rise_end = {sae_rise + sae_rise_ramp/2}
-.param sae_fall0 = {slow ? 2.926n : fast ? 1.443n : 2.013n} sae_fall0_ramp = {slow ? 166p : fast ? 92p : 118p}
+.param sae_fall0 = {slow ? 2.601n : fast ? 1.23n : 1.742n} sae_fall0_ramp = {slow ? 137p : fast ? 80p : 101p}
 .param sae_fall0_start = {sae_fall0 - sae_fall0_ramp/2} sae_fall0_end = {sae_fall0 + sae_fall0_ramp/2}
-.param wl_fall0 = {slow ? 2.5n : fast ? 1.269n : 1.754n} wl_fall0_ramp = {slow ? 241p : fast ? 117p : 162p}
+.param wl_fall0 = {slow ? 2.279n : fast ? 1.113n : 1.557n} wl_fall0_ramp = {slow ? 121p : fast ? 64p : 82p}
 .param wl_fall0_start = {wl_fall0 - wl_fall0_ramp/2} wl_fall0_end = {wl_fall0 + wl_fall0_ramp/2}
-.param cs_fall0 = {slow ? 2.444n : fast ? 1.234n : 1.706n} cs_fall0_ramp = {slow ? 237p : fast ? 100p : 144p}
+.param cs_fall0 = {slow ? 2.071n : fast ? 1.019n : 1.418n} cs_fall0_ramp = {slow ? 243p : fast ? 104p : 150p}
 .param cs_fall0_start = {cs_fall0 - cs_fall0_ramp/2} cs_fall0_end = {cs_fall0 + cs_fall0_ramp/2}
-.param pchb_fall0 = {slow ? 2.926n : fast ? 1.438n : 2.007n} pchb_fall0_ramp = {slow ? 236p : fast ? 129p : 166p}
+.param pchb_group_fall0 = {slow ? 3.236n : fast ? 1.557n : 2.192n} pchb_group_fall0_ramp = {slow ? 124p : fast ? 67p : 85p}
+.param pchb_group_fall0_start = {pchb_group_fall0 - pchb_group_fall0_ramp/2} pchb_group_fall0_end = {pchb_group_fall0 + pchb_group_fall0_ramp/2}
+.param pchb_fall0 = {slow ? 2.933n : fast ? 1.411n : 1.984n} pchb_fall0_ramp = {slow ? 215p : fast ? 119p : 153p}
 .param pchb_fall0_start = {pchb_fall0 - pchb_fall0_ramp/2} pchb_fall0_end = {pchb_fall0 + pchb_fall0_ramp/2}
-.param sae_fall15 = {slow ? 2.851n : fast ? 1.409n : 1.96n} sae_fall15_ramp = {slow ? 168p : fast ? 92p : 119p}
+.param sae_fall15 = {slow ? 2.483n : fast ? 1.178n : 1.662n} sae_fall15_ramp = {slow ? 139p : fast ? 75p : 100p}
 .param sae_fall15_start = {sae_fall15 - sae_fall15_ramp/2} sae_fall15_end = {sae_fall15 + sae_fall15_ramp/2}
-.param wl_fall15 = {slow ? 2.444n : fast ? 1.241n : 1.71n} wl_fall15_ramp = {slow ? 196p : fast ? 101p : 135p}
+.param wl_fall15 = {slow ? 2.18n : fast ? 1.061n : 1.482n} wl_fall15_ramp = {slow ? 97p : fast ? 56p : 69p}
 .param wl_fall15_start = {wl_fall15 - wl_fall15_ramp/2} wl_fall15_end = {wl_fall15 + wl_fall15_ramp/2}
-.param cs_fall15 = {slow ? 2.357n : fast ? 1.193n : 1.645n} cs_fall15_ramp = {slow ? 145p : fast ? 62p : 87p}
+.param cs_fall15 = {slow ? 1.969n : fast ? 0.96n : 1.337n} cs_fall15_ramp = {slow ? 136p : fast ? 64p : 85p}
 .param cs_fall15_start = {cs_fall15 - cs_fall15_ramp/2} cs_fall15_end = {cs_fall15 + cs_fall15_ramp/2}
-.param pchb_fall15 = {slow ? 2.848n : fast ? 1.404n : 1.952n} pchb_fall15_ramp = {slow ? 244p : fast ? 128p : 168p}
+.param pchb_group_fall15 = {slow ? 3.107n : fast ? 1.49n : 2.098n} pchb_group_fall15_ramp = {slow ? 125p : fast ? 70p : 86p}
+.param pchb_group_fall15_start = {pchb_group_fall15 - pchb_group_fall15_ramp/2} pchb_group_fall15_end = {pchb_group_fall15 + pchb_group_fall15_ramp/2}
+.param pchb_fall15 = {slow ? 2.815n : fast ? 1.352n : 1.899n} pchb_fall15_ramp = {slow ? 221p : fast ? 122p : 157p}
 .param pchb_fall15_start = {pchb_fall15 - pchb_fall15_ramp/2} pchb_fall15_end = {pchb_fall15 + pchb_fall15_ramp/2}
-.param rst_fall = {slow ? 13.047n : fast ? 5.059n : 7.965n} rst_fall_ramp = {slow ? 184p : fast ? 96p : 129p}
+.param rst_fall = {slow ? 13.05n : fast ? 5.063n : 7.966n} rst_fall_ramp = {slow ? 175p : fast ? 92p : 123p}
 .param rst_fall_start = {rst_fall - rst_fall_ramp/2} rst_fall_end = {rst_fall + rst_fall_ramp/2}
-.param clamp_fall = {slow ? 2.709n : fast ? 1.406n : 1.912n} clamp_fall_ramp = {slow ? 101p : fast ? 53p : 71p}
+.param clamp_fall = {slow ? 2.011n : fast ? 1.003n : 1.374n} clamp_fall_ramp = {slow ? 148p : fast ? 86p : 108p}
 .param clamp_fall_start = {clamp_fall - clamp_fall_ramp/2} clamp_fall_end = {clamp_fall + clamp_fall_ramp/2}
 
 * Supply, reset and clamp as the always-on part drives them
@@ -49,23 +69,42 @@ Vddi vddi 0 pwl(0 0 1n {vdd})
 Vrst rst 0 pwl(0 0 1n {vdd} {rst_fall_start} {vdd} {rst_fall_end} 0)
 Vclamp clamp 0 pwl(0 0 1n {vdd} {tfirst+clamp_fall_start} {vdd} {tfirst+clamp_fall_end} 0)
 
-* Word 0 in the first read, word 15 in every later one
-Vwl0 wl0 0 pwl(0 0 {tfirst+wl_rise_start} 0 {tfirst+wl_rise_end} {vdd} {tfirst+wl_fall0_start} {vdd} {tfirst+wl_fall0_end} 0)
-Vwl1 wl1 0 0
-Vwl2 wl2 0 0
-Vwl3 wl3 0 pulse(0 {vdd} {tfirst+cycle+wl_rise_start} {wl_rise_ramp} {wl_fall15_ramp} {wl_fall15_start-wl_rise_end} {cycle})
+* Word 0 in the first read on WL0_0, word 15 in every later one on WL3_3
+Vwl0_0 wl0_0 0 pwl(0 0 {tfirst+wl_rise_start} 0 {tfirst+wl_rise_end} {vdd} {tfirst+wl_fall0_start} {vdd} {tfirst+wl_fall0_end} 0)
+Vwl0_1 wl0_1 0 0
+Vwl0_2 wl0_2 0 0
+Vwl0_3 wl0_3 0 0
+Vwl1_0 wl1_0 0 0
+Vwl1_1 wl1_1 0 0
+Vwl1_2 wl1_2 0 0
+Vwl1_3 wl1_3 0 0
+Vwl2_0 wl2_0 0 0
+Vwl2_1 wl2_1 0 0
+Vwl2_2 wl2_2 0 0
+Vwl2_3 wl2_3 0 0
+Vwl3_0 wl3_0 0 0
+Vwl3_1 wl3_1 0 0
+Vwl3_2 wl3_2 0 0
+Vwl3_3 wl3_3 0 pulse(0 {vdd} {tfirst+cycle+wl_rise_start} {wl_rise_ramp} {wl_fall15_ramp} {wl_fall15_start-wl_rise_end} {cycle})
 Vcs0 cs0 0 pwl(0 0 {tfirst+cs_rise_start} 0 {tfirst+cs_rise_end} {vdd} {tfirst+cs_fall0_start} {vdd} {tfirst+cs_fall0_end} 0)
 Vcs1 cs1 0 0
 Vcs2 cs2 0 0
 Vcs3 cs3 0 pulse(0 {vdd} {tfirst+cycle+cs_rise_start} {cs_rise_ramp} {cs_fall15_ramp} {cs_fall15_start-cs_rise_end} {cycle})
 
-* Precharge and sense enable of every read, the first read's source in series with the later reads'
-Vpchb0 pchb pchb15 pwl(0 0 {tfirst+pchb_rise_start} 0 {tfirst+pchb_rise_end} {vdd} {tfirst+pchb_fall0_start} {vdd} {tfirst+pchb_fall0_end} 0)
-Vpchb15 pchb15 0 pulse(0 {vdd} {tfirst+cycle+pchb_rise_start} {pchb_rise_ramp} {pchb_fall15_ramp} {pchb_fall15_start-pchb_rise_end} {cycle})
-Vsae0 sae sae15 pwl(0 0 {tfirst+sae_rise_start} 0 {tfirst+sae_rise_end} {vdd} {tfirst+sae_fall0_start} {vdd} {tfirst+sae_fall0_end} 0)
-Vsae15 sae15 0 pulse(0 {vdd} {tfirst+cycle+sae_rise_start} {sae_rise_ramp} {sae_fall15_ramp} {sae_fall15_start-sae_rise_end} {cycle})
+* Release group 0's bitline precharge in the first read and group 3's in every later one; the groups
+* not read stay precharging
+Vpchb_0 pchb_0 0 pwl(0 0 {tfirst+pchb_group_rise_start} 0 {tfirst+pchb_group_rise_end} {vdd} {tfirst+pchb_group_fall0_start} {vdd} {tfirst+pchb_group_fall0_end} 0)
+Vpchb_1 pchb_1 0 0
+Vpchb_2 pchb_2 0 0
+Vpchb_3 pchb_3 0 pulse(0 {vdd} {tfirst+cycle+pchb_group_rise_start} {pchb_group_rise_ramp} {pchb_group_fall15_ramp} {pchb_group_fall15_start-pchb_group_rise_end} {cycle})
 
-Xdut wl0 wl1 wl2 wl3 cs0 cs1 cs2 cs3 pchb mo0 mo1 mo2 mo3 mo4 mo5 mo6 mo7 mo8 mo9 mo10 mo11 mo12 mo13 mo14 mo15 sae rst clamp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddi 0 rom16x16_column
+* Mux output precharge and sense enable of every read, the first read's source in series with the later reads'
+Vpchb_word0 pchb pchb_word15 pwl(0 0 {tfirst+pchb_rise_start} 0 {tfirst+pchb_rise_end} {vdd} {tfirst+pchb_fall0_start} {vdd} {tfirst+pchb_fall0_end} 0)
+Vpchb_word15 pchb_word15 0 pulse(0 {vdd} {tfirst+cycle+pchb_rise_start} {pchb_rise_ramp} {pchb_fall15_ramp} {pchb_fall15_start-pchb_rise_end} {cycle})
+Vsae_word0 sae sae_word15 pwl(0 0 {tfirst+sae_rise_start} 0 {tfirst+sae_rise_end} {vdd} {tfirst+sae_fall0_start} {vdd} {tfirst+sae_fall0_end} 0)
+Vsae_word15 sae_word15 0 pulse(0 {vdd} {tfirst+cycle+sae_rise_start} {sae_rise_ramp} {sae_fall15_ramp} {sae_fall15_start-sae_rise_end} {cycle})
+
+Xdut wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3 cs0 cs1 cs2 cs3 pchb_0 pchb_1 pchb_2 pchb_3 pchb mo0 mo1 mo2 mo3 mo4 mo5 mo6 mo7 mo8 mo9 mo10 mo11 mo12 mo13 mo14 mo15 sae rst clamp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddi 0 rom16x16_column
 C0 q0 0 20f
 C1 q1 0 20f
 C2 q2 0 20f

@@ -1,52 +1,110 @@
 #!/usr/bin/env python3
 """Write the column block's margin bench"""
 
+import json
 import sys
+import textwrap
 from pathlib import Path
 
 from make_margin import BITS, METHOD, control, level_sources, pick, timing, write
 
-DECK = Path(__file__).resolve().parent / "column_margin.sp"
+HERE = Path(__file__).resolve().parent
+DECK = HERE / "column_margin.sp"
+TABLE = HERE / "column_edges.json"
 CORNERS = ("typical", "slow", "fast")
 
-# First read after RST's fall, and the cycle, in ns, at tt, ss_hot and ff_cold. RST ends its fall at 8.03,
-# 13.14 and 5.11 ns, and a read's first edge comes 0.84, 1.19 and 0.62 ns after its start. Its last edge,
-# PCHB's fall, ends 2.09, 3.04 and 1.50 ns after the start, which leaves the precharge 1.75, 3.14 and
-# 1.61 ns before the next read's PCHB rise.
+# Rows and column groups of rom16x16's array
+ROWS = 4
+GROUPS = 4
+
+# First read after RST's fall, and the cycle, in ns, at tt, ss_hot and ff_cold. The deck's header gives
+# the room they leave around the edges, and the deck is refused if the first read starts before RST has
+# fallen or a read starts before the last one's edges have ended.
 FIRST = {"typical": 8.5, "slow": 13.5, "fast": 5.5}
 CYCLE = {"typical": 3.0, "slow": 5.0, "fast": 2.5}
 
-# Edges of rom16x16's schematic at commit f07bf95, from `signoff sim CONFIG read --schematic --corner CORNER`
-# at tt, ss_hot and ff_cold with a copy of benches/read.sp that probed xdut.pchb, xdut.wl0, xdut.wl3,
-# xdut.cs0, xdut.cs3, xdut.sae, xdut.rst and xdut.clamp. A time is the 50% crossing of VDD after EN in ns,
-# in the read of word 0 at 30 ns; the falls of word 15 are from its read at 40 ns. A ramp is the edge's
-# own 30-to-70% time over 0.4 in ps, which leaves out the tails that VDDI's droop adds. RST's fall is
-# timed from power-up, every other edge from the start of its read.
-EDGES = {
-    "pchb_rise": ((0.946, 1.326, 0.709), (217, 278, 186)),
-    "wl_rise": ((1.068, 1.455, 0.835), (460, 511, 397)),
-    "cs_rise": ((0.952, 1.329, 0.711), (89, 115, 73)),
-    "sae_rise": ((1.329, 1.878, 0.982), (131, 163, 113)),
-    "sae_fall0": ((2.013, 2.926, 1.443), (118, 166, 92)),
-    "wl_fall0": ((1.754, 2.500, 1.269), (162, 241, 117)),
-    "cs_fall0": ((1.706, 2.444, 1.234), (144, 237, 100)),
-    "pchb_fall0": ((2.007, 2.926, 1.438), (166, 236, 129)),
-    "sae_fall15": ((1.960, 2.851, 1.409), (119, 168, 92)),
-    "wl_fall15": ((1.710, 2.444, 1.241), (135, 196, 101)),
-    "cs_fall15": ((1.645, 2.357, 1.193), (87, 145, 62)),
-    "pchb_fall15": ((1.952, 2.848, 1.404), (168, 244, 128)),
-    "rst_fall": ((7.965, 13.047, 5.059), (129, 184, 96)),
-    "clamp_fall": ((1.912, 2.709, 1.406), (71, 101, 53)),
-}
+
+def load_edges():
+    """The edge table that benches/column_edges.py wrote, with each edge's values by deck corner"""
+    record = json.loads(TABLE.read_text())
+    names = record["corners"]
+    if set(names) != set(CORNERS):
+        raise SystemExit(f"{TABLE} gives corners {', '.join(names)}, not {', '.join(CORNERS)}")
+    edges = {}
+    for name, edge in record["edges"].items():
+        edges[name] = ({corner: edge["time_ns"][names[corner]] for corner in CORNERS},
+                       {corner: edge["ramp_ps"][names[corner]] for corner in CORNERS})
+    return record, edges
 
 
-def edges():
+def span(edges, corner, name):
+    """Start and end of an edge's ramp, in ns"""
+    times, ramps = edges[name]
+    return times[corner] - ramps[corner] / 2e3, times[corner] + ramps[corner] / 2e3
+
+
+def read_extent(edges, corner):
+    """Start of a read's first edge, end of its last, and the last edge's name"""
+    spans = {name: span(edges, corner, name) for name in edges if name != "rst_fall"}
+    last = max(spans, key=lambda name: spans[name][1])
+    return min(start for start, _ in spans.values()), spans[last][1], last
+
+
+def wrap(text):
+    return ["* " + line for line in textwrap.wrap(text, 108)]
+
+
+def listed(values):
+    return f"{values[0]}, {values[1]} and {values[2]}"
+
+
+def provenance(record):
+    """Comment lines that say where the edges came from and how they were taken"""
+    return wrap(f"Edges of rom16x16's schematic at commit {record['source']} (its netlist's sha256 begins "
+                f"{record['schematic_sha256']}), from `{record['command']}`, which wrote benches/column_edges.json. "
+                f"{record['about']}")
+
+
+def placement(edges, first, cycle):
+    """Comment lines that place the first read after RST's fall and each read after the one before,
+    checked so that neither overlaps"""
+    falls, leads, ends, gaps, lasts = [], [], [], [], set()
+    for corner in CORNERS:
+        start, end, last = read_extent(edges, corner)
+        reset = span(edges, corner, "rst_fall")[1]
+        if first[corner] + start <= reset:
+            raise SystemExit(f"the first read's first edge at {corner} comes before RST has fallen")
+        if cycle[corner] + start <= end:
+            raise SystemExit(f"at {corner} a read's first edge comes before the last read's last edge has ended")
+        falls.append(f"{reset:.2f}")
+        leads.append(f"{start:.2f}")
+        ends.append(f"{end:.2f}")
+        gaps.append(f"{cycle[corner] + start - end:.2f}")
+        lasts.add(last)
+    return wrap(f"RST ends its fall at {listed(falls)} ns at tt, ss_hot and ff_cold, and a read's first edge "
+                f"comes {listed(leads)} ns after its start. Its last edge ({', '.join(sorted(lasts))}) ends "
+                f"{listed(ends)} ns after the start, {listed(gaps)} ns before the next read's first edge.")
+
+
+def edge_parameters(edges):
     lines = []
-    for name, (times, ramps) in EDGES.items():
-        time, ramp = pick(dict(zip(CORNERS, times))), pick(dict(zip(CORNERS, ramps)), "p")
-        lines += [f".param {name} = {time} {name}_ramp = {ramp}",
+    for name, (times, ramps) in edges.items():
+        lines += [f".param {name} = {pick(times)} {name}_ramp = {pick(ramps, 'p')}",
                   f".param {name}_start = {{{name} - {name}_ramp/2}} {name}_end = {{{name} + {name}_ramp/2}}"]
     return lines
+
+
+def wordlines():
+    return [f"wl{row}_{group}" for row in range(ROWS) for group in range(GROUPS)]
+
+
+def instance():
+    """The block, its ports named as its nets in the decks"""
+    ports = (wordlines() + [f"cs{select}" for select in range(GROUPS)]
+             + [f"pchb_{group}" for group in range(GROUPS)] + ["pchb"]
+             + [f"mo{bit}" for bit in range(BITS)] + ["sae", "rst", "clamp"]
+             + [f"q{bit}" for bit in range(BITS)] + ["vddi", "0"])
+    return [f"Xdut {' '.join(ports)} rom16x16_column"] + [f"C{bit} q{bit} 0 20f" for bit in range(BITS)]
 
 
 def first_pulse(line, word):
@@ -62,9 +120,16 @@ def later_pulses(line, word):
             f" {{{width}}} {{cycle}})")
 
 
-def circuit():
-    inputs = " ".join(f"mo{bit}" for bit in range(BITS))
-    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+def source(net, line, first, later):
+    """A source for net, raised as line in the first read if first, and in every later read if later"""
+    if first:
+        return f"V{net} {net} 0 pwl({first_pulse(line, 0)})"
+    if later:
+        return f"V{net} {net} 0 {later_pulses(line, 15)}"
+    return f"V{net} {net} 0 0"
+
+
+def circuit(record, edges):
     lines = [
         "rom16x16_column margin bench: distance of each sense input at the SAE edge from its slice's decision"
         " threshold",
@@ -72,41 +137,42 @@ def circuit():
         *METHOD,
         "* The block has no EN, so sources drive its lines. A read starts at tfirst plus a whole number of",
         "* cycles, and each edge follows the start as it follows EN in rom16x16's schematic.",
+        *provenance(record),
+        *placement(edges, FIRST, CYCLE),
         "* signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss_hot, 1.98 V ff_cold, others tt.",
         *timing(FIRST, CYCLE),
         "",
         "* Time and ramp of each edge",
-        *edges(),
+        *edge_parameters(edges),
         "",
         "* Supply, reset and clamp as the always-on part drives them",
         "Vddi vddi 0 pwl(0 0 1n {vdd})",
         "Vrst rst 0 pwl(0 0 1n {vdd} {rst_fall_start} {vdd} {rst_fall_end} 0)",
         "Vclamp clamp 0 pwl(0 0 1n {vdd} {tfirst+clamp_fall_start} {vdd} {tfirst+clamp_fall_end} 0)",
         "",
-        "* Word 0 in the first read, word 15 in every later one",
-        f"Vwl0 wl0 0 pwl({first_pulse('wl', 0)})",
-        "Vwl1 wl1 0 0",
-        "Vwl2 wl2 0 0",
-        f"Vwl3 wl3 0 {later_pulses('wl', 15)}",
-        f"Vcs0 cs0 0 pwl({first_pulse('cs', 0)})",
-        "Vcs1 cs1 0 0",
-        "Vcs2 cs2 0 0",
-        f"Vcs3 cs3 0 {later_pulses('cs', 15)}",
+        "* Word 0 in the first read on WL0_0, word 15 in every later one on WL3_3",
+        *[source(net, "wl", net == "wl0_0", net == "wl3_3") for net in wordlines()],
+        *[source(f"cs{select}", "cs", select == 0, select == GROUPS - 1) for select in range(GROUPS)],
         "",
-        "* Precharge and sense enable of every read, the first read's source in series with the later reads'",
-        f"Vpchb0 pchb pchb15 pwl({first_pulse('pchb', 0)})",
-        f"Vpchb15 pchb15 0 {later_pulses('pchb', 15)}",
-        f"Vsae0 sae sae15 pwl({first_pulse('sae', 0)})",
-        f"Vsae15 sae15 0 {later_pulses('sae', 15)}",
+        "* Release group 0's bitline precharge in the first read and group 3's in every later one; the groups",
+        "* not read stay precharging",
+        *[source(f"pchb_{group}", "pchb_group", group == 0, group == GROUPS - 1) for group in range(GROUPS)],
         "",
-        f"Xdut wl0 wl1 wl2 wl3 cs0 cs1 cs2 cs3 pchb {inputs} sae rst clamp {outputs} vddi 0 rom16x16_column",
+        "* Mux output precharge and sense enable of every read, the first read's source in series with the later reads'",
+        f"Vpchb_word0 pchb pchb_word15 pwl({first_pulse('pchb', 0)})",
+        f"Vpchb_word15 pchb_word15 0 {later_pulses('pchb', 15)}",
+        f"Vsae_word0 sae sae_word15 pwl({first_pulse('sae', 0)})",
+        f"Vsae_word15 sae_word15 0 {later_pulses('sae', 15)}",
+        "",
+        *instance(),
     ]
-    lines += [f"C{bit} q{bit} 0 20f" for bit in range(BITS)]
     return lines + level_sources("mo")
 
 
 def main():
-    write(DECK, circuit(), control(supply="vddi", sae="sae", inputs="mo", start="the read's start"))
+    record, edges = load_edges()
+    print(f"edges from {TABLE.name}, measured at {record['source']}")
+    write(DECK, circuit(record, edges), control(supply="vddi", sae="sae", inputs="mo", start="the read's start"))
 
 
 if __name__ == "__main__":

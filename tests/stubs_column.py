@@ -1,8 +1,15 @@
 """Stand-ins for rom16x16_column made of sources and switches, for the column margin and energy benches"""
 
+import json
+from pathlib import Path
+
 from stubs_more import SWITCHES, fraction, pwl, slice_stand_ins
 
-PORTS = " ".join([f"WL{row}" for row in range(4)] + [f"CS{select}" for select in range(4)] + ["PCHB"]
+EDGES = Path(__file__).resolve().parent.parent / "benches" / "column_edges.json"
+
+LOCAL_LINES = [f"WL{row}_{group}" for row in range(4) for group in range(4)]
+GROUP_PRECHARGES = [f"PCHB_{group}" for group in range(4)]
+PORTS = " ".join(LOCAL_LINES + [f"CS{select}" for select in range(4)] + GROUP_PRECHARGES + ["PCHB"]
                  + [f"MO{bit}" for bit in range(16)] + ["SAE", "RST", "CLAMP"]
                  + [f"Q{bit}" for bit in range(16)] + ["VDDI", "VSS"])
 
@@ -10,8 +17,25 @@ PORTS = " ".join([f"WL{row}" for row in range(4)] + [f"CS{select}" for select in
 ENERGY_READS = (30, 40)
 ENERGY_END = 49
 
-# Stretch after EN in which the bench holds each driven line of a read at VDD, at tt
-HIGH = (1.42, 1.56)
+# Stretch after EN in which the bench holds each driven line of a read at VDD, at tt. ngspice can step
+# over a corner of the stand-in's current, which adds up to 0.5% to a source's charge; with these ends
+# it lands on every corner.
+HIGH = (1.15, 1.25)
+
+
+def check_high(guard=0.02):
+    """Refuse a stretch that is not inside every driven line's high time at tt in the edge table"""
+    edges = json.loads(EDGES.read_text())["edges"]
+    ends, starts = [], []
+    for name, edge in edges.items():
+        time, ramp = edge["time_ns"]["tt"], edge["ramp_ps"]["tt"] / 1e3
+        if name.endswith("_rise"):
+            ends.append(time + ramp / 2)
+        elif "_fall" in name and name not in ("rst_fall", "clamp_fall"):
+            starts.append(time - ramp / 2)
+    if not max(ends) + guard <= HIGH[0] < HIGH[1] <= min(starts) - guard:
+        raise ValueError(f"HIGH {HIGH} ns is not inside the stretch from the last rise at {max(ends):.3f} ns "
+                         f"to the first fall at {min(starts):.3f} ns at tt, with {guard * 1e3:.0f} ps to spare")
 
 
 def column_stub(inner, rises=None, falls=None, cells=()):
@@ -29,14 +53,14 @@ def column_stub(inner, rises=None, falls=None, cells=()):
     return "\n".join(lines) + "\n"
 
 
-def energy_stub(charges, sources=((0, 0, 0, 0), (0, 0, 0, 0)), idle=20e-6, rising=range(16), late=(),
+def energy_stub(charges, sources=((0, 0, 0, 0, 0), (0, 0, 0, 0, 0)), idle=20e-6, rising=range(16), late=(),
                 undriven=()):
     """VDDI draws idle plus a pulse of charges[i] pC after each read's EN; each read draws
-    sources[i] pC from the selected wordline, column select, PCHB and SAE (in that order)
-    while the bench holds them at VDD, and gives it back where the charge is negative; the Q bits in rising rise in the first read and fall in
-    the second; the mux outputs dip in each read, and each (net, window end in ns, fraction of
-    VDD) in late holds that net at that fraction at that window's end; the mux outputs in
-    undriven are left to the bench."""
+    sources[i] pC from the selected local wordline, column select, PCHB, group precharge line and
+    SAE (in that order) while the bench holds them at VDD, and gives it back where the charge is
+    negative; the Q bits in rising rise in the first read and fall in the second; the mux outputs
+    dip in each read, and each (net, window end in ns, fraction of VDD) in late holds that net at
+    that fraction at that window's end; the mux outputs in undriven are left to the bench."""
     rises = {bit: ENERGY_READS[0] + 2.5 for bit in rising}
     falls = {bit: ENERGY_READS[1] + 2.5 for bit in rising}
 
@@ -48,15 +72,16 @@ def energy_stub(charges, sources=((0, 0, 0, 0), (0, 0, 0, 0)), idle=20e-6, risin
     inner = [f"Iread VDDI VSS {pwl(points)}"]
 
     # Draw from the lines that each read raises: word 0, then word 15
+    check_high()
     start, stop = HIGH
-    lines = {"WL": [f"WL{row}" for row in range(4)], "CS": [f"CS{select}" for select in range(4)],
-             "PCHB": ["PCHB"], "SAE": ["SAE"]}
-    selected = ({"WL0", "CS0", "PCHB", "SAE"}, {"WL3", "CS3", "PCHB", "SAE"})
-    for group, nets in enumerate(lines.values()):
+    lines = {"WL": LOCAL_LINES, "CS": [f"CS{select}" for select in range(4)], "PCHB": ["PCHB"],
+             "PCHB_GROUP": GROUP_PRECHARGES, "SAE": ["SAE"]}
+    selected = ({"WL0_0", "CS0", "PCHB", "PCHB_0", "SAE"}, {"WL3_3", "CS3", "PCHB", "PCHB_3", "SAE"})
+    for kind, nets in enumerate(lines.values()):
         for net in nets:
             points = [(0, 0)]
             for read, taken, raised in zip(ENERGY_READS, sources, selected):
-                current = taken[group] * 1e-3 / (stop - start - 0.01) if net in raised else 0
+                current = taken[kind] * 1e-3 / (stop - start - 0.01) if net in raised else 0
                 points += [(read + start, 0), (read + start + 0.01, current), (read + stop - 0.01, current),
                            (read + stop, 0)]
             inner.append(f"I{net.lower()} {net} VSS {pwl(points)}")

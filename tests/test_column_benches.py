@@ -1,11 +1,23 @@
 """What the column margin and energy benches measure, on stand-ins of known behaviour"""
 
+import sys
+from pathlib import Path
+
 import pytest
 
+from ocaromsizer.kit import load_kit
+from ocaromsizer.rom.config import load_config
+from ocaromsizer.rom.netlister import column_netlist, column_ports
 from ocaromsizer.spice.runner import CORNERS, SpiceError, figures
 from stubs_column import energy_stub, margin_stub
 from stubs_more import MARGIN_TOLERANCE_MV as TOLERANCE_MV, margin_case
 from test_benches_more import report, run_on_stub
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import make_column_energy  # noqa: E402
+import make_column_margin  # noqa: E402
 
 TT = CORNERS["tt"]
 
@@ -22,17 +34,86 @@ def printed(tmp_path, name):
     return figures((tmp_path / name / "run.log").read_text())
 
 
+def sources(deck):
+    """Each source's net and its value, as the deck writes it, by source name"""
+    found, name = {}, None
+    for line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines():
+        if line.startswith("+") and name:
+            found[name][1] += " " + line[1:].strip()
+        elif line.startswith("V"):
+            name, net, _, value = line.split(" ", 3)
+            name = name.lower()
+            found[name] = [net, value]
+        else:
+            name = None
+    return found
+
+
+# Decks: the block's ports, the lines each read drives, and the edge table
+
+@pytest.mark.parametrize("deck", ["column_margin", "column_energy"])
+def test_deck_joins_every_port_of_the_block(deck):
+    config = load_config(ROOT / "designs" / "rom16x16.toml")
+    ports = [port.lower() if port != "VSS" else "0" for port in column_ports(config)]
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    instance = next(line for line in text.splitlines() if line.startswith("Xdut "))
+    print(f"  {len(ports)} ports")
+    assert instance.split()[1:-1] == ports
+    assert instance.split()[-1] == "rom16x16_column"
+    assert f".subckt rom16x16_column {' '.join(column_ports(config))}" in column_netlist(config, load_kit())
+
+
+@pytest.mark.parametrize("deck", ["column_margin", "column_energy"])
+def test_deck_raises_only_the_read_words_local_lines(deck):
+    found = sources(deck)
+    driven = {net for net, value in found.values() if value.strip() != "0"}
+    locals_driven = sorted(net for net in driven if net.startswith("wl"))
+    groups_driven = sorted(driven & {f"pchb_{group}" for group in range(4)})
+    print(f"  local lines driven: {', '.join(locals_driven)}; group precharge lines: {', '.join(groups_driven)}")
+    assert locals_driven == ["wl0_0", "wl3_3"]
+    assert groups_driven == ["pchb_0", "pchb_3"]
+    assert sorted(net for net in driven if net.startswith("cs")) == ["cs0", "cs3"]
+    held = {net for net, value in found.values() if value.strip() == "0"}
+    assert {f"wl{row}_{group}" for row in range(4) for group in range(4)} - {"wl0_0", "wl3_3"} <= held
+    assert {"pchb_1", "pchb_2"} <= held
+
+
+def test_group_lines_follow_their_own_edges():
+    print("  PCHB_0 and PCHB_3 on the pchb_group edges, once in the margin deck's first read and after")
+    found = sources("column_margin")
+    assert "pchb_group_rise" in found["vpchb_0"][1] and "pchb_group_fall0" in found["vpchb_0"][1]
+    assert "pchb_group_rise" in found["vpchb_3"][1] and "pchb_group_fall15" in found["vpchb_3"][1]
+    found = sources("column_energy")
+    assert found["vpchb_0"][1].count("pchb_group_fall0_end") == 1
+    assert found["vpchb_3"][1].count("pchb_group_fall15_end") == 2
+
+
+@pytest.mark.parametrize("maker", [make_column_margin, make_column_energy], ids=["margin", "energy"])
+def test_deck_is_written_from_the_edge_table(tmp_path, monkeypatch, maker):
+    # Write the deck again from benches/column_edges.json; it must be the one in the repository
+    committed = maker.DECK.read_text()
+    monkeypatch.setattr(maker, "DECK", tmp_path / maker.DECK.name)
+    maker.main()
+    print(f"  {maker.DECK.name} written again from the table")
+    assert (tmp_path / maker.DECK.name).read_text() == committed
+    record, _ = make_column_margin.load_edges()
+    assert record["command"] in committed and record["source"].split()[0] in committed
+
+
 # Energy: the stand-in's currents are piecewise linear, the bench's sources are flat while they
 # flow, and the simulator lands on every corner, so the integrals are exact to the printed
 # digits; 1 fJ covers the rounding.
 
 def source_energies(charges):
-    return {name: TT.vdd * charge for name, charge in zip(SOURCES, charges)}
+    """The bench's source energies from the charges of the local wordline, column select, PCHB, group
+    precharge line and SAE; pchb_pj counts PCHB's and the group line's together"""
+    wordline, select, precharge, group, sense = charges
+    return {name: TT.vdd * charge for name, charge in zip(SOURCES, (wordline, select, precharge + group, sense))}
 
 
 def test_energy_is_the_charge_above_idle_times_supply(tmp_path):
     # Hold MO5 just above 0.98 VDD at the end of each window
-    sources = ((0.1, 0.05, 0.2, 0.15), (0.01, 0.01, 0.01, 0.01))
+    sources = ((0.1, 0.05, 0.2, 0.12, 0.15), (0.01, 0.01, 0.01, 0.01, 0.01))
     stub = energy_stub((2.0, 1.0), sources, late=[("MO5", 39, 0.99), ("MO5", 49, 0.99)])
     values = run_on_stub(tmp_path, "column_energy", stub, ENERGY)
 
@@ -50,7 +131,7 @@ def test_energy_is_the_charge_above_idle_times_supply(tmp_path):
 ], ids=["word0_read", "word15_read", "loads_decide"])
 def test_energy_takes_the_worst_window(tmp_path, charges, internal, window):
     # Give each window its own source energies, which must follow read_pj's window
-    sources = ((0.1, 0.2, 0.3, 0.4), (0.5, 0.6, 0.7, 0.8))
+    sources = ((0.1, 0.2, 0.3, 0.25, 0.4), (0.5, 0.6, 0.7, 0.65, 0.8))
     values = run_on_stub(tmp_path, "column_energy", energy_stub(charges, sources), ENERGY)
     expected = {"read_pj": internal, **source_energies(sources[window])}
     report(values, expected)
@@ -59,10 +140,24 @@ def test_energy_takes_the_worst_window(tmp_path, charges, internal, window):
 
 
 def test_energy_counts_only_charge_out_of_a_source(tmp_path):
-    # The column select gives charge back in the first window, which must count as nothing
-    sources = ((0.1, -0.05, 0.2, 0.15), (0.01, 0.01, 0.01, 0.01))
+    # The column select and the group precharge line give charge back in the first window, which must count as nothing
+    sources = ((0.1, -0.05, 0.2, -0.08, 0.15), (0.01, 0.01, 0.01, 0.01, 0.01))
     values = run_on_stub(tmp_path, "column_energy", energy_stub((2.0, 1.0), sources), ENERGY)
     expected = {"wl_pj": 1.8 * 0.1, "cs_pj": 0.0, "pchb_pj": 1.8 * 0.2, "sae_pj": 1.8 * 0.15}
+    report(values, expected)
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=1e-3)
+
+
+@pytest.mark.parametrize("word", [0, 15])
+def test_energy_counts_the_group_precharge_with_pchb(tmp_path, word):
+    # Draw from the read group's precharge line alone, in word 0's window or word 15's
+    taken = (0, 0, 0, 0.3, 0)
+    empty = (0, 0, 0, 0, 0)
+    sources = (taken, empty) if word == 0 else (empty, taken)
+    charges = (2.0, 1.0) if word == 0 else (1.0, 2.5)
+    values = run_on_stub(tmp_path, "column_energy", energy_stub(charges, sources), ENERGY)
+    expected = {"pchb_pj": 1.8 * 0.3, "wl_pj": 0.0, "cs_pj": 0.0, "sae_pj": 0.0}
     report(values, expected)
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=1e-3)

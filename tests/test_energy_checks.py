@@ -18,13 +18,12 @@ TT = CORNERS["tt"]
 TOLERANCE = 0.25
 
 # Parts that miss the tolerance, each kept as a listed miss. The count takes every gate at its
-# capacitance with gate and drain at half the supply, but the bitcells on the wordline and the mux
-# devices on the column select see their drains fall under a high gate, which draws about twice
-# that charge; and the SAE driver conducts through while SAEB rises slowly through its 0.42 um pfet.
+# capacitance with gate and drain at half the supply, but the contacted cells on the local wordline and
+# the mux devices on the column select see their drains fall under a high gate, which draws about twice
+# that charge; CS0 dips by a fifth of the supply as the mux outputs fall and its driver pulls it back.
 MISSES = {
     "wordline": "miss:energy_hand_count_wordline",
     "column_select": "miss:energy_hand_count_column_select",
-    "sae": "miss:energy_hand_count_sae",
 }
 
 # Per-um figures for the checks that run no simulator
@@ -86,8 +85,8 @@ def test_part_within_tolerance_of_the_hand_count(comparison, key):
 
 def test_bitlines_follow_the_contacts_of_the_selected_row(design, netlist):
     bitlines = contacted_bitlines(netlist, TOP, WORDLINE)
-    contacts = sum(design.programmed(0, column) for column in range(design.columns))
-    print(f"  {len(bitlines)} bitlines on {WORDLINE}, {contacts} contacts in row 0 of the image")
+    contacts = sum(design.programmed(0, column) for column in range(0, design.columns, design.mux))
+    print(f"  {len(bitlines)} bitlines on {WORDLINE}, {contacts} contacts in row 0, column group 0 of the image")
     assert len(bitlines) == contacts
     assert all(name.startswith("Xarray.BL") for name in bitlines)
 

@@ -7,7 +7,7 @@ import pytest
 
 from ocaromsizer.kit import load_kit
 from ocaromsizer.rom.config import ConfigError, SUPPORTED_BITS, SUPPORTED_WORDS, config_for, load_config
-from ocaromsizer.rom.netlister import REPLICA_LOAD, address_bits, macro_netlist, macro_ports, periphery_cells
+from ocaromsizer.rom.netlister import address_bits, macro_netlist, macro_ports, periphery_cells
 from netlist import evaluate, flatten, subcircuits
 
 SIZES = list(product(SUPPORTED_WORDS, SUPPORTED_BITS))
@@ -70,13 +70,15 @@ def test_sizes_reach_the_devices(kit, design):
     # Q drivers and wordline drivers
     q_drivers = [d for d in devices if d.kind == "pfet" and d.drain.startswith("Q[")]
     assert len(q_drivers) == 16 and {d.width for d in q_drivers} == {sizes["w_q"]}
-    wordline = [d for d in devices if d.kind == "pfet" and re.fullmatch(r"WL\d", d.drain)]
-    assert len(wordline) == 4 and {d.width for d in wordline} == {sizes["w_wordline"]}
+    wordline = [d for d in devices if d.kind == "pfet" and re.fullmatch(r"WL\d_\d", d.drain)]
+    assert len(wordline) == 16 and {d.width for d in wordline} == {sizes["w_wordline"]}
 
-    # Replica: k cells on the replica wordline, the whole column on the replica bitline
+    # Replica: k cells on each local wordline, load cells on VSS
     replica = [d for d in devices if d.kind == "nfet" and d.drain == "RBL"]
-    assert len(replica) == REPLICA_LOAD * design.rows
-    assert sum(d.gate == "Xreplica.RWL" for d in replica) == sizes["replica_cells"]
+    assert len(replica) == 16 * sizes["replica_cells"] + sizes["replica_loads"]
+    for row, group in product(range(design.rows), range(4)):
+        assert sum(d.gate == f"WL{row}_{group}" for d in replica) == sizes["replica_cells"]
+    assert sum(d.gate == "VSS" for d in replica) == sizes["replica_loads"]
 
     # Sense input devices
     sense = [d for d in devices if d.gate.startswith("MO")]
@@ -91,22 +93,42 @@ def test_one_sae_gate_drives_each_slice(kit, design):
 
 
 @pytest.mark.parametrize("words,bits", SIZES)
-def test_row_decoder_selects_one_wordline_and_one_column(kit, words, bits):
+def test_row_decoder_selects_one_local_wordline_and_one_column(kit, words, bits):
     config = config_for(words, bits)
     decoder = periphery_cells(config, kit)["rowdec"]
     devices = flatten(decoder.spice(), decoder.name)
     count = address_bits(config)
+    lines = [(row, group) for row in range(config.rows) for group in range(4)]
     for address in range(words):
-        inputs = {f"A{bit}": address >> bit & 1 for bit in range(count)} | {"WLEN": 1}
+        inputs = {f"A{bit}": address >> bit & 1 for bit in range(count)} | {"WLEN": 1, "PCHB": 1}
         values = evaluate(devices, inputs)
-        high = [row for row in range(config.rows) if values[f"WL{row}"]]
+        high = [line for line in lines if values[f"WL{line[0]}_{line[1]}"]]
         selects = [select for select in range(4) if values[f"CS{select}"]]
-        assert high == [address >> 2] and selects == [address & 3], f"address {address}"
+        released = [group for group in range(4) if values[f"PCHB_{group}"]]
+        assert high == [(address >> 2, address & 3)] and selects == [address & 3], f"address {address}"
+        assert released == [address & 3], f"address {address}"
 
-    # Nothing is selected while WLEN is low
-    values = evaluate(devices, {f"A{bit}": 0 for bit in range(count)} | {"WLEN": 0})
-    assert not any(values[f"WL{row}"] for row in range(config.rows))
+    # Nothing is selected while WLEN is low, and every group precharges while PCHB is low
+    values = evaluate(devices, {f"A{bit}": 0 for bit in range(count)} | {"WLEN": 0, "PCHB": 0})
+    assert not any(values[f"WL{row}_{group}"] for row, group in lines)
     assert not any(values[f"CS{select}"] for select in range(4))
+    assert not any(values[f"PCHB_{group}"] for group in range(4))
+
+
+def test_each_cell_gate_and_bitline_precharge_is_on_its_group(kit, design):
+    devices = flatten(macro_netlist(design, kit), "rom16x16")
+    cells = [d for d in devices if d.gate.startswith("WL") and d.source == "VSS" and d.drain.startswith("Xarray.")]
+    assert len(cells) == design.rows * design.columns
+    for device in cells:
+        match = re.search(r"\.(?:BL|Xr\d+c)(\d+)", device.drain) or re.search(r"Xr\d+c(\d+)", device.name)
+        row, group = map(int, re.fullmatch(r"WL(\d+)_(\d)", device.gate).groups())
+        column = int(match.group(1))
+        assert column % 4 == group, f"{device.name} on {device.gate}"
+    precharge = [d for d in devices if d.kind == "pfet" and re.fullmatch(r"Xarray\.BL\d+", d.drain)]
+    assert len(precharge) == design.columns
+    for device in precharge:
+        column = int(device.drain.split("BL")[1])
+        assert device.gate == f"PCHB_{column % 4}"
 
 
 @pytest.mark.parametrize("words,bits", SIZES)
@@ -121,6 +143,7 @@ def test_every_size_writes_a_macro(kit, words, bits):
     ("w_q", 0.835), ("w_q", 4.205), ("w_header", 1.995), ("w_header", 40.005), ("l_header", 0.145),
     ("l_header", 0.505), ("w_sense", 0.415), ("w_wordline", 4.205), ("w_q", 1.681),
     ("replica_cells", 0), ("replica_cells", 9), ("replica_cells", 2.0), ("w_sense", "wide"),
+    ("replica_loads", -1), ("replica_loads", 257), ("replica_loads", 16.0),
 ])
 def test_sizes_outside_bounds_fail(key, value):
     with pytest.raises(ConfigError):
@@ -129,7 +152,7 @@ def test_sizes_outside_bounds_fail(key, value):
 
 @pytest.mark.parametrize("key,value", [
     ("w_q", 0.84), ("w_q", 4.2), ("w_header", 2.0), ("w_header", 40.0), ("l_header", 0.15),
-    ("l_header", 0.5), ("replica_cells", 1), ("replica_cells", 8),
+    ("l_header", 0.5), ("replica_cells", 1), ("replica_cells", 8), ("replica_loads", 0), ("replica_loads", 256),
 ])
 def test_sizes_at_bounds_pass(key, value):
     assert config_for(16, 16, sizes={key: value}).sizes[key] == value

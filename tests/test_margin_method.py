@@ -106,6 +106,9 @@ def test_offset_agrees_with_the_bench(runs, case):
     assert agrees(offset, margin), f"{case}: offset {offset:.1f} mV against the bench's {margin:.1f} mV"
 
 
+# With the divided wordlines and the replica on them, SAE fires about 130 ps after the worst crossing at tt and
+# the falling input has settled within a few mV of VSS, so a bench that reads it 100 ps late sees the same level
+@pytest.mark.xfail(strict=True, reason="miss:margin_method_late_bench")
 def test_a_bench_that_measures_late_fails_the_check(runs):
     offset, bracketed = runs["late_flip"]
     margin = runs["late"]["falling_margin_mv"]

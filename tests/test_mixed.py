@@ -16,7 +16,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # A few devices of each part, named as Magic names the column block's nets
 BODY = [
     f"X0 VDDI PCHB xarray_bl5 VDDI {PFET} ad=0.12 pd=1.41 as=0.12 ps=1.41 w=0.42 l=0.15",
-    f"X1 xarray_bl5 WL1 VSS VSS {NFET} w=0.42 l=0.15",
+    f"X1 xarray_bl5 WL1_1 VSS VSS {NFET} w=0.42 l=0.15",
     f"X2 MO1 PCHB VDDI VDDI {PFET} w=0.42 l=0.15",
     f"X3 xsense1_d xsense1_db VDDI VDDI {PFET} w=0.42 l=0.15",
     f"X4 Q1 xsense1_qb VDDI VDDI {PFET} w=0.84 l=0.15",
@@ -54,7 +54,7 @@ def test_the_column_block_takes_the_array_and_slices_place(design, tmp_path):
     assert f"{config.name}_array" not in bodies and "rom_sense" not in bodies
     line = next(words for words in bodies[config.name][1] if words[0] == "Xcolumn")
     nets = dict(zip(column_ports(config), line[1:-1]))
-    assert nets["WL2"] == "WL2" and nets["MO7"] == "MO7" and nets["SAE"] == "SAE"
+    assert nets["WL2_1"] == "WL2_1" and nets["PCHB_3"] == "PCHB_3" and nets["MO7"] == "MO7" and nets["SAE"] == "SAE"
     assert nets["Q3"] == "Q[3]" and nets["VDDI"] == "VDDI"
     assert len(bodies[f"{config.name}_column"][1]) == len(BODY)
 

@@ -23,10 +23,11 @@ from ocaromsizer.rom.config import load_config  # noqa: E402
 from ocaromsizer.rom.energy import PARTS, parts_deck, split_view  # noqa: E402
 from ocaromsizer.rom.mixed import write_mixed_view  # noqa: E402
 from ocaromsizer.rom.cells.replica import Replica  # noqa: E402
-from ocaromsizer.rom.netlister import REPLICA_LOAD, periphery_cells  # noqa: E402
+from ocaromsizer.rom.netlister import periphery_cells  # noqa: E402
 from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, run  # noqa: E402
 
 import candidates as change  # noqa: E402
+from candidates import REPLICA_LOAD  # noqa: E402
 from replica_sweep import TIMES, derived  # noqa: E402
 
 CONFIG = "signoff/rom16x16.toml"

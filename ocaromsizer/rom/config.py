@@ -15,7 +15,7 @@ SUPPORTED_WORDS = (8, 16, 32, 64)
 SUPPORTED_BITS = (8, 16, 32)
 MUX = 4
 
-# Device sizes in um, and the count of replica pull-down cells
+# Device sizes in um, and the replica's cell counts
 DEFAULT_SIZES = {
     "w_cell": 0.42,
     "l_cell": 0.15,
@@ -25,7 +25,8 @@ DEFAULT_SIZES = {
     "l_precharge": 0.15,
     "l_mux": 0.15,
     "w_wordline": 1.26,
-    "replica_cells": 3,
+    "replica_cells": 2,
+    "replica_loads": 16,
     "w_sense": 0.42,
     "w_q": 0.84,
     "w_header": 30.0,
@@ -41,8 +42,11 @@ SIZE_BOUNDS = {
     "l_header": (0.15, 0.5),
 }
 
-# Replica pull-down cells, a count
-REPLICA_CELLS = (1, 8)
+# Replica pull-down cells on each local wordline, and load cells with their gates on VSS, as counts
+COUNTS = {
+    "replica_cells": (1, 8),
+    "replica_loads": (0, 256),
+}
 
 # Sizes the array layout can draw, in nm
 DRAWABLE_SIZES = {
@@ -71,10 +75,10 @@ def check_sizes(sizes):
     for key, value in sizes.items():
         if key not in DEFAULT_SIZES:
             raise ConfigError(f"unknown size '{key}': known sizes are {', '.join(DEFAULT_SIZES)}")
-        if key == "replica_cells":
-            low, high = REPLICA_CELLS
+        if key in COUNTS:
+            low, high = COUNTS[key]
             if type(value) is not int or not low <= value <= high:
-                raise ConfigError(f"replica_cells = {value!r} must be a whole number from {low} to {high}")
+                raise ConfigError(f"{key} = {value!r} must be a whole number from {low} to {high}")
             continue
         if type(value) not in (int, float):
             raise ConfigError(f"size {key} = {value!r} is not a number")

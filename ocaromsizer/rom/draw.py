@@ -37,10 +37,15 @@ class Canvas:
         index = self.layout.layer(spec.layer, spec.datatype)
         self.cell.shapes(index).insert(db.Text(text, db.Trans(x, y)))
 
-    def place(self, child, x, y, mirror_y=False):
+    def place(self, child, x, y, mirror_y=False, mirror_x=False):
         self._check(x, y)
-        # Mirror about the x axis so that two rows share the source line
-        rotation = db.Trans.M0 if mirror_y else db.Trans.R0
+        # Mirror about the x axis so that two rows share the source line, about the y axis so that two columns do
+        rotation = {
+            (False, False): db.Trans.R0,
+            (False, True): db.Trans.M0,
+            (True, False): db.Trans.M90,
+            (True, True): db.Trans.R180,
+        }[(mirror_x, mirror_y)]
         trans = db.Trans(rotation, x, y)
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
 

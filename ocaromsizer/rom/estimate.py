@@ -93,29 +93,29 @@ class Stage:
     load: float = 0.0
 
 
-# Read of a word whose bits all rise, from EN through the replica and through bit 0
+# Read of a word whose bits all rise, from EN to its local wordline, then through the replica and through bit 0
 REQUEST = [
     Stage("Xcontrol.ENB", "fall", "EN"),
-    Stage("Xcontrol.ENI", "rise", "Xcontrol.ENB"),
-    Stage("Xcontrol.S", "fall", "Xcontrol.ENI"),
-    Stage("Xcontrol.REQ", "rise", "Xcontrol.S"),
-    Stage("Xcontrol.SETB", "fall", "Xcontrol.REQ"),
-    Stage("Xcontrol.START", "rise", "Xcontrol.SETB"),
+    Stage("Xcontrol.S", "rise", "Xcontrol.ENB"),
+    Stage("Xcontrol.REQB", "fall", "Xcontrol.S"),
+    Stage("Xcontrol.HOLD", "rise", "Xcontrol.REQB"),
+    Stage("Xcontrol.STARTB", "fall", "Xcontrol.HOLD"),
+    Stage("Xcontrol.START", "rise", "Xcontrol.STARTB"),
     Stage("Xcontrol.WLENB", "fall", "Xcontrol.START"),
     Stage("WLEN", "rise", "Xcontrol.WLENB"),
+    Stage("Xrowdec.WL0B", "fall", "WLEN"),
+    Stage("Xrowdec.WL0", "rise", "Xrowdec.WL0B"),
+    Stage("Xrowdec.WL0_0B", "fall", "Xrowdec.WL0"),
+    Stage("WL0_0", "rise", "Xrowdec.WL0_0B"),
 ]
 REPLICA = [
-    Stage("Xreplica.RWLB", "fall", "WLEN"),
-    Stage("Xreplica.RWL", "rise", "Xreplica.RWLB"),
-    Stage("RBL", "fall", "Xreplica.RWL", parallel=True),
+    Stage("RBL", "fall", "WL0_0", parallel=True),
     Stage("DET", "rise", "RBL"),
     Stage("Xcontrol.SAEB", "fall", "DET"),
     Stage("SAE", "rise", "Xcontrol.SAEB"),
 ]
 DATA = [
-    Stage("Xrowdec.WL0B", "fall", "WLEN"),
-    Stage("WL0", "rise", "Xrowdec.WL0B"),
-    Stage("MO0", "fall", "WL0"),
+    Stage("MO0", "fall", "WL0_0"),
     Stage("Xsense0.SN", "rise", "MO0"),
 ]
 OUTPUT = [

@@ -8,12 +8,12 @@ from .flat import flatten, subcircuits
 
 TOP = "rom16x16"
 
-# The read of word 0 (row 0, column select 0) right after word 15
-WORDLINE = "WL0"
+# The read of word 0 (row 0, column select 0) right after word 15, on the local wordline of column group 0
+WORDLINE = "WL0_0"
 
 # Nets that each part charges from the supply in that read, from EN rising until everything is
 # restored, with the number of times each rises. "{bit}" stands for every sense slice and
-# "{bitline}" for every bitline that a contacted cell on the selected row pulls down.
+# "{bitline}" for every bitline that a contacted cell on the selected local wordline pulls down.
 # The count leaves out short-circuit current. Inner nodes of nfet stacks rise only to a
 # threshold below VDDI and pfet stack nodes fall only to one above VSS; both are counted
 # at full swing all the same.
@@ -23,15 +23,19 @@ CHARGED = {
         "Q[{bit}]": 1,
     },
     "bitlines": {
-        # Unselected columns with a contact on row 0 discharge and are restored too
+        # Only column group 0 has its precharge released and its local wordline raised
         "{bitline}": 1,
         "MO{bit}": 1,
     },
     "wordline": {
         WORDLINE: 1,
+        # Driven in the decoder, metered with the wordline
+        "Xrowdec.WL0": 1,
     },
     "precharge": {
         "PCHB": 1,
+        # Driven in the decoder, metered with the precharge
+        "PCHB_0": 1,
     },
     "column_select": {
         "CS0": 1,
@@ -54,41 +58,46 @@ CHARGED = {
         "Xsense{bit}.L_n0": 1,
     },
     "control": {
-        # Selected row and column decoder; the address settles before EN
+        # Selected row, column select and group precharge; the address settles before EN
         "Xrowdec.WL0B": 1,
         "Xrowdec.WL0B_n0": 1,
         "Xrowdec.CS0B": 1,
         "Xrowdec.CS0B_n0": 1,
+        "Xrowdec.PCHB_0B": 1,
+        "Xrowdec.PCHB_0B_n0": 1,
+
+        # Local wordline drivers of row 0
+        "Xrowdec.WL0_0B": 1,
+        # Group 0's stack node stays low on PC0. The other groups' nodes charge through the row line's
+        # nfet above their low predecode and hold it until row 0 is read in their group, which the
+        # bench has not done before
+        "Xrowdec.WL0_1B_n0": 1,
+        "Xrowdec.WL0_2B_n0": 1,
+        "Xrowdec.WL0_3B_n0": 1,
 
         # Replica column
-        "Xreplica.RWLB": 1,
-        "Xreplica.RWLB_n0": 1,
-        "Xreplica.RWL": 1,
         "RBL": 1,
         "DET": 1,
 
         # Start latch
         "Xcontrol.DETB": 1,
-        "Xcontrol.SETB": 1,
-        "Xcontrol.SETB_n0": 1,
-        "Xcontrol.SETB_n1": 1,
-        "Xcontrol.HOLDB": 1,
         "Xcontrol.HOLD": 1,
-        "Xcontrol.START": 1,
-        "Xcontrol.START_n0": 1,
         "Xcontrol.STARTB": 1,
-        # HOLD and START race from REQ. HOLDB falls through two series nfets and SETB through
-        # three, so HOLD is taken to win and the node charges before START pulls it down
-        "Xcontrol.STARTB_n0": 1,
+        # Falls through the DETB pfet when DET rises and is restored with STARTB. HOLD falls while
+        # START still holds the nfet stack's node low, so that node does not rise
+        "Xcontrol.STARTB_p0": 1,
+        "Xcontrol.START": 1,
 
-        # Done latch and its delay
-        "Xcontrol.SAED1": 1,
-        "Xcontrol.SAED": 1,
+        # Done latch
         "Xcontrol.DSETB": 1,
+        "Xcontrol.DSETB_n0": 1,
         "Xcontrol.DONE": 1,
         "Xcontrol.DONE_n0": 1,
         "Xcontrol.DONEB": 1,
+        # Charged through the START nfet while DONE is still low
         "Xcontrol.DONEB_n0": 1,
+
+        # Sense enable arm
         "Xcontrol.ARMB": 1,
         "Xcontrol.ARMB_n0": 1,
         "Xcontrol.ARM": 1,
@@ -100,39 +109,28 @@ CHARGED = {
         "Xcontrol.WLENB_n1": 1,
         "WLEN": 1,
 
-        # Precharge delay
-        "Xcontrol.DONED0": 1,
-        "Xcontrol.DONED1": 1,
-        "Xcontrol.DONED2": 1,
-        "Xcontrol.DONED3": 1,
+        # Precharge enable
         "Xcontrol.PCHBB": 1,
         "Xcontrol.PCHBB_n0": 1,
+        # Falls through the SAE pfet with PCHBB at START and is restored when DONEB falls
+        "Xcontrol.PCHBB_p0": 1,
 
-        # Always-on EN buffers and request flip-flop
+        # Always-on request latch
         "Xcontrol.ENB": 1,
-        "Xcontrol.ENI": 1,
-        # M falls only if the clear reaches the master while EN is high. DONE follows SAE by a
-        # few gate delays, about 1.5 ns into the 2 ns EN pulse, so M is taken to fall and rise
         "Xcontrol.M": 1,
+        # MB rises only if the clear comes while EN is high. It follows DONEB through CLR and M, about
+        # 1.9 ns into the 2 ns EN pulse, so MB is taken to rise and fall
         "Xcontrol.MB": 1,
-        "Xcontrol.MB_n0": 1,
-        "Xcontrol.MF": 1,
+        "Xcontrol.MB_p0": 1,
         "Xcontrol.S": 1,
+        # Falls through the ENB pfet when MB rises and is restored when MB falls
+        "Xcontrol.S_p0": 1,
         "Xcontrol.REQ": 1,
         "Xcontrol.REQ_p0": 1,
         "Xcontrol.REQB": 1,
 
-        # Always-on request clear
-        "Xcontrol.DONEV": 1,
-        "Xcontrol.DONEG": 1,
-        "Xcontrol.DONEG_p0": 1,
-        "Xcontrol.CLRB": 1,
+        # Always-on request clear; the Q clamp latch stays clear and SAE moves none of its nets
         "Xcontrol.CLR": 1,
-
-        # Always-on Q clamp gate; the clamp latch stays clear
-        "Xcontrol.SAEV": 1,
-        "Xcontrol.SAEG": 1,
-        "Xcontrol.SAEG_p0": 1,
     },
 }
 

@@ -24,7 +24,6 @@ class Pitch:
     column: int
     row: int
     licon: int
-    drain: int
     gate_space: int
     diff_space: int
     track_half: int
@@ -38,11 +37,6 @@ class Pitch:
     def from_kit(cls, kit, width=420, length=150):
         rule = kit.rule
         licon = rule("licon.size")
-        gate_space = rule("licon.gate_space")
-        diff_space = rule("diff.space")
-        drain = rule("licon.diff_enclosure_one") + licon + gate_space
-        source_half = gate_space + licon // 2
-        row = diff_space // 2 + drain + length + source_half
 
         # Make li pads 20 nm longer than the minimum area needs
         li_width = max(snap_up(rule("li.area") / licon, rule("grid")) + 4 * rule("grid"),
@@ -50,12 +44,11 @@ class Pitch:
         return cls(
             width=width,
             length=length,
-            column=width + diff_space,
-            row=row,
+            column=width + rule("diff.space"),
+            row=CellRow.from_kit(kit, width, length).row,
             licon=licon,
-            drain=drain,
-            gate_space=gate_space,
-            diff_space=diff_space,
+            gate_space=rule("licon.gate_space"),
+            diff_space=rule("diff.space"),
             track_half=rule("mcon.size") // 2 + rule("met1.mcon_enclosure"),
             li_half=li_width // 2,
             pad_half=rule("via.size") // 2 + rule("met1.via_enclosure"),
@@ -73,6 +66,136 @@ class Pitch:
         return 2 * self.row
 
 
+@dataclass(frozen=True)
+class CellRow:
+    """A row of turned cells, each gate a poly stub of its own with a contact up to its line.
+
+    In nm: x from the left edge of the two columns that share a source, y from the
+    row's rail, which the row shares with its mirror image. The left cell's gate
+    comes down to a low track through a met1 strip over the shared source, the
+    right cell's gate goes up to a high track; 'near' and 'far' are the two track
+    sets that the pairs of a row and of its mirror image take in turn.
+    """
+
+    column: int
+    licon: int
+    length: int
+    gate_x1: int
+    drain_x: int
+    diff_x1: int
+    diff_y1: int
+    diff_y2: int
+    endcap: int
+    source_y1: int
+    source_top: int
+    drain_y1: int
+    gate_licon_x1: int
+    gate_licon_y1: int
+    poly_enclosure: int
+    poly_enclosure_one: int
+    npc_enclosure: int
+    li_enclosure: int
+    li_space: int
+    exit_y1: int
+    strip_top: int
+    pad_half: int
+    pad_half_x: int
+    low: dict
+    high: dict
+    row: int
+
+    @classmethod
+    def from_kit(cls, kit, width=420, length=150, contact_space=None):
+        rule = kit.rule
+        grid = rule("grid")
+        licon = rule("licon.size")
+        half = licon // 2
+        gate_space = rule("licon.gate_space")
+        column = width + rule("diff.space")
+
+        # Lay a pair out across: drain, gate, shared source at the pair's centre, gate, drain
+        source_half = gate_space + half
+        gate_x1 = column - source_half - length
+        drain_x1 = gate_x1 - gate_space - licon
+        diff_x1 = drain_x1 - rule("licon.diff_enclosure")
+        if diff_x1 < rule("diff.space") // 2:
+            raise ValueError(f"a turned cell of length {length} nm does not fit a {column} nm column")
+
+        # Stack up from the rail: the poly ends of the two rows facing across it, then the diffusion
+        endcap = rule("poly.endcap")
+        diff_y1 = snap_up(endcap + rule("poly.space") / 2, grid)
+        diff_y2 = diff_y1 + width
+        source_y1 = diff_y1 + rule("licon.diff_enclosure")
+        drain_y1 = diff_y1 + rule("licon.diff_enclosure_one")
+        li_enclosure = rule("li.licon_enclosure_one")
+        li_space = rule("li.space")
+
+        # Enclose the source contact in li at its top; the drain li leaves no room for the enclosure at its sides
+        source_top = source_y1 + licon + li_enclosure
+
+        # Put the left cell's gate contact past the diffusion, one li space left of the source's li
+        if contact_space is None:
+            contact_space = rule("licon.pc_diff_space")
+        gate_licon_y1 = diff_y2 + contact_space
+        gate_licon_x1 = column - half - li_space - licon
+
+        # Leave the pair's centre with the left gate's li above the source and drain li
+        exit_y1 = max(source_top, drain_y1 + licon) + li_space
+        strip_top = exit_y1 + licon + rule("met1.mcon_enclosure")
+
+        # Neighbouring tracks never have pads in the same pair, so each runs narrow past the other's pads
+        pad_half = rule("via.size") // 2 + rule("met1.via_enclosure")
+        pad_half_x = rule("via.size") // 2 + rule("met1.via_enclosure_one")
+        track = pad_half + rule("met2.space") + rule("met2.width") // 2
+        near_low = track // 2
+        near_high = strip_top + rule("met1.space") + pad_half
+        low = {"near": near_low, "far": near_low + track}
+        high = {"near": near_high, "far": near_high + track}
+        return cls(
+            column=column,
+            licon=licon,
+            length=length,
+            gate_x1=gate_x1,
+            drain_x=drain_x1 + half,
+            diff_x1=diff_x1,
+            diff_y1=diff_y1,
+            diff_y2=diff_y2,
+            endcap=endcap,
+            source_y1=source_y1,
+            source_top=source_top,
+            drain_y1=drain_y1,
+            gate_licon_x1=gate_licon_x1,
+            gate_licon_y1=gate_licon_y1,
+            poly_enclosure=rule("licon.poly_enclosure"),
+            poly_enclosure_one=rule("licon.poly_enclosure_one"),
+            npc_enclosure=rule("licon.npc_enclosure"),
+            li_enclosure=li_enclosure,
+            li_space=li_space,
+            exit_y1=exit_y1,
+            strip_top=strip_top,
+            pad_half=pad_half,
+            pad_half_x=pad_half_x,
+            low=low,
+            high=high,
+            row=high["far"] + track // 2,
+        )
+
+    @property
+    def pair(self):
+        return 2 * self.row
+
+    @staticmethod
+    def variant(upper, pair_in_quad):
+        """Track set of a pair: an upper row takes 'near' in the quad's first pair."""
+        return "near" if upper == (pair_in_quad == 0) else "far"
+
+    def track(self, upper, group):
+        """Offset of a group's line from the rail, away from the row's mirror image."""
+        pair_in_quad, side = divmod(group, 2)
+        tracks = self.high if side else self.low
+        return tracks[self.variant(upper, pair_in_quad)]
+
+
 # Contact stacks drawn inside the cells
 def drain_contact(canvas, cx, y1, pitch):
     licon = pitch.licon
@@ -85,8 +208,36 @@ def metal_track(canvas, pitch, cx, y1, y2):
     canvas.box("met1", cx - pitch.track_half, y1, cx + pitch.track_half, y2)
 
 
+def draw_turned_cell(canvas, pitch, row, implant, contacted):
+    """The left cell of a pair; the right one is its mirror image about the pair's centre."""
+    cx = row.column
+    half = row.licon // 2
+
+    # Draw the device, its gate stub and the stub's contact
+    canvas.box("diff", row.diff_x1, row.diff_y1, cx, row.diff_y2)
+    canvas.box(implant, 0, 0, cx, row.diff_y2 + pitch.implant)
+    x1, y1 = row.gate_licon_x1, row.gate_licon_y1
+    x2, y2 = x1 + row.licon, y1 + row.licon
+    canvas.box("poly", row.gate_x1, row.diff_y1 - row.endcap, row.gate_x1 + row.length, y1 - row.poly_enclosure_one)
+    canvas.box("poly", min(x1 - row.poly_enclosure, row.gate_x1), y1 - row.poly_enclosure_one,
+               max(x2 + row.poly_enclosure, row.gate_x1 + row.length), y2 + row.poly_enclosure_one)
+    canvas.box("licon", x1, y1, x2, y2)
+    canvas.box("npc", x1 - row.npc_enclosure, y1 - row.npc_enclosure, x2 + row.npc_enclosure, y2 + row.npc_enclosure)
+
+    # Draw the shared source contact and its li down to the rail, whole, in both mirrored halves
+    canvas.box("licon", cx - half, row.source_y1, cx + half, row.source_y1 + row.licon)
+    canvas.box("li", cx - half, 0, cx + half, row.source_top)
+
+    # Program the drain
+    if contacted:
+        drain_contact(canvas, row.drain_x, row.drain_y1, pitch)
+
+    metal_track(canvas, pitch, row.drain_x, 0, row.row)
+    return canvas
+
+
 class Bitcell:
-    """One nfet with its drain at the top and half the shared source at the bottom edge."""
+    """One nfet turned across its column, its source shared with the next column and its gate a stub of its own."""
 
     def __init__(self, kit, pitch, contacted):
         self.kit = kit
@@ -94,6 +245,7 @@ class Bitcell:
         self.contacted = contacted
         self.name = "rom_bitcell_c" if contacted else "rom_bitcell_u"
         self.ports = ["BL", "WL", "VSS"] if contacted else ["WL", "VSS"]
+        self.row = CellRow.from_kit(kit, pitch.width, pitch.length)
 
     def spice(self):
         nfet = self.kit.devices["nfet"]
@@ -106,29 +258,8 @@ class Bitcell:
         ])
 
     def draw(self, layout):
-        p = self.pitch
         canvas = Canvas(layout, self.kit, self.name)
-        cx = p.center
-        x1, x2 = cx - p.width // 2, cx + p.width - p.width // 2
-        gate_y1 = p.gate_space + p.licon // 2
-        gate_y2 = gate_y1 + p.length
-        diff_top = gate_y2 + p.drain
-
-        # Draw the device
-        canvas.box("diff", x1, 0, x2, diff_top)
-        canvas.box("poly", 0, gate_y1, p.column, gate_y2)
-        canvas.box("nsdm", 0, 0, p.column, p.row)
-
-        # Draw the shared source contact, whole, in both mirrored halves
-        half = p.licon // 2
-        canvas.box("licon", cx - half, -half, cx + half, half)
-
-        # Program the drain
-        if self.contacted:
-            drain_contact(canvas, cx, gate_y2 + p.gate_space, p)
-
-        metal_track(canvas, p, cx, 0, p.row)
-        return canvas
+        return draw_turned_cell(canvas, self.pitch, self.row, "nsdm", self.contacted)
 
 
 @dataclass(frozen=True)
@@ -218,6 +349,18 @@ class Precharge:
 
         draw_precharge_lines(canvas, p, row, self.slots * p.column, self.length)
         return canvas
+
+
+class BitlinePrecharge(Precharge):
+    """The bitline's precharge pfet, turned like the bitcells so that its gate reaches its group's line."""
+
+    def __init__(self, kit, pitch, width, length):
+        super().__init__(kit, pitch, "rom_precharge", "BL", 1, width, length)
+        self.turned = CellRow.from_kit(kit, width, length, kit.rule("licon.pc_pdiff_space"))
+
+    def draw(self, layout):
+        canvas = Canvas(layout, self.kit, self.name)
+        return draw_turned_cell(canvas, self.pitch, self.turned, "psdm", contacted=True)
 
 
 @dataclass(frozen=True)
@@ -315,7 +458,7 @@ def leaf_cells(config, kit):
     return {
         "contacted": Bitcell(kit, pitch, True),
         "open": Bitcell(kit, pitch, False),
-        "precharge": Precharge(kit, pitch, "rom_precharge", "BL", 1, nm["w_precharge"], nm["l_precharge"]),
+        "precharge": BitlinePrecharge(kit, pitch, nm["w_precharge"], nm["l_precharge"]),
         "outprecharge": Precharge(kit, pitch, "rom_outprecharge", "MO", 4, nm["w_precharge_out"], nm["l_precharge"]),
         "colmux": ColumnMux(kit, pitch, nm["w_mux"], nm["l_mux"]),
     }

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .extracted import CAPACITOR, SCALE
 from .flat import subcircuits
-from .netlister import column_ports
+from .netlister import block_ports, column_ports
 
 DEVICE = re.compile(r"^X\S*(\s+\S+){4}\s+sky130_fd_pr__\S+(\s+\w+=[-+0-9.eE]+)*\s*$")
 SLICE_PORTS = ("MO", "SAE", "PCHB", "RST", "CLAMP", "Q", "VDDI", "VSS")
@@ -66,8 +66,7 @@ def read_extracted(path, name, ports):
 
 def column_instance(config, array, slices):
     """The column block's instance line, on the nets that the array and the slices were placed on."""
-    block = dict(zip([f"WL{row}" for row in range(config.rows)] + [f"CS{select}" for select in range(config.mux)]
-                     + ["PCHB"] + [f"MO{bit}" for bit in range(config.bits)] + ["VDDI", "VSS"], array[1:-1]))
+    block = dict(zip(block_ports(config), array[1:-1]))
     for bit, words in enumerate(slices):
         nets = dict(zip(SLICE_PORTS, words[1:-1]))
         for port in ("MO", "PCHB", "VDDI", "VSS"):

@@ -3,15 +3,20 @@
 from .cells.control import Control
 from .cells.header import Header
 from .cells.replica import Replica
-from .cells.rowdec import RowDecoder
+from .cells.rowdec import RowDecoder, local_lines
 from .cells.sense import SenseSlice
 from .leafcells import leaf_cells
 
 
+def group_precharges(config):
+    return [f"PCHB_{group}" for group in range(config.mux)]
+
+
 def block_ports(config):
     return (
-        [f"WL{row}" for row in range(config.rows)]
+        local_lines(config.rows, config.mux)
         + [f"CS{select}" for select in range(config.mux)]
+        + group_precharges(config)
         + ["PCHB"]
         + [f"MO{bit}" for bit in range(config.bits)]
         + ["VDDI", "VSS"]
@@ -31,13 +36,13 @@ def array_netlist(config, kit):
     for row in range(config.rows):
         for column in range(config.columns):
             if config.programmed(row, column):
-                lines.append(f"Xr{row}c{column} BL{column} WL{row} VSS rom_bitcell_c")
+                lines.append(f"Xr{row}c{column} BL{column} WL{row}_{column % config.mux} VSS rom_bitcell_c")
             else:
-                lines.append(f"Xr{row}c{column} WL{row} VSS rom_bitcell_u")
+                lines.append(f"Xr{row}c{column} WL{row}_{column % config.mux} VSS rom_bitcell_u")
 
-    # Precharge and mux
+    # Precharge of each column group, and mux
     for column in range(config.columns):
-        lines.append(f"Xpc{column} BL{column} PCHB VDDI rom_precharge")
+        lines.append(f"Xpc{column} BL{column} PCHB_{column % config.mux} VDDI rom_precharge")
     selects = " ".join(f"CS{select}" for select in range(config.mux))
     for bit in range(config.bits):
         bitlines = " ".join(f"BL{4 * bit + select}" for select in range(config.mux))
@@ -49,8 +54,9 @@ def array_netlist(config, kit):
 
 def column_ports(config):
     return (
-        [f"WL{row}" for row in range(config.rows)]
+        local_lines(config.rows, config.mux)
         + [f"CS{select}" for select in range(config.mux)]
+        + group_precharges(config)
         + ["PCHB"]
         + [f"MO{bit}" for bit in range(config.bits)]
         + ["SAE", "RST", "CLAMP"]
@@ -73,10 +79,6 @@ def column_netlist(config, kit):
     return "\n".join(lines)
 
 
-# Contacted cells on the replica bitline for each array row
-REPLICA_LOAD = 12
-
-
 def address_bits(config):
     return (config.words - 1).bit_length()
 
@@ -87,11 +89,9 @@ def macro_ports(config):
 
 
 def periphery_cells(config, kit):
-    rows_bits = address_bits(config) - 2
-    decoder_inputs = (rows_bits + 1) // 2 + 1
     return {
         "rowdec": RowDecoder(kit, config.sizes, config.rows, address_bits(config)),
-        "replica": Replica(kit, config.sizes, config.columns, decoder_inputs, REPLICA_LOAD * config.rows),
+        "replica": Replica(kit, config.sizes, local_lines(config.rows, config.mux)),
         "control": Control(kit),
         "sense": SenseSlice(kit, config.sizes),
         "header": Header(kit, config.sizes),
@@ -108,12 +108,13 @@ def macro_netlist(config, kit):
 
     lines.append(f".subckt {name} {' '.join(macro_ports(config))}")
     bits = range(address_bits(config))
-    rows = " ".join(f"WL{row}" for row in range(config.rows))
+    wordlines = " ".join(local_lines(config.rows, config.mux))
     selects = " ".join(f"CS{select}" for select in range(config.mux))
-    outputs = " ".join(f"MO{bit}" for bit in range(config.bits))
-    lines.append(f"Xarray {rows} {selects} PCHB {outputs} VDDI VSS {name}_array")
-    lines.append(f"Xrowdec {' '.join(f'A[{bit}]' for bit in bits)} WLEN {rows} {selects} VDDI VSS rom_rowdec")
-    lines.append("Xreplica WLEN PCHB RBL DET VDDI VSS rom_replica")
+    precharges = " ".join(group_precharges(config))
+    lines.append(f"Xarray {' '.join(block_ports(config))} {name}_array")
+    lines.append(f"Xrowdec {' '.join(f'A[{bit}]' for bit in bits)} WLEN PCHB {wordlines} {selects} {precharges} "
+                 f"VDDI VSS rom_rowdec")
+    lines.append(f"Xreplica {wordlines} PCHB RBL DET VDDI VSS rom_replica")
     lines.append("Xcontrol EN PD DET SAE WLEN PCHB CLAMP RST VDDI VDD VSS rom_control")
     for bit in range(config.bits):
         lines.append(f"Xsense{bit} MO{bit} SAE PCHB RST CLAMP Q[{bit}] VDDI VSS rom_sense")

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .cells.sense import SenseLayout
 from .draw import Canvas, new_layout
-from .leafcells import MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
+from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
 
 GROUP_COLUMNS = 16
 
@@ -52,7 +52,9 @@ class Floorplan:
     pitch: Pitch
     precharge: PrechargeRow
     mux: MuxRow
-    li_space: int
+    cells: CellRow
+    line_precharge: CellRow
+    well_below: int
     strap: Strap = Strap()
     edge: int = 1140
     well_gap: int = 460
@@ -73,6 +75,16 @@ class Floorplan:
         group, index = divmod(column, GROUP_COLUMNS)
         return self.group_x(group) + self.strap.width + index * self.pitch.column
 
+    def pair_x(self, column):
+        """Left edge of the two columns that share a source with this one."""
+        return self.column_x(column - column % 2)
+
+    def bitline_x(self, column):
+        """Bitline centre: over the drain, which lies at the outer side of each pair."""
+        x = self.pair_x(column)
+        drain = self.cells.drain_x
+        return x + 2 * self.pitch.column - drain if column % 2 else x + drain
+
     @property
     def last_strap_x(self):
         return self.group_x(self.groups)
@@ -92,11 +104,12 @@ class Floorplan:
 
     @property
     def precharge_y(self):
-        return self.mux_y + self.mux.center(0) + self.mux.island_half + self.well_gap
+        """Rail of the bitline precharge row, whose gates face the array."""
+        return self.mux_y + self.mux.center(0) + self.mux.island_half + self.well_gap + self.well_below
 
     @property
     def array_y(self):
-        return self.precharge_y + self.precharge.height + self.well_gap - self.pitch.diff_space // 2
+        return self.precharge_y + self.pitch.row
 
     @property
     def array_top(self):
@@ -115,51 +128,54 @@ class Floorplan:
         return self.width * self.height / 1e6
 
     def pair_mid(self, pair):
+        """Rail of a pair of rows: their shared source line."""
         return self.array_y + pair * self.pitch.pair + self.pitch.row
 
+    def row_rail(self, row):
+        """A row's rail and the side its gates face: +1 up for odd rows, -1 down for even ones."""
+        return self.pair_mid(row // 2), 1 if row % 2 else -1
+
+    def wordline_y(self, row, group):
+        rail, side = self.row_rail(row)
+        return rail + side * self.cells.track(side > 0, group)
+
+    def precharge_line_y(self, group):
+        return self.precharge_y + self.line_precharge.track(True, group)
+
     @property
-    def wordline_offset(self):
-        """Wordline contacts sit one li space past the source line."""
-        return self.pitch.licon + self.li_space
-
-    def wordline_contact_y(self, row):
-        mid = self.pair_mid(row // 2)
-        return mid + self.wordline_offset if row % 2 else mid - self.wordline_offset
-
-    def wordline_poly(self, row):
-        p = self.pitch
-        gate_y1 = p.gate_space + p.licon // 2
-        mid = self.pair_mid(row // 2)
-        if row % 2:
-            return mid + gate_y1, mid + gate_y1 + p.length
-        return mid - gate_y1 - p.length, mid - gate_y1
+    def vddi_y(self):
+        """VDDI rail of the bitline precharge row, where a mirrored row's nearest line would lie."""
+        return self.precharge_y - self.cells.low["near"]
 
     def select_y(self, select):
         return self.mux_y + self.mux.center(select)
 
-    def precharge_rows(self):
-        return (self.out_precharge_y, self.precharge_y)
 
-
-def floorplan(rows, columns, bits, kit, cell=(420, 150), lengths=(150, 150)):
+def floorplan(rows, columns, bits, kit, cell=(420, 150), precharge=(420, 150), mux_length=150):
     pitch = Pitch.from_kit(kit, *cell)
-    precharge_length, mux_length = lengths
+    cells = CellRow.from_kit(kit, *cell)
+    line_precharge = CellRow.from_kit(kit, *precharge, kit.rule("licon.pc_pdiff_space"))
+    if line_precharge.row != cells.row:
+        raise ValueError("the bitline precharge row must share the array's row pitch")
+    tap_half = kit.rule("licon.size") // 2 + kit.rule("licon.tap_enclosure_one")
     return Floorplan(
         rows=rows,
         columns=columns,
         bits=bits,
         pitch=pitch,
-        precharge=PrechargeRow.from_kit(kit, pitch, precharge_length),
+        precharge=PrechargeRow.from_kit(kit, pitch, precharge[1]),
         mux=MuxRow.from_kit(kit, pitch, mux_length),
-        li_space=kit.rule("li.space"),
+        cells=cells,
+        line_precharge=line_precharge,
+        well_below=tap_half + kit.rule("nwell.ntap_enclosure"),
     )
 
 
 def floorplan_for(config, kit):
     sizes = nm_sizes(config)
     cell = (sizes["w_cell"], sizes["l_cell"])
-    lengths = (sizes["l_precharge"], sizes["l_mux"])
-    return floorplan(config.rows, config.columns, config.bits, kit, cell, lengths)
+    precharge = (sizes["w_precharge"], sizes["l_precharge"])
+    return floorplan(config.rows, config.columns, config.bits, kit, cell, precharge, sizes["l_mux"])
 
 
 def area_formula_um2(rows, columns, kit):
@@ -169,10 +185,11 @@ def area_formula_um2(rows, columns, kit):
     groups = columns // GROUP_COLUMNS
     width = plan.edge + groups * (s.width + GROUP_COLUMNS * p.column) + s.last_width
     periphery = (
-        2 * plan.precharge.height
+        plan.precharge.height
         + 3 * plan.mux.pitch + 2 * plan.mux.island_half
-        + 3 * plan.well_gap
-        - p.diff_space // 2
+        + 2 * plan.well_gap
+        + plan.well_below
+        + p.row
     )
     height = periphery + (rows // 2) * p.pair + plan.bar_gap + 2 * p.track_half
     return width * height / 1e6
@@ -193,6 +210,7 @@ class Tiler:
 
         self._place_array(cells)
         self._place_periphery(cells)
+        self._draw_gate_lines()
         self._draw_straps()
         self._draw_rails()
         self._draw_edge()
@@ -208,24 +226,33 @@ class Tiler:
         self.top.box("met1", cx - half, y1, cx + half, y2)
 
     # Cells
+    def _place_turned(self, cell, column, rail, side):
+        plan = self.plan
+        x = plan.column_x(column) + (plan.pitch.column if column % 2 else 0)
+        self.top.place(cell, x, rail, mirror_y=side < 0, mirror_x=column % 2 == 1)
+
     def _place_array(self, cells):
         plan, config = self.plan, self.config
         for row in range(config.rows):
-            mid = plan.pair_mid(row // 2)
+            rail, side = plan.row_rail(row)
             for column in range(config.columns):
                 key = "contacted" if config.programmed(row, column) else "open"
-                self.top.place(cells[key], plan.column_x(column), mid, mirror_y=(row % 2 == 0))
+                self._place_turned(cells[key], column, rail, side)
 
     def _place_periphery(self, cells):
         plan, p = self.plan, self.plan.pitch
+        mux_top = plan.mux_y + plan.mux.height
+        grid = self.kit.rule("grid")
+        jog = (mux_top + plan.precharge_y) // 2 // grid * grid
+        half = p.track_half
         for column in range(plan.columns):
-            x = plan.column_x(column)
-            self.top.place(cells["precharge"], x, plan.precharge_y)
+            self._place_turned(cells["precharge"], column, plan.precharge_y, 1)
 
-            # Bridge the bitline across the well gaps
-            cx = x + p.center
-            self._track(cx, plan.mux_y + plan.mux.height, plan.precharge_y)
-            self._track(cx, plan.precharge_y + plan.precharge.height, plan.array_y)
+            # Jog the bitline from the mux's column centre to the drains
+            center, drain = plan.column_x(column) + p.center, plan.bitline_x(column)
+            self._track(center, mux_top, jog + half)
+            self.top.box("met1", min(center, drain) - half, jog - half, max(center, drain) + half, jog + half)
+            self._track(drain, jog - half, plan.precharge_y)
 
         for bit in range(plan.bits):
             x = plan.column_x(4 * bit)
@@ -234,6 +261,67 @@ class Tiler:
             for slot in range(self.leaves["outprecharge"].fingers):
                 cx = x + slot * p.column + p.center
                 self._track(cx, plan.precharge.height, plan.mux_y + plan.mux.collector)
+
+    # Gate lines
+    def _turned_box(self, layer, x0, rail, side, x1, y1, x2, y2):
+        """A box given in the pair's frame, where y runs from the rail towards the row's gates."""
+        ya, yb = sorted((rail + side * y1, rail + side * y2))
+        self.top.box(layer, x0 + x1, ya, x0 + x2, yb)
+
+    def _via_stack(self, x0, rail, side, cx, y):
+        row = self.plan.cells
+        self._turned_box("via", x0, rail, side, cx - self.plan.pitch.via_half, y - self.plan.pitch.via_half,
+                         cx + self.plan.pitch.via_half, y + self.plan.pitch.via_half)
+        self._turned_box("met2", x0, rail, side, cx - row.pad_half_x, y - row.pad_half, cx + row.pad_half_x, y + row.pad_half)
+
+    def _gate_line(self, row, column, rail, side, track):
+        """Contact a gate stub to its line: left cells down through a strip, right cells up."""
+        x0 = self.plan.pair_x(column)
+        cx, half = row.column, row.licon // 2
+        licon_x1, licon_y1 = row.gate_licon_x1, row.gate_licon_y1
+
+        def box(layer, x1, y1, x2, y2):
+            self._turned_box(layer, x0, rail, side, x1, y1, x2, y2)
+
+        if column % 2 == 0:
+            # Run li from the stub's contact to the pair's centre, above the drain and source li
+            top = licon_y1 + row.licon + row.li_enclosure
+            box("li", licon_x1, row.exit_y1, licon_x1 + row.licon, top)
+            box("li", licon_x1, row.exit_y1, cx + half, row.exit_y1 + row.licon)
+            box("mcon", cx - half, row.exit_y1, cx + half, row.exit_y1 + row.licon)
+
+            # Drop a met1 strip over the shared source to the low track
+            box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, row.strip_top)
+        else:
+            # Raise li from the mirrored stub's contact to the high track
+            x2 = 2 * cx - licon_x1
+            box("li", x2 - row.licon, licon_y1 - row.li_enclosure, x2, track + half)
+            box("li", cx - half, track - half, x2, track + half)
+            box("mcon", cx - half, track - half, cx + half, track + half)
+            box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, track + row.pad_half)
+        self._via_stack(x0, rail, side, cx, track)
+
+    def _draw_gate_lines(self):
+        plan = self.plan
+        met2_half = self.kit.rule("met2.width") // 2
+
+        def rail(y):
+            self.top.box("met2", 0, y - met2_half, plan.width, y + met2_half)
+
+        # Wordlines
+        for row in range(plan.rows):
+            rail_y, side = plan.row_rail(row)
+            for column in range(plan.columns):
+                self._gate_line(plan.cells, column, rail_y, side, plan.cells.track(side > 0, column % 4))
+            for group in range(4):
+                rail(plan.wordline_y(row, group))
+
+        # Bitline precharge gates
+        for column in range(plan.columns):
+            track = plan.line_precharge.track(True, column % 4)
+            self._gate_line(plan.line_precharge, column, plan.precharge_y, 1, track)
+        for group in range(4):
+            rail(plan.precharge_line_y(group))
 
     # Straps
     def _draw_straps(self):
@@ -259,9 +347,10 @@ class Tiler:
         top = self.top
         tap_cx = x + s.tap_center
         margin = p.implant
+        tap_half = plan.well_below - self.kit.rule("nwell.ntap_enclosure")
 
         # Array substrate taps on every source line
-        y1, y2 = plan.array_y + p.diff_space // 2, plan.array_top - p.diff_space // 2
+        y1, y2 = plan.pair_mid(0) - tap_half, plan.pair_mid(plan.rows // 2 - 1) + tap_half
         top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
         top.box("psdm", x, y1 - margin, x + s.implant, y2 + margin)
         for pair in range(plan.rows // 2):
@@ -279,13 +368,17 @@ class Tiler:
             top.box("li", tap_cx - p.licon // 2, y - p.licon // 2 - extra, tap_cx + p.licon // 2, y + p.licon // 2 + extra)
 
         # Well taps of both precharge rows on VDDI
-        row = plan.precharge
-        for base in plan.precharge_rows():
-            y1 = base + row.source_y1 - self.kit.rule("licon.tap_enclosure_one")
-            y2 = base + row.diff_y2
-            top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
-            top.box("nsdm", x, y1 - margin, x + s.implant, y2 + margin)
-            self._contact(("licon",), tap_cx, base + row.source_center)
+        row, base = plan.precharge, plan.out_precharge_y
+        y1 = base + row.source_y1 - self.kit.rule("licon.tap_enclosure_one")
+        y2 = base + row.diff_y2
+        top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
+        top.box("nsdm", x, y1 - margin, x + s.implant, y2 + margin)
+        self._contact(("licon",), tap_cx, base + row.source_center)
+
+        y = plan.precharge_y
+        top.box("tap", x + s.tap_x1, y - tap_half, x + s.tap_x2, y + tap_half)
+        top.box("nsdm", x, y - tap_half - margin, x + s.implant, y + tap_half + margin)
+        self._contact(("licon",), tap_cx, y)
 
         # Run the VSS track from the mux to the bar
         self._track(tap_cx, plan.mux_y, plan.height)
@@ -319,11 +412,6 @@ class Tiler:
     def _draw_gate_contacts(self, x):
         plan, p, s = self.plan, self.plan.pitch, self.plan.strap
 
-        # Wordlines
-        for row in range(plan.rows):
-            poly_y1, poly_y2 = plan.wordline_poly(row)
-            self._gate_contact(x, plan.wordline_contact_y(row), poly_y1, poly_y2)
-
         # Column selects, closer than the npc space, so under one npc box
         half = p.licon // 2
         margin = self.kit.rule("licon.npc_enclosure")
@@ -334,54 +422,69 @@ class Tiler:
         self.top.box("npc", x + s.npc_x1, plan.select_y(3) - half - margin,
                      x + s.npc_x2, plan.select_y(0) + half + margin)
 
-        # Precharge gates and VDDI landings
-        row = plan.precharge
-        for base in plan.precharge_rows():
-            gate_y1 = base + row.gate_y1
-            self._gate_contact(x, base + row.contact_y, gate_y1, gate_y1 + row.length)
-            self._landing(x, base + row.source_center)
+        # Output precharge gate and VDDI landings
+        row, base = plan.precharge, plan.out_precharge_y
+        gate_y1 = base + row.gate_y1
+        self._gate_contact(x, base + row.contact_y, gate_y1, gate_y1 + row.length)
+        self._landing(x, base + row.source_center)
+
+        # Bring the bitline precharge row's VDDI from its source line down to its met2 rail
+        cx = x + s.contact_center
+        self.top.box("li", cx - half, plan.vddi_y - half, cx + half, plan.precharge_y)
+        self._landing(x, plan.vddi_y)
+        self.top.box("met2", cx - plan.cells.pad_half_x, plan.vddi_y - p.pad_half,
+                     cx + plan.cells.pad_half_x, plan.vddi_y + p.pad_half)
 
     # Rails
     def _draw_rails(self):
         plan, p = self.plan, self.plan.pitch
         top = self.top
         half = p.licon // 2
+        met2_half = self.kit.rule("met2.width") // 2
 
         def rail(y):
             top.box("met2", 0, y - p.pad_half, plan.width, y + p.pad_half)
 
-        for row in range(plan.rows):
-            rail(plan.wordline_contact_y(row))
         for select in range(4):
             rail(plan.select_y(select))
 
-        # VDDI and source lines run the whole width in li
+        # Output precharge rails; VDDI and source lines run the whole width in li
+        base, row = plan.out_precharge_y, plan.precharge
+        rail(base + row.contact_y)
+        rail(base + row.source_center)
+        top.box("met2", 0, plan.vddi_y - met2_half, plan.width, plan.vddi_y + met2_half)
         x1 = plan.group_x(0) + plan.strap.tap_x1 - 20
         x2 = plan.last_strap_x + plan.strap.tap_x2 + 20
-        for base in plan.precharge_rows():
-            rail(base + plan.precharge.contact_y)
-            rail(base + plan.precharge.source_center)
-            y = base + plan.precharge.source_center
+        for y in [base + row.source_center, plan.precharge_y] + [plan.pair_mid(pair) for pair in range(plan.rows // 2)]:
             top.box("li", x1, y - half, x2, y + half)
-        for pair in range(plan.rows // 2):
-            mid = plan.pair_mid(pair)
-            top.box("li", x1, mid - half, x2, mid + half)
 
         # Wells of the precharge rows
-        for base in plan.precharge_rows():
-            top.box("nwell", plan.group_x(0) - 40, base, plan.width, base + plan.precharge.height)
+        rule = self.kit.rule
+        top.box("nwell", plan.group_x(0) - 40, base, plan.width, base + row.height)
+        top.box("nwell", plan.group_x(0) - 40, plan.precharge_y - plan.well_below, plan.width,
+                plan.precharge_y + plan.line_precharge.diff_y2 + rule("nwell.pdiff_enclosure"))
 
     # Left edge: joins and port labels
     def _draw_edge(self):
         plan, p = self.plan, self.plan.pitch
         top = self.top
-        low, high = plan.precharge_rows()
+        low = plan.out_precharge_y
         row = plan.precharge
 
-        for cx, offset in ((VDDI_X, row.source_center), (PCHB_X, row.contact_y)):
-            top.box("met1", cx - 165, low + offset - p.pad_half, cx + 165, high + offset + p.pad_half)
-            for base in (low, high):
-                top.box("via", cx - p.via_half, base + offset - p.via_half, cx + p.via_half, base + offset + p.via_half)
+        def via(cx, y):
+            top.box("via", cx - p.via_half, y - p.via_half, cx + p.via_half, y + p.via_half)
+
+        # Join VDDI of the output precharge row to the bitline precharge row's rail
+        y1, y2 = low + row.source_center, plan.vddi_y
+        top.box("met1", VDDI_X - 165, y1 - p.pad_half, VDDI_X + 165, y2 + p.pad_half)
+        top.box("met2", VDDI_X - plan.cells.pad_half_x, y2 - p.pad_half, VDDI_X + plan.cells.pad_half_x, y2 + p.pad_half)
+        via(VDDI_X, y1)
+        via(VDDI_X, y2)
+
+        # Land PCHB of the output precharge row
+        y = low + row.contact_y
+        top.box("met1", PCHB_X - 165, y - p.pad_half, PCHB_X + 165, y + p.pad_half)
+        via(PCHB_X, y)
 
         for metal, text, x, y in self.port_labels():
             top.label(metal, text, x, y)
@@ -392,8 +495,10 @@ class Tiler:
         low = plan.out_precharge_y
         row = plan.precharge
         labels = [("met1", "VDDI", VDDI_X, low + row.source_center), ("met1", "PCHB", PCHB_X, low + row.contact_y)]
-        labels += [("met2", f"WL{wordline}", 100, plan.wordline_contact_y(wordline)) for wordline in range(plan.rows)]
+        labels += [("met2", f"WL{r}_{group}", 100, plan.wordline_y(r, group))
+                   for r in range(plan.rows) for group in range(4)]
         labels += [("met2", f"CS{select}", 100, plan.select_y(select)) for select in range(4)]
+        labels += [("met2", f"PCHB_{group}", 100, plan.precharge_line_y(group)) for group in range(4)]
         labels += [("met1", f"MO{bit}", plan.column_x(4 * bit) + p.center, 100) for bit in range(plan.bits)]
         labels.append(("met1", "VSS", plan.group_x(0) + plan.strap.tap_center, plan.bar_y + p.track_half))
         return labels

@@ -12,8 +12,11 @@ from ocaromsizer.rom.cells.replica import replica_bitline  # noqa: E402
 from ocaromsizer.rom.cells.rowdec import RowDecoder, select_lines  # noqa: E402
 from ocaromsizer.rom.extracted import SCALE, net_capacitance  # noqa: E402
 from ocaromsizer.rom.flat import subcircuits  # noqa: E402
-from ocaromsizer.rom.netlister import REPLICA_LOAD, address_bits  # noqa: E402
+from ocaromsizer.rom.netlister import address_bits  # noqa: E402
 from ocaromsizer.rom.tiler import ColumnTiler  # noqa: E402
+
+# Contacted cells on the replica bitline for each array row, in the design that the study ran
+REPLICA_LOAD = 12
 
 ANONYMOUS = re.compile(r"net_(\d+)_(\d+)_(\d+)_(\d+)")
 SLICE_NET = re.compile(r"xsense(\d+)_\w+|Q\d+")

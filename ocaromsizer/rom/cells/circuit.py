@@ -63,6 +63,31 @@ class Circuit:
         for a in inputs:
             self.nfet(y, a, vss, wn, ln)
 
+    def aoi21(self, pair, single, y, supply, wn=(0.42, 0.42, 0.42), wp=(0.42, 0.42, 0.42), lp=0.15):
+        """y = not (pair[0] and pair[1] or single); single's pfet sits next to the output."""
+        a, b = pair
+        self.nfet(y, a, f"{y}_n0", wn[0])
+        self.nfet(f"{y}_n0", b, "VSS", wn[1])
+        self.nfet(y, single, "VSS", wn[2])
+        self.pfet(f"{y}_p0", a, supply, wp[0], lp, body=supply)
+        self.pfet(f"{y}_p0", b, supply, wp[1], lp, body=supply)
+        self.pfet(y, single, f"{y}_p0", wp[2], lp, body=supply)
+
+    def oai21(self, single, pair, y, supply, wn=0.42, wp=0.42, lp=0.15, single_on_top=False):
+        """y = not (single and (pair[0] or pair[1])); pair[1]'s pfet sits next to the output."""
+        a, b = pair
+        if single_on_top:
+            self.nfet(y, single, f"{y}_n0", wn)
+            self.nfet(f"{y}_n0", a, "VSS", wn)
+            self.nfet(f"{y}_n0", b, "VSS", wn)
+        else:
+            self.nfet(y, a, f"{y}_n0", wn)
+            self.nfet(y, b, f"{y}_n0", wn)
+            self.nfet(f"{y}_n0", single, "VSS", wn)
+        self.pfet(y, single, supply, wp, lp, body=supply)
+        self.pfet(f"{y}_p0", a, supply, wp, lp, body=supply)
+        self.pfet(y, b, f"{y}_p0", wp, lp, body=supply)
+
     def transmission(self, a, b, on, off, supply, wn=0.42, wp=0.42, lp=0.15):
         self.nfet(a, on, b, wn)
         self.pfet(a, off, b, wp, lp, body=supply)

@@ -51,34 +51,29 @@ class Control:
         c.inverter("RST", "RSTB", "VDD", lp=lp)
 
     def always_on(self, c):
-        lp = AON_LP
         self.wake_logic(c)
+        lp = AON_LP
 
         # Clear the request at power-up, on PD rising, and on a capture out of reset
-        c.inverter("DONE", "DONEV", "VDD", wp=AON_WP, lp=lp)
-        c.nor(["DONEV", "RST"], "DONEG", "VDD", wp=AON_NOR_WP, lp=lp)
-        c.nor(["POR", "PDP", "DONEG"], "CLRB", "VDD", wp=AON_NOR_WP, lp=lp)
-        c.inverter("CLRB", "CLR", "VDD", wp=AON_WP, lp=lp)
+        c.nor(["POR", "PDP"], "QUIET", "VDD", lp=lp)
+        c.oai21("QUIET", ("RST", "DONEB"), "CLR", "VDD", wp=AON_WP, lp=lp)
 
-        # Request flip-flop: D high, clocked by EN, cleared by CLR
+        # Arm the request while EN is low; only a clear disarms it while EN is high
         c.inverter("EN", "ENB", "VDD", wp=AON_WP, lp=lp)
-        c.inverter("ENB", "ENI", "VDD", wp=AON_WP, lp=lp)
-        c.pfet("M", "ENI", "VDD", 0.42, lp, body="VDD")
-        c.nand(["M", "CLRB"], "MB", "VDD", wn=0.42, wp=AON_WP, lp=lp)
-        c.inverter("MB", "MF", "VDD", wp=AON_WP, lp=lp)
-        c.transmission("MF", "M", "ENI", "ENB", "VDD", lp=lp)
-        c.transmission("MB", "S", "ENI", "ENB", "VDD", lp=lp)
-        c.nor(["S", "CLR"], "REQ", "VDD", wp=AON_NOR_WP, lp=lp)
-        c.inverter("REQ", "REQB", "VDD", wp=AON_WP, lp=lp)
-        c.transmission("REQB", "S", "ENB", "ENI", "VDD", lp=lp)
+        c.nor(["MB", "CLR"], "M", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.nor(["ENB", "M"], "MB", "VDD", wp=AON_NOR_WP, lp=lp)
+
+        # Set the request while EN is high and armed, clear it with CLR
+        c.nor(["MB", "ENB"], "S", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.nor(["REQ", "S"], "REQB", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.nor(["REQB", "CLR"], "REQ", "VDD", wp=AON_NOR_WP, lp=lp)
 
         # Q clamp latch: set in reset, cleared by the first SAE after it
-        c.inverter("SAE", "SAEV", "VDD", wp=AON_WP, lp=lp)
-        c.nor(["SAEV", "RST"], "SAEG", "VDD", wp=AON_NOR_WP, lp=lp)
-        c.nor(["SAEG", "CQB"], "CQ", "VDD", lp=lp)
-        c.nor(["RST", "CQ"], "CQB", "VDD", lp=lp)
-        c.inverter("CQ", "CLAMPB", "VDD", lp=lp)
-        c.inverter("CLAMPB", "CLAMP", "VDD", wn=0.84, wp=1.68, lp=lp)
+        # SAE reaches only an nfet under CQ, so once the clamp is cleared no net of the latch moves with SAE.
+        c.nand(["CQ", "RSTB", "SAE"], "SAEGB", "VDD", wn=0.42, wp=AON_WP, lp=lp)
+        c.nand(["RSTB", "CQB"], "CQ", "VDD", wn=0.42, wp=AON_WP, lp=lp)
+        c.nand(["SAEGB", "CQ"], "CQB", "VDD", wn=0.42, wp=AON_WP, lp=lp)
+        c.inverter("CQB", "CLAMP", "VDD", wn=0.84, wp=1.68, lp=lp)
 
     @staticmethod
     def enables(c):
@@ -96,28 +91,21 @@ class Control:
 
     def sequencer(self, c):
         # Start latch: set by a request once the replica bitline is restored
+        # HOLD follows REQB, not REQ, so the clear cannot end before the request flip-flop has settled clear.
         c.inverter("DET", "DETB", "VDDI", wp=SEQ_WP)
-        c.nand(["REQ", "RSTB", "DETB"], "SETB", "VDDI", wp=SEQ_WP)
-        c.nand(["REQ", "RSTB"], "HOLDB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.inverter("HOLDB", "HOLD", "VDDI", wp=SEQ_WP)
-        c.nand(["SETB", "STARTB"], "START", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.nand(["HOLD", "START"], "STARTB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nor(["RST", "REQB"], "HOLD", "VDDI", wp=SEQ_WP)
+        c.oai21("HOLD", ("START", "DETB"), "STARTB", "VDDI", wp=SEQ_WP, single_on_top=True)
+        c.inverter("STARTB", "START", "VDDI", wp=0.84)
 
-        # Done latch: set shortly after SAE, cleared with START
-        c.inverter("SAE", "SAED1", "VDDI", wp=SEQ_WP)
-        c.inverter("SAED1", "SAED", "VDDI", wp=SEQ_WP)
-        c.nand(["SAED", "START"], "DSETB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        # Done latch: set once SAE is high and WLEN is falling, cleared with START
+        c.nand(["WLENB", "SAE"], "DSETB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
         c.nand(["START", "DONE"], "DONEB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
 
         self.enables(c)
 
-        # Precharge off from START until well after SAE has fallen
-        delayed = "DONEB"
-        for stage in range(4):
-            c.inverter(delayed, f"DONED{stage}", "VDDI", wp=SEQ_WP)
-            delayed = f"DONED{stage}"
-        c.nand(["START", delayed], "PCHBB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        # Precharge off from START until SAE has fallen after DONE
+        c.aoi21(("START", "DONEB"), "SAE", "PCHBB", "VDDI", wn=(0.84, 0.84, SEQ_WN), wp=(SEQ_WP, 0.84, 0.84))
         c.inverter("PCHBB", "PCHB", "VDDI", wn=1.26, wp=2.52)
 
     def circuit(self):

@@ -1,4 +1,4 @@
-"""Replica column: dummy decoder stage, dummy wordline, replica bitline and detector"""
+"""Replica column: replica bitline on the local wordlines, and its detector"""
 
 from .circuit import Circuit
 
@@ -17,33 +17,27 @@ def replica_bitline(c, gates):
 
 
 class Replica:
-    name = "rom_replica"
-    ports = ["WLEN", "PCHB", "RBL", "DET", "VDDI", "VSS"]
+    """Pull-down cells on every local wordline and load cells on VSS, all on the replica bitline."""
 
-    def __init__(self, kit, sizes, columns, decoder_inputs, length):
+    name = "rom_replica"
+
+    def __init__(self, kit, sizes, lines):
         self.kit = kit
-        self.columns = columns
-        self.decoder_inputs = decoder_inputs
-        self.length = length
+        self.lines = list(lines)
         self.cells = sizes["replica_cells"]
-        self.w_wordline = sizes["w_wordline"]
-        if not 1 <= self.cells <= length:
-            raise ValueError(f"{self.cells} replica cells do not fit a column of {length}")
+        self.loads = sizes["replica_loads"]
+        self.ports = [*self.lines, "PCHB", "RBL", "DET", "VDDI", "VSS"]
+
+    @property
+    def drains(self):
+        return self.cells * len(self.lines) + self.loads
 
     def circuit(self):
         c = Circuit(self.kit, self.name, self.ports)
 
-        # Dummy decoder stage, its unused inputs tied high
-        inputs = ["VDDI"] * (self.decoder_inputs - 1) + ["WLEN"]
-        c.nand(inputs, "RWLB", "VDDI", wn=0.84, wp=0.84)
-        c.inverter("RWLB", "RWL", "VDDI", wn=self.w_wordline, wp=self.w_wordline)
-
-        # Dummy wordline loaded by a full row of open cells
-        for _ in range(self.columns - self.cells):
-            c.nfet(f"RD{c.count}", "RWL", "VSS", 0.42)
-
-        # Replica bitline: every cell's drain contacted, k of them on the replica wordline
-        replica_bitline(c, ["RWL"] * self.cells + ["VSS"] * (self.length - self.cells))
+        # Replica bitline: every drain contacted, the pull-down cells on the local wordlines
+        gates = [line for line in self.lines for _ in range(self.cells)]
+        replica_bitline(c, gates + ["VSS"] * self.loads)
         return c
 
     def spice(self):

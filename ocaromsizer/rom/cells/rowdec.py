@@ -29,7 +29,19 @@ def select_lines(groups):
     return combos
 
 
+def local_lines(rows, groups=4):
+    """Local wordlines, one for each row and column group, row by row."""
+    return [f"WL{row}_{group}" for row in range(rows) for group in range(groups)]
+
+
 class RowDecoder:
+    """Predecode, a short row line each row, and a local wordline for each row and column group.
+
+    The local driver gates the row line with the column group's predecode, which is steady through the
+    read, so only the selected group's local wordline rises. The groups not read keep their bitline
+    precharge on.
+    """
+
     name = "rom_rowdec"
 
     def __init__(self, kit, sizes, rows, address_bits):
@@ -37,8 +49,9 @@ class RowDecoder:
         self.rows = rows
         self.address_bits = address_bits
         self.w_wordline = sizes["w_wordline"]
-        self.ports = ([f"A{bit}" for bit in range(address_bits)] + ["WLEN"]
-                      + [f"WL{row}" for row in range(rows)] + [f"CS{select}" for select in range(4)]
+        self.locals = local_lines(rows)
+        self.ports = ([f"A{bit}" for bit in range(address_bits)] + ["WLEN", "PCHB"] + self.locals
+                      + [f"CS{select}" for select in range(4)] + [f"PCHB_{group}" for group in range(4)]
                       + ["VDDI", "VSS"])
 
     def predecoded(self, c):
@@ -58,14 +71,22 @@ class RowDecoder:
         c = Circuit(self.kit, self.name, self.ports)
         columns, groups = self.predecoded(c)
 
-        # Drive the wordlines
-        for row, lines in enumerate(select_lines(groups)):
-            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.42)
-            c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=self.w_wordline,
-                       wp=self.w_wordline)
-
         # Drive the column selects
         self.column_selects(c, columns)
+
+        # Gate each row line with the column group's predecode into the local wordlines
+        for row, lines in enumerate(select_lines(groups)):
+            c.nand(lines + ["WLEN"], f"WL{row}B", "VDDI", wn=0.84, wp=0.42)
+            c.inverter(f"WL{row}B", f"WL{row}", "VDDI", wn=0.42, wp=0.84)
+            for group, column in enumerate(columns):
+                line = f"WL{row}_{group}"
+                c.nand([f"WL{row}", column], f"{line}B", "VDDI", wn=0.84, wp=0.42)
+                c.inverter(f"{line}B", line, "VDDI", wn=self.w_wordline, wp=self.w_wordline)
+
+        # Release only the selected group's bitline precharge
+        for group, line in enumerate(columns):
+            c.nand([line, "PCHB"], f"PCHB_{group}B", "VDDI", wn=0.84, wp=0.42)
+            c.inverter(f"PCHB_{group}B", f"PCHB_{group}", "VDDI", wn=0.84, wp=1.68)
         return c
 
     def spice(self):
