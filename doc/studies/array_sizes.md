@@ -1,6 +1,6 @@
 # Array block at every supported size
 
-Written by `python doc/studies/array_sizes.py` at commit 2aa915e, with signoff 1.6c.
+Written by `python doc/studies/array_sizes.py` at commit 297751b, with signoff 1.6c.
 The script builds the array block for each supported size, lists them as cells of a sign-off
 configuration of their own in build/sizes, and runs `signoff run signoff/sizes.toml --only drc,lvs`.
 The output precharge is drawn with one to four fingers, varied with the size, and the 16x16 block
