@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -50,6 +51,22 @@ def replica_wiring(view, extracted, columns):
     view.notes.append(f"each local wordline runs {span:.2f} um further over the replica's columns at {per_um:.3f} fF/um")
 
 
+def program_row(view, row, columns):
+    """Join every open drain on the row's local wordlines to its bitline."""
+    ports, body = view.bodies[view.column]
+    changed = 0
+    for words in body:
+        if change.is_device(words) and re.fullmatch(rf"WL{row}_\d+", words[2]):
+            for index in (1, 3):
+                if change.ANONYMOUS.fullmatch(words[index]):
+                    words[index] = f"xarray_bl{columns.of(words)}"
+                    changed += 1
+    expected = sum(not view.config.programmed(row, column) for column in range(view.config.columns))
+    if changed != expected:
+        raise change.CandidateError(f"programmed {changed} open cells of row {row}, expected {expected}")
+    view.notes.append(f"row {row} has every cell programmed ({changed} drains joined to their bitlines)")
+
+
 def access(path, folder, corner):
     return run(compose((ROOT / "benches/read.sp").read_text(), CORNERS[corner], [path]), folder, ["access_ns"])
 
@@ -59,7 +76,7 @@ def build_view(config, kit, columns, folder, full_row=False, quarter=False):
     mixed = write_mixed_view(MACRO, EXTRACTED, config, folder / "mixed.spice")
     view = change.View(mixed.read_text(), config, kit)
     if full_row:
-        change.program_row(view, 0, columns)
+        program_row(view, 0, columns)
     if quarter:
         _, cut = quarter_replica(kit, config.sizes, periphery_cells(config, kit)["replica"].lines)
         view.replace(cut)
