@@ -5,13 +5,13 @@ rom16x16_column energy bench: energy drawn from VDDI over one read cycle, and by
 * pchb_pj counts the PCHB source and the four group precharge sources (PCHB_0 to PCHB_3) together.
 
 * Read sequence of the macro
-* Edges of rom16x16's schematic at commit 297751b (its netlist's sha256 begins 6d58bd0963fa), from `python
-* benches/column_edges.py`, which wrote benches/column_edges.json. A time is the 50% crossing of VDD after EN
-* rises, in ns, in the read of word 0 at 30 ns of benches/read.sp; the falls of word 15 are from its read at
-* 40 ns, RST's fall from power-up and CLAMP's from the first read at 20 ns. wl is WL0_0 in word 0 and WL3_3 in
-* word 15, cs is CS0 and CS3, and pchb_group is PCHB_0 and PCHB_3. A ramp is the time from 30% to 70% of the
-* line's own peak (the highest level within 2 ns of the crossing) over 0.4, in ps, which leaves out the tails
-* that VDDI's droop adds.
+* Edges of rom16x16's schematic at commit 297751b (its netlist's sha256 begins 6d58bd0963fa), from
+* `python benches/column_edges.py`, which wrote benches/column_edges.json. A time is the 50% crossing of VDD
+* after EN rises, in ns, in the read of word 0 at 30 ns of benches/read.sp; the falls of word 15 are from its
+* read at 40 ns, RST's fall from power-up and CLAMP's from the first read at 20 ns. wl is WL0_0 in word 0 and
+* WL3_3 in word 15, cs is CS0 and CS3, and pchb_group is PCHB_0 and PCHB_3. A ramp is the time from 30% to 70%
+* of the line's own peak (the highest level within 2 ns of the crossing) over 0.4, in ps, which leaves out the
+* tails that VDDI's droop adds.
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss_hot, 1.98 V ff_cold, others tt.
 .param slow = {vdd < 1.71} fast = {vdd > 1.89}
 

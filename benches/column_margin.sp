@@ -7,13 +7,13 @@ rom16x16_column margin bench: distance of each sense input at the SAE edge from 
 * the state before the second, with the input held at the level through the precharge.
 * The block has no EN, so sources drive its lines. A read starts at tfirst plus a whole number of
 * cycles, and each edge follows the start as it follows EN in rom16x16's schematic.
-* Edges of rom16x16's schematic at commit 297751b (its netlist's sha256 begins 6d58bd0963fa), from `python
-* benches/column_edges.py`, which wrote benches/column_edges.json. A time is the 50% crossing of VDD after EN
-* rises, in ns, in the read of word 0 at 30 ns of benches/read.sp; the falls of word 15 are from its read at
-* 40 ns, RST's fall from power-up and CLAMP's from the first read at 20 ns. wl is WL0_0 in word 0 and WL3_3 in
-* word 15, cs is CS0 and CS3, and pchb_group is PCHB_0 and PCHB_3. A ramp is the time from 30% to 70% of the
-* line's own peak (the highest level within 2 ns of the crossing) over 0.4, in ps, which leaves out the tails
-* that VDDI's droop adds.
+* Edges of rom16x16's schematic at commit 297751b (its netlist's sha256 begins 6d58bd0963fa), from
+* `python benches/column_edges.py`, which wrote benches/column_edges.json. A time is the 50% crossing of VDD
+* after EN rises, in ns, in the read of word 0 at 30 ns of benches/read.sp; the falls of word 15 are from its
+* read at 40 ns, RST's fall from power-up and CLAMP's from the first read at 20 ns. wl is WL0_0 in word 0 and
+* WL3_3 in word 15, cs is CS0 and CS3, and pchb_group is PCHB_0 and PCHB_3. A ramp is the time from 30% to 70%
+* of the line's own peak (the highest level within 2 ns of the crossing) over 0.4, in ps, which leaves out the
+* tails that VDDI's droop adds.
 * RST ends its fall at 8.03, 13.14 and 5.11 ns at tt, ss_hot and ff_cold, and a read's first edge comes 0.53,
 * 0.78 and 0.39 ns after its start. Its last edge (pchb_group_fall0) ends 2.23, 3.30 and 1.59 ns after the
 * start, 1.30, 2.48 and 1.30 ns before the next read's first edge.

@@ -2,6 +2,7 @@
 """Write the column block's margin bench"""
 
 import json
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -51,7 +52,9 @@ def read_extent(edges, corner):
 
 
 def wrap(text):
-    return ["* " + line for line in textwrap.wrap(text, 108)]
+    # Keep a quoted command on one line, so that it can be found in the deck
+    protected = re.sub(r"`[^`]*`", lambda match: match.group(0).replace(" ", "\0"), text)
+    return ["* " + line.replace("\0", " ") for line in textwrap.wrap(protected, 108)]
 
 
 def listed(values):

@@ -23,30 +23,32 @@ The benches also probe these inner nets, which the tiler will label in the top c
 
 ## Read cycle
 
-In idle, PCHB is low, so the bitlines, the mux outputs and the replica bitline are precharged to VDDI, and every wordline and column select is low.
+Each row of the array has four local wordlines, one for each column group (a cell in column c is on group c mod 4), and the bitline precharge of each group has its own line, PCHB_0 to PCHB_3. A word's sixteen cells are the cells of one row on one local wordline, so a read turns on only those cells and releases only their bitlines' precharge. In idle, PCHB and every group's precharge line are low, so the bitlines, the mux outputs and the replica bitline are precharged to VDDI, and every local wordline and column select is low.
 
-1. A rising EN sets the request flip-flop on VDD.
-2. Once reset is released and the replica bitline is restored, the request sets the start latch. PCHB rises, and WLEN raises the addressed wordline, the column select and the replica wordline together. The replica wordline runs through a copy of the last decoder stage and a full row of gate load.
-3. The selected cells pull their bitlines and mux outputs down, and three replica cells pull down the replica bitline, which carries 48 cell drains.
-4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice decides at SAE's rising edge: SAE turns on the tail of a regenerative pair, whose D side pulls down through the sense inverter's output SN and whose DB side pulls down through one long nfet. The side that falls first turns the other side's pull-down off and its pfet on, so from then on SN can no longer change the result, and D or DB sets or clears the output latch. WLEN falls with the SAE predriver, and the wordline follows a few gate delays later.
-5. The done latch sets a few gate delays after SAE and ends the SAE pulse. Precharge starts again two gate delays after SAE falls, and the done signal clears the request.
-6. Clearing the request resets the start latch and the done latch. The next request waits until the replica bitline is restored.
+1. A rising EN sets the request latch on VDD.
+2. Once reset is released and the replica bitline is restored, the request sets the start latch. PCHB rises with it, and the decoder takes the addressed group's precharge line high while the other three groups stay in precharge. WLEN raises the addressed row line, and the local driver of the addressed group raises that row's local wordline, together with the column select.
+3. The word's programmed cells pull their bitlines and mux outputs down. The two replica cells on the same local wordline pull down the replica bitline, which carries 48 drains: two pull-down cells on each of the sixteen local wordlines and 16 load cells with their gates on VSS.
+4. The detector, a high-threshold inverter on the replica bitline, fires SAE. Each slice decides at SAE's rising edge: SAE turns on the tail of a regenerative pair, whose D side pulls down through the sense inverter's output SN and whose DB side pulls down through one long nfet. The side that falls first turns the other side's pull-down off and its pfet on, so from then on SN can no longer change the result, and D or DB sets or clears the output latch. WLEN falls with the SAE predriver, and the local wordline follows four gate delays later.
+5. The done latch sets once SAE is high and WLEN is falling, and ends the SAE pulse. Precharge starts again when SAE has fallen after the done latch has set, and the done signal clears the request.
+6. Clearing the request resets the start latch, and the done latch clears when the start latch does. The next request waits until the replica bitline is restored.
 
-A programmed bit pulls its mux output low, SN rises, D falls at SAE, and the latch and the Q driver drive Q high. Q changes only when the pair decides the other way from the latch's state. D and DB are precharged high with the bitlines, so no pfet holds either of them against SAE. In the read of a 1 after a 0, the nodes of a slice that swing fully are SN, T, X, D, L, QB and Q, seven, as many as in the first slice (SN, SNB, F, L, LB, QB and Q); the latch's stack node L_n0 also charges to a threshold below VDDI when the precharge raises D, and DB dips while the pair decides. A read that leaves the latch as it was switches only T and X, D and SN for a 1, or T and DB for a 0.
+A programmed bit pulls its mux output low, SN rises, D falls at SAE, and the latch and the Q driver drive Q high. Q changes only when the pair decides the other way from the latch's state. D and DB are precharged high with the bitlines, so no pfet holds either of them against SAE. In the read of a 1 after a 0, the nodes of a slice that swing fully are SN, T, X, D, L, QB and Q; the latch's stack node L_n0 also charges to a threshold below VDDI when the precharge raises D, and DB dips while the pair decides. A read that leaves the latch as it was switches only T and X, D and SN for a 1, or T and DB for a 0.
+
+Because a read turns on only its word's cells and releases only its word's bitlines, its energy does not depend on the other words of its row. A test of the netlist (tests/test_macro.py) checks that every cell's gate is on its own group's local wordline and every bitline precharge on its own group's line, and that the decoder raises exactly one local wordline, one column select and one group's precharge line for each address.
 
 ## Power-down and wake
 
 PD drives the gates of the header fingers (pfet_01v8 from VDD to VDDI) and of a 0.42 um nfet that empties VDDI while PD is high, so a wake always starts from a discharged domain and never runs on stored charge.
 
-The always-on part on VDD holds the request flip-flop, a power-on reset, a pulse on PD's rising edge, the VDDI-good latch, the reset of the VDDI side and the Q clamp latch. Its pfets are 0.25 um long, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C.
+The always-on part on VDD holds the request latch, a power-on reset, a pulse on PD's rising edge, the VDDI-good latch, the reset of the VDDI side and the Q clamp latch. Its pfets are 0.25 um long, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C.
 
 | Function | How it is built |
 |---|---|
-| Request | A master-slave flip-flop with its input tied high, clocked by EN. EN edges count while PD is high or VDDI is ramping. |
+| Request | A latch of NOR gates, armed while EN is low and set while EN is high and armed, so one rising EN requests one read. Only a clear disarms it while EN is high. EN edges count while PD is high or VDDI is ramping. |
 | Request clear | The power-on reset, a pulse of about four slow inverter delays on PD's rising edge, and the done signal of a capture made out of reset. |
 | VDDI good | A latch set when a high-threshold inverter sees VDDI rise, and cleared while PD is high or at power-on. Supply droop during a read cannot reset the control. |
 | Reset | Held while the VDDI-good latch is clear. It holds the start latch clear and clears the sixteen output latches. |
-| Q clamp | Set by reset and cleared by the first SAE after it. It drives an nfet on each Q. |
+| Q clamp | A latch of NAND gates set by reset and cleared by the first SAE after it. SAE reaches only an nfet in series with the latch's set state, so once the clamp is clear no net of the latch moves with SAE. It drives an nfet on each Q. |
 
 ## Sizes
 
@@ -54,15 +56,16 @@ The first sizes are written directly in designs/rom16x16.toml. The sizing engine
 
 | Size | Meaning | First value | Bounds |
 |---|---|---|---|
-| w_wordline | wordline driver width, pfet and nfet alike | 1.26 um | 0.84 to 4.2 um |
-| replica_cells | replica cells on the replica wordline | 3 | 1 to 8 |
+| w_wordline | local wordline driver width, pfet and nfet alike | 1.26 um | 0.84 to 4.2 um |
+| replica_cells | replica pull-down cells on each local wordline | 2 | 1 to 8 |
+| replica_loads | replica load cells, gates on VSS | 16 | 0 to 256 |
 | w_sense | sense inverter width, nfet and pfet alike | 0.42 um | 0.42 to 2.1 um |
 | w_q | Q driver pfet width (its nfet is half as wide, at least 0.42 um) | 0.84 um | 0.84 to 4.2 um |
 | w_header | header width, in fingers of at most 2 um | 30 um | 2 to 40 um |
 | l_header | header length | 0.16 um | 0.15 to 0.5 um |
 | w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.42 um | 0.42, 0.84, 1.26, 1.68 |
 
-The replica column holds 12 cells for each array row (48 for the 16x16 macro), and its detector is a 0.42 um nfet under a 1.68 um pfet. The sense slice's decision pair is drawn at 0.42 um throughout, with its DB-side nfet 1.5 um long. These are fixed in the generators. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
+The replica's detector is a 0.42 um nfet under a 1.68 um pfet. The row line of the decoder and the group precharge drivers have fixed sizes, as does the sense slice's decision pair, drawn at 0.42 um throughout with its DB-side nfet 1.5 um long. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
 
 ## Benches
 
