@@ -2,6 +2,7 @@
 """Figures of the built read path on the mixed view"""
 
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -20,17 +21,26 @@ from ocaromsizer.kit import load_kit  # noqa: E402
 from ocaromsizer.rom.config import load_config  # noqa: E402
 from ocaromsizer.rom.energy import PARTS  # noqa: E402
 from ocaromsizer.rom.mixed import write_mixed_view  # noqa: E402
-from ocaromsizer.rom.netlister import periphery_cells  # noqa: E402
+from ocaromsizer.rom.netlister import macro_netlist, periphery_cells  # noqa: E402
 from ocaromsizer.spice.runner import CORNERS, compose, run  # noqa: E402
 
 import candidates as change  # noqa: E402
 from read_topology import (BRACKET_LOW, CONFIG, CYCLES, EXTRACTED, MACRO, energy, figure, guarded, leak,  # noqa: E402
-                           margin, pattern, show, timing, wake)
+                           lean_sense, margin, pattern, show, timing, wake)
 from replica_rule import quarter_replica  # noqa: E402
 from replica_sweep import derived, provenance  # noqa: E402
 
 SEEDS = (1, 2, 3, 4)
 TARGET = 1.75
+
+# Attempts at the read energy on the built view: the periphery's sizes that the read charges at their
+# lower bounds, the slice without its sense inverter (design review R25), and the two together
+LOWER_SIZES = {"w_wordline": 0.84, "replica_cells": 1, "replica_loads": 0}
+ATTEMPTS = (
+    ("lower sizes", "w_wordline 0.84 um, one replica cell on each local wordline, no load cell", LOWER_SIZES, False),
+    ("lean slice", "the slice without its sense inverter, flattened into the extracted column block", {}, True),
+    ("both", "the lower sizes and the slice without its sense inverter", LOWER_SIZES, True),
+)
 
 
 def replica_wiring(view, extracted, columns):
@@ -71,10 +81,12 @@ def access(path, folder, corner):
     return run(compose((ROOT / "benches/read.sp").read_text(), CORNERS[corner], [path]), folder, ["access_ns"])
 
 
-def build_view(config, kit, columns, folder, full_row=False, quarter=False):
+def build_view(config, kit, columns, folder, full_row=False, quarter=False, lean=False, macro=MACRO):
     folder.mkdir(parents=True, exist_ok=True)
-    mixed = write_mixed_view(MACRO, EXTRACTED, config, folder / "mixed.spice")
+    mixed = write_mixed_view(macro, EXTRACTED, config, folder / "mixed.spice")
     view = change.View(mixed.read_text(), config, kit)
+    if lean:
+        change.flatten_slices(view, lean_sense(kit, config.sizes), EXTRACTED)
     if full_row:
         program_row(view, 0, columns)
     if quarter:
@@ -86,6 +98,15 @@ def build_view(config, kit, columns, folder, full_row=False, quarter=False):
     path.write_text(f"* {config.name}: mixed view with the replica's wiring estimated, written by "
                     f"doc/studies/read_path_mixed.py\n" + view.text())
     return path, view.notes
+
+
+def attempt_view(config, kit, columns, folder, sizes, lean):
+    """The built view with periphery sizes changed, written from the netlister, and the lean slice if asked."""
+    folder.mkdir(parents=True, exist_ok=True)
+    config = dataclasses.replace(config, sizes={**config.sizes, **sizes})
+    macro = folder / "macro.spice"
+    macro.write_text(macro_netlist(config, kit))
+    return build_view(config, kit, columns, folder, lean=lean, macro=macro)
 
 
 def report(record):
@@ -164,7 +185,79 @@ def report(record):
         lines.append(f"| {corner} | {parts['t_rbl']:.0f} | {parts['chain']:.0f} | {parts['data']:.0f} | "
                      f"{parts['chain_lead']:.0f} | {parts['lead']:.0f} | {holds} | "
                      + (f"{quarter['t_rbl']:.0f} | {quarter['lead']:.0f} |" if quarter else "failed | failed |"))
+    if "attempts" in record:
+        lines += attempts_report(record["attempts"], read)
     return "\n".join(lines) + "\n"
+
+
+def attempts_report(attempts, read):
+    """The attempts at the read energy, each against the built view's read_pj."""
+    results = attempts["results"]
+    lines = ["", "## Attempts at the read energy", "",
+             f"Written by `{attempts['command']}` at commit {attempts['source']}, {len(results)} runs on "
+             f"{attempts['workers']} workers, one core each, in {attempts['minutes']:.0f} minutes. Each attempt is the "
+             "view above with one change: the periphery's sizes are written into the macro's netlist by the "
+             "netlister, and the slice without its sense inverter (doc/studies/topology/lean_sense.py) is flattened "
+             "into the extracted column block, keeping the wiring of the nodes that it shares with the extracted "
+             "slice. read_pj is at tt; the margin and the lead come from the margin bench's first read without "
+             "mismatch.", "",
+             "| Attempt | Change | read_pj (pJ) | Saved (pJ) | Access at ss_hot (ns) | Margin tt / ss_hot / ff_cold "
+             "(mV) | Lead tt / ss_hot / ff_cold (ps) | Chain lead at least T_rbl/4 |",
+             "|---|---|---|---|---|---|---|---|"]
+    best = None
+    for key, text, _, _ in ATTEMPTS:
+        value = figure(results, f"{key}: energy", "read_pj")
+        saved = show(read - value) if value is not None and read is not None else "failed"
+        margin_cells, leads, holds = [], [], []
+        for corner in CORNERS:
+            timing_result = results.get(f"{key}: replica {corner}")
+            if timing_result is None:
+                margin_cells.append("failed")
+                leads.append("failed")
+                continue
+            parts = derived(timing_result)
+            margin_cells.append(f"{timing_result['sense_margin_mv']:.1f}")
+            leads.append(f"{parts['lead']:.0f}")
+            if parts["chain_lead"] >= parts["t_rbl"] / 4:
+                holds.append(corner)
+        lines.append(f"| {key} | {text} | {show(value)} | {saved} | "
+                     f"{show(figure(results, f'{key}: access ss_hot', 'access_ns'))} | {' / '.join(margin_cells)} | "
+                     f"{' / '.join(leads)} | {', '.join(holds) or 'none'} |")
+        if value is not None and (best is None or value < best[1]):
+            best = (key, value)
+    if best is not None:
+        verdict = "meets" if best[1] <= TARGET else "misses"
+        lines += ["", f"The best attempt, {best[0]}, reads at {best[1]:.3f} pJ and {verdict} the {TARGET:g} pJ of this "
+                      f"view by {abs(best[1] - TARGET):.3f} pJ."]
+    for key, notes in attempts["notes"].items():
+        lines += ["", f"The view of the attempt {key}: " + "; ".join(notes) + "."]
+    return lines
+
+
+def run_attempts(args, config, kit, columns, out, source, command):
+    """Run each attempt's energy, access and replica timing, and add them to the record of the last full run."""
+    path = out / "results.json"
+    if not path.is_file():
+        raise SystemExit(f"{path}: no record of a full run; run the study without --attempts first")
+    record = json.loads(path.read_text())
+    jobs, notes = [], {}
+    for key, _, sizes, lean in ATTEMPTS:
+        folder = out / "attempts" / key.replace(" ", "_")
+        view, notes[key] = attempt_view(config, kit, columns, folder, sizes, lean)
+        jobs.append((f"{key}: energy", energy, view, folder / "energy"))
+        jobs.append((f"{key}: access ss_hot", access, view, folder / "access_ss_hot", "ss_hot"))
+        for corner in CORNERS:
+            jobs.append((f"{key}: replica {corner}", timing, view, folder / f"replica_{corner}", corner, "WL0_0"))
+    print(f"{len(jobs)} runs of the attempts on {args.workers} workers", flush=True)
+    started = time.monotonic()
+    with ThreadPoolExecutor(args.workers) as pool:
+        futures = [pool.submit(guarded, label, job, *rest) for label, job, *rest in jobs]
+        results = dict(future.result() for future in futures)
+    record["attempts"] = {"source": source, "command": command, "minutes": (time.monotonic() - started) / 60,
+                          "workers": args.workers, "notes": notes, "results": results}
+    path.write_text(json.dumps(record, indent=1))
+    Path(args.report).write_text(report(record))
+    print(f"wrote {path} and {args.report}")
 
 
 def main():
@@ -172,6 +265,8 @@ def main():
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "build/studies/read_path_mixed"))
     parser.add_argument("--report", default=str(ROOT / "doc/studies/read_path_mixed.md"))
+    parser.add_argument("--attempts", action="store_true",
+                        help="run only the attempts at the read energy, and add them to the last run's record")
     args = parser.parse_args()
 
     config = load_config(ROOT / "designs/rom16x16.toml")
@@ -183,6 +278,13 @@ def main():
     print("extracting rom16x16_column", flush=True)
     subprocess.run(["signoff", "extract", CONFIG, "rom16x16_column"], cwd=ROOT, check=True, capture_output=True)
     columns = change.Columns(config, kit)
+    command = " ".join(["python3 doc/studies/read_path_mixed.py", *sys.argv[1:]])
+    cores = sorted(os.sched_getaffinity(0))
+    if len(cores) < os.cpu_count():
+        command = f"taskset -c {','.join(map(str, cores))} {command}"
+    if args.attempts:
+        run_attempts(args, config, kit, columns, out, source, command)
+        return
     view, notes = build_view(config, kit, columns, out / "view")
     full, _ = build_view(config, kit, columns, out / "full_row", full_row=True)
     quarter, _ = build_view(config, kit, columns, out / "quarter", quarter=True)
@@ -204,11 +306,6 @@ def main():
         futures = [pool.submit(guarded, label, job, *rest) for label, job, *rest in jobs]
         results = dict(future.result() for future in futures)
     minutes = (time.monotonic() - started) / 60
-
-    command = " ".join(["python3 doc/studies/read_path_mixed.py", *sys.argv[1:]])
-    cores = sorted(os.sched_getaffinity(0))
-    if len(cores) < os.cpu_count():
-        command = f"taskset -c {','.join(map(str, cores))} {command}"
     record = {"source": source, "command": command, "minutes": minutes, "workers": args.workers, "notes": notes,
               "results": results}
     (out / "results.json").write_text(json.dumps(record, indent=1))
