@@ -80,13 +80,13 @@ The numbers in the failing cases come from the probes and counts of the review. 
    * - R17 Margin instant
      - With SAE forced early at tt, the first slice's latch stayed open through the SAE pulse and the mux output kept falling until the column select closed, so a bit first read right where the bench's margin at the SAE edge was -1065.7 mV (study Margin method against advancing SAE at commit 036e346, on the first slice). The margin was taken at an instant that did not decide the read.
      - high
-     - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 716.2 mV and the offset 707.5 mV. Word 15 does not: 1067.2 mV against 1017.5 mV (commit ebe9f7c).
+     - The slice decides at SAE's rising edge in a regenerative pair, and the side that falls first cuts the other's pull-down off, so SN no longer moves the result once the pair has decided. The method is checked with a source in series with the worst bit's sense input, bisected until the bit reads wrong. At the design's own timing word 0 agrees: the bench gives 716.2 mV and the offset 707.5 mV. Word 15 does not: 1067.2 mV against 1017.5 mV (commit ebe9f7c). On the built read path the two are 753.9 against 747.5 mV and 1127.9 against 1067.5 mV (tree of commit 994f03d), and the check no longer catches the copy of the bench with its planted bug (``miss:margin_method_late_bench``).
      - ``tests/test_margin_method.py``; the cases that disagree are strict expected failures and listed misses (``miss:margin_method_*`` on ``signoff/pending``).
    * - R18 Decision threshold
      - With the input cut off at SAE, the first slice decided by a ratioed write of its latch against the holding pfets, and its held-input trip lay 26 mV below the sense inverter's switching point at tt and 168 mV below it at ss, 1.62 V, -40 C, so a bench that used the inverter's switching point overstated word 0's margin.
      - high
-     - The pair writes against no holding pfet: D and DB are precharged by PCHB and only the pair's own cross-coupled pfets pull up. The margin benches bisect each slice's held-input decision threshold through its own SAE pulse from the read's prior state, in the same run and mismatch sample. The length of the DB-side nfet, 1.5 um, was chosen from the study Decision stage of the sense slice: at 1.0 um the threshold falls below the bench's bracket at ss, 1.62 V, -40 C, and at 2.0 um it rises above it at tt and ss_hot. Without mismatch the threshold is 747, 710 and 790 mV at tt, ss_hot and ff_cold but only 381 mV at ss, 1.62 V, -40 C. With mismatch at that corner (study Sense margin at ss, 1.62 V, -40 C, commit ebe9f7c) the thresholds fall to 0.14 to 0.34 V, the mean margin is 106.2 mV with a sigma of 252.5 mV, and 3 of 16 samples read a bit wrong at the SAE edge. That is lower than the first slice's held-input trip of 0.581 V at the same corner, so this finding is not closed at ss, 1.62 V, -40 C; the case is a listed miss.
-     - The study Decision stage of the sense slice (thresholds at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C against the nfet's length), the margin bench with 16 samples a corner in ``signoff run``, the study Sense margin at ss, 1.62 V, -40 C, and ``miss:margin_ss_cold`` on ``signoff/pending``.
+     - The pair writes against no holding pfet: D and DB are precharged by PCHB and only the pair's own cross-coupled pfets pull up. The margin benches bisect each slice's held-input decision threshold through its own SAE pulse from the read's prior state, in the same run and mismatch sample. The length of the DB-side nfet, 1.5 um, was chosen from the study Decision stage of the sense slice: at 1.0 um the threshold falls below the bench's bracket at ss, 1.62 V, -40 C, and at 2.0 um it rises above it at tt and ss_hot. Without mismatch the threshold is 747, 710 and 790 mV at tt, ss_hot and ff_cold but only 381 mV at ss, 1.62 V, -40 C. With mismatch at that corner (study Sense margin at ss, 1.62 V, -40 C, commit ebe9f7c) the thresholds fall to 0.14 to 0.34 V, the mean margin is 106.2 mV with a sigma of 252.5 mV, and 3 of 16 samples read a bit wrong at the SAE edge. On the built read path the same study (commit 994f03d) gives a mean margin of 387.5 mV with a sigma of 18.3 mV, a least sample of 330.5 mV and no bit read wrong, so the listed miss is closed; the threshold itself is still lower there than the first slice's held-input trip of 0.581 V.
+     - The study Decision stage of the sense slice (thresholds at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C against the nfet's length), the margin bench with 16 samples a corner in ``signoff run``, and the study Sense margin at ss, 1.62 V, -40 C, rerun at commit 994f03d.
    * - R19 Replica quarter
      - A quarter replica fired SAE 43 to 67 ps after the slowest crossing on the first slice: T_rbl was 55 to 128 ps and the detector-to-SAE chain lagged the data path by 29 to 35 ps. Cutting the input off at SAE changes none of this.
      - high
@@ -191,18 +191,18 @@ Extraction of the column block put the read past its limit, so the read path's t
    * - R24 Replica load and pull-down alike
      - With three cells on each of sixteen local wordlines, the replica bitline's 48 drains are all pull-down cells, so every cell count gives about 16 drains a pulling cell, and a replica drawn with a quarter of its cells either leaves words without a replica cell or keeps the same ratio, so ``replica_quarter`` cannot be planted as the table words it.
      - high
-     - Load cells with their gates on VSS stand beside the pull-down cells, and their count is sized with the pull-down count. The view with two pull-down cells on each local wordline has 32 pulling and 16 load cells.
-     - The study's replica timing on that view: the quarter replica fires SAE 89, 106 and 72 ps after the slowest crossing at tt, ss_hot and ff_cold, and the replica rules hold only at ss_hot. Planned: the replica sized by the rules in the build, and the ``replica_quarter`` fault with its layout.
+     - Load cells with their gates on VSS stand beside the pull-down cells, and their count is a size of its own (``replica_loads``) beside the pull-down count (``replica_cells``). The built replica has two pull-down cells on each local wordline and 16 load cells, 48 drains. No count of either meets the replica rules: on the built schematic the chain leads the data path by 6 to 9 ps at tt and trails it by 4 to 6 ps at ff_cold, so the rule's T_rbl/4 is out of reach, and a quarter replica fires SAE after the slowest crossing at every corner.
+     - The study Replica cell counts against the replica rules on the built schematic, and ``miss:replica_rule_built_read_path`` on ``signoff/pending``. The ``replica_quarter`` fault waits on the replica's layout.
    * - R25 Sense input on the pair after SAE's edge
      - Without the sense inverter, MO gates the pair's D-side nfet while SAE is high, and the pair kicks MO down by up to 0.38 V, which a held-input threshold never sees. The margin rows would then stop measuring the read.
      - high
-     - Open. The build must bring the margin method check within its 20 mV on the new slice, or give the slice an input stage that SAE cuts off. The present slice costs about 0.17 pJ more on the mixed view.
+     - The build keeps the slice with its sense inverter, which stands between MO and the pair, and the slice without it is not built. It would save about 0.17 pJ on the mixed view, and it stays open until a slice without the inverter brings the margin method check within its 20 mV or has an input stage that SAE cuts off.
      - A run of the margin method check's functions on the new slice at tt (commit 3cd7fa5's tree with the study slice in place) gave 827.5 mV at the flip against the bench's 864.0 mV for word 0, outside 20 mV, and 737.5 against 901.5 mV for word 15. Listed as ``miss:lean_slice_margin_method`` on ``signoff/pending``.
    * - R26 Replica at the near end
      - Replica cells beside the decoder see a local wordline's rise before its far end does, and the margin bench reads only word 0 as a falling read, so a word of another group with its replica cells strong in a mismatch sample can fire SAE early at its far bit without the bench seeing it.
      - medium
-     - The replica cells sit at the far end of the local wordlines. Reading a falling word of each column group in the margin bench is a change to the architecture's bench table, not made yet.
-     - Planned: the margin bench with a falling read in each column group, and the corner crossings study with the wiring at plus 15%.
+     - The replica cells are to sit at the far end of the local wordlines. The replica has no layout yet, so the place is not drawn. The study of the built read path on the mixed view gives each local wordline the wiring of its run over the replica's columns. Reading a falling word of each column group in the margin bench is a change to the architecture's bench table, not made yet.
+     - Planned: the replica's layout at the far end, the margin bench with a falling read in each column group, and the corner crossings study with the wiring at plus 15%.
    * - R27 Done latch reset and the request clear
      - If the done latch's reset were not tied to START, the request clear could hold every later EN off, clear a request made in power-down, or let a request set again while EN is held high.
      - medium
@@ -221,8 +221,8 @@ Extraction of the column block put the read past its limit, so the read path's t
    * - R30 Four local wordlines per row
      - With the default column map each local wordline runs the full width, so each row needs four tracks, which may grow the row by about 1.1 to 1.5 um and press the area row, and the wordline saves only its gate share.
      - medium
-     - The build draws one row with its four tracks and extracts it before the rest, and falls back to two local wordlines per row if the area does not close. The study estimated each local wordline with the whole row's extracted wiring.
-     - Planned: the area figure and drc and lvs of the redrawn array block, with ``bl_wl_short``.
+     - The array block is drawn with four local wordlines a row. Each cell is turned so that its gate is a poly stub of its own, contacted up to one of four metal2 tracks a row at a 340 nm pitch, and the row grows from 710 to 1675 nm. The 16x16 array block is 676.5 um2 (457.7 before) and the column block 1292.3 um2 (1073.5 before), under the 1700 um2 that the architecture gives them, so the fallback to two local wordlines was not needed. Each local wordline carries 17.4 to 21.9 fF of wiring against 13.9 to 14.7 fF for a whole wordline before, most of it coupling to the neighbouring local lines, so the study's estimate was low. The whole block was drawn and extracted at once, not one row first.
+     - drc, lvs and pex of ``rom16x16_array`` and ``rom16x16_column`` in ``signoff run``, ``bl_wl_short`` (now a short from bitline 0 to the local wordline WL0_0), the study Array block at every supported size (all twelve sizes clean in drc and lvs), and the built read path on the mixed view.
    * - R31 Figures for each candidate
      - The proposal gave no figure for each candidate, so a smaller set might reach the target or the set might miss it.
      - medium

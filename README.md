@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and wordline straps) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The decoder, replica, control and header have no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
+This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The decoder, replica, control and header have no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
 
 ## Tools you need
 
@@ -51,7 +51,8 @@ image = "../tests/cases/rom16x16_ci.hex"
 [sizes]
 w_precharge_out = 0.42
 w_wordline = 1.26
-replica_cells = 3
+replica_cells = 2
+replica_loads = 16
 w_sense = 0.42
 w_q = 0.84
 w_header = 30.0
@@ -62,19 +63,20 @@ The image path is relative to the configuration file. Word counts of 8, 16, 32 a
 
 The image file has the format that Verilog's `$readmemh` reads: one hexadecimal word per line, in word order, with as many digits as the word width needs, and `//` comments. A programmed bit reads as 1 on Q. Bit b of word w lies in row w div 4 and column 4b + (w mod 4).
 
-Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68. The periphery sizes (`w_wordline`, `replica_cells`, `w_sense`, `w_q`, `w_header`, `l_header`) must lie within the bounds that doc/read_path.md lists, on the 5 nm grid; designs/rom16x16.toml holds first values, written directly, until the sizing engine writes them.
+Sizes are in um. The column pitch fixes the bitcell, the bitline precharge pfet and the mux pass gates at 0.42 um wide and 0.15 um long. The mux output precharge pfet is drawn as one to four 0.42 um fingers, so `w_precharge_out` can be 0.42, 0.84, 1.26 or 1.68. The periphery sizes (`w_wordline`, `w_sense`, `w_q`, `w_header`, `l_header`) must lie within the bounds that doc/read_path.md lists, on the 5 nm grid, and the replica's counts (`replica_cells`, its pull-down cells on each local wordline, and `replica_loads`, its load cells with their gates on VSS) within theirs; designs/rom16x16.toml holds first values, written directly, until the sizing engine writes them.
 
 ## The array block
 
-Each column holds one bitline on metal1. A bitcell is one nfet_01v8 whose drain contact is the programming layer, so every bit position has its transistor and the bitline load does not depend on the image. Two adjacent rows share a source line on local interconnect, and every cell has a drain of its own. Wordlines are poly, strapped on metal2. A strap column every 16 columns holds the substrate tap, the VSS track on metal1 and the poly contacts of every gate line.
+Each column holds one bitline on metal1. A bitcell is one nfet_01v8 whose drain contact is the programming layer, so every bit position has its transistor and the bitline load does not depend on the image. Each cell is turned across its column and shares its source with the cell in the next column, and two adjacent rows share a source rail on local interconnect. Each row has four local wordlines, one for each column group (a cell in column c is on group c mod 4), on four metal2 tracks at a 340 nm pitch; each cell's gate is a poly stub of its own, contacted up to its group's track, so a read turns on only its word's sixteen cells. A row is 1675 nm high. A strap column every 16 columns holds the substrate and well taps, the VSS track on metal1 and the poly contacts of the column selects and the mux output precharge gate.
 
-Below the array lie the bitline precharge row, the 4:1 mux and the mux output precharge row. Both precharge rows sit in their own nwell on VDDI, with well taps in the strap columns.
+Below the array lie the bitline precharge row, the 4:1 mux and the mux output precharge row. Both precharge rows sit in their own nwell on VDDI, with well taps in the strap columns. The bitline precharge of each column group has its own gate line, so a read releases only its own group's bitlines.
 
 | Port | Layer | Function |
 |---|---|---|
-| WL0 to WL(rows-1) | metal2, left edge | wordlines |
+| WL0_0 to WL(rows-1)_3 | metal2, left edge | local wordlines, WLr_g for row r and column group g |
 | CS0 to CS3 | metal2, left edge | column selects |
-| PCHB | metal1, left edge | precharge control, active low |
+| PCHB_0 to PCHB_3 | metal2, left edge | bitline precharge of each column group, active low |
+| PCHB | metal1, left edge | mux output precharge, active low |
 | MO0 to MO(bits-1) | metal1, bottom edge | mux outputs |
 | VDDI | metal1, left edge | switched supply of the precharge rows |
 | VSS | metal1, top edge | ground, sources and substrate |
@@ -87,14 +89,15 @@ Inside a slice, local wiring is on li, the signals that pass between rows run on
 
 | Port | Layer | Function |
 |---|---|---|
-| WL0 to WL3, CS0 to CS3, PCHB, VDDI, VSS | as in the array block | |
+| WL0_0 to WL3_3, CS0 to CS3, PCHB_0 to PCHB_3, VDDI, VSS | as in the array block | |
+| PCHB | metal1, left edge | mux output precharge, and the precharge of each slice's D and DB |
 | MO0 to MO15 | metal1 | sense inputs, labelled so that a bench can probe them |
 | SAE | metal2, left edge | sense enable, fires each slice's decision pair |
 | RST | metal2, left edge | clears the output latches |
 | CLAMP | metal2, left edge | holds every Q low |
 | Q0 to Q15 | metal1, bottom edge | read data |
 
-The block is 49.78 um by 21.565 um, 1073.5 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 3af8879, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000). The slice row is 12.37 um high at the design's sizes, 615.8 um2, and 19.09 um at the upper bounds, 2.19 um more than the first slice, whose row was 10.18 um high; the 1.5 um nfet of the decision pair has a row of its own. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
+The block is 49.78 um by 25.96 um, 1292.3 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 994f03d, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000); it was 1073.5 um2 before the array's rows took four local wordlines each. The slice row is 12.37 um high at the design's sizes, 615.8 um2, and 19.09 um at the upper bounds, 2.19 um more than the first slice, whose row was 10.18 um high; the 1.5 um nfet of the decision pair has a row of its own. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
 
 ## Tests and sign-off
 
@@ -104,7 +107,7 @@ For the column block, pytest draws the sense slice at its bounds and at odd size
 
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. tests/test_margin_method.py checks the margin bench against a source in series with the worst bit's sense input, bisected until the bit reads wrong, at the design's SAE timing and with SAE forced 10 ps and 30 ps after the worst crossing; the cases that disagree are strict expected failures and listed misses. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from the wordline contact of row 0 to bitline 0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (457.73 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 9.195 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
@@ -114,32 +117,30 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit ebe9f7c with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while other runs of this change used the machine's other cores for part of the time.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 994f03d with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies and other tests of this change ran on the machine's other six cores.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | about 30 s (the rest of the whole run) |
-| pytest, two workers | 362 tests and 8 expected failures | 790 s |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 2280 s (spec 2261 s, drc 8 s, lvs 4 s, pex 4 s, fault 4 s) |
-| whole `.ci/run` | 1 | 3084 s, 51.4 minutes |
+| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, under a minute |
+| pytest, two workers | 414 tests and 8 expected failures | 671 s |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1830 s (it prints spec 1818 s, drc 6 s, lvs 36 s, pex 36 s and the fault 4 s, which overlap) |
+| whole `.ci/run` | 1 | 2522 s, 42.0 minutes |
 
-A second clean-clone run at commit 221f8d2, the same way but with the machine otherwise idle, took 3158 s in all, with pytest at 940 s and the spec check at 2182 s. The run has about seven minutes of room under its hour.
+The spec check runs 56 ngspice runs of the macro's schematic and 15 of the column block's extracted netlist, two at a time on two cores. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with the other core running the next run; the margin benches are most of it, since each run bisects all sixteen thresholds over about 15 reads.
 
-The spec check runs 56 ngspice runs of the macro's schematic and 15 of the column block's extracted netlist, two at a time on two cores. The margin benches are most of it: each run bisects all sixteen thresholds over about 15 reads. The margin benches below were timed once each on one core, as `ngspice -b` on the deck that `signoff run` wrote at commit ebe9f7c (sample 1 of each corner), while other runs used other cores; the other benches are the times of their runs inside that `signoff run`, which ran four at a time on four cores.
-
-| Bench | Runs in sign-off | Measured on one core | Runs times seconds |
+| Bench | Runs in sign-off | Measured (each run) | Runs times seconds |
 |---|---|---|---|
-| read | 2 (ss_hot, tt) | 49 s and 40 s | 89 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 56 s, 42 s and 45 s | 143 s |
-| leak | 1 (tt) | 18 s | 18 s |
-| wake | 1 (ss_hot) | 60 s | 60 s |
-| energy | 1 (tt) | 87 s | 87 s |
-| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 94 s, 108 s and 63 s (sample 1 of each corner) | 16 x (94 + 108 + 63) = 4240 s |
-| column_margin | 12 (4 mismatch samples at tt, ss_hot and ff_cold), extracted | 44 s, 55 s and 36 s (sample 1 of each corner) | 4 x (44 + 55 + 36) = 540 s |
-| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 53 s, 50 s and 57 s | 160 s |
-| all | 71 | | 5337 s, 44 minutes on two cores |
+| read | 2 (ss_hot, tt) | 33 s and 43 s | 76 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 41 s, 39 s and 43 s | 123 s |
+| leak | 1 (tt) | 3 s | 3 s |
+| wake | 1 (ss_hot) | 36 s | 36 s |
+| energy | 1 (tt) | 57 s | 57 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 42 to 59 s at tt, 52 to 100 s at ss_hot, 44 to 65 s at ff_cold | 840 + 1048 + 803 = 2691 s |
+| column_margin | 12 (4 mismatch samples at tt, ss_hot and ff_cold), extracted | 39 to 55 s | 165 + 187 + 163 = 515 s |
+| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 41 s, 41 s and 33 s | 115 s |
+| all | 71 | | 3616 s, 30.1 minutes on two cores |
 
-The sum overstates the spec check, which took 2261 s on two cores in the clean clone: sample 1 is among the slower margin runs, and the one-core times were taken with other runs on the machine.
+The sum on two cores agrees with the spec check's 1818 s. The run has 18 minutes of room under its hour.
 
 The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
 
@@ -149,14 +150,18 @@ doc/studies/sense_sizes.py draws the sense slice at 61 pairs of w_sense and w_q 
 
 doc/studies/array_sizes.py builds the array block at all twelve sizes, and the 16x16 block also with no bit and with every bit programmed, and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took about 30 s on two cores.
 
+benches/column_edges.py measures the edges of the column benches' sources on the macro's schematic at the three corners and writes benches/column_edges.json; `python benches/make_column_margin.py` and `python benches/make_column_energy.py` then write benches/column_margin.sp and benches/column_energy.sp from that table. Run all three after a change to the periphery, since the column block's benches stand in for it. A test checks that the decks are the ones that the table gives.
+
 The studies below run the macro's schematic with the project's ngspice runner, outside CI. Each writes its report beside its script, naming the command and commit that made it, and takes `--workers` to spread its runs over cores, one thread a run.
 
 | Script | What it shows |
 |---|---|
 | doc/studies/energy_parts.py | the read energy by part at tt against the architecture's allocation, with the design before the energy changes built from its commit (`--before`) |
 | doc/studies/wake_timing.py | wake with EN 1 ns before, at and 1 ns after PD's release, words 0 and 15, at ss_hot and at ss, 1.62 V, -40 C, with 8 mismatch samples each |
-| doc/studies/replica_sweep.py | SAE time against the replica column's cell count at the three corners, with T_rbl, the detector-to-SAE chain and its lead over the data path |
+| doc/studies/replica_sweep.py | run on the design before the built read path (a replica with a dummy decoder stage and wordline), whose replica its script rebuilds, so it no longer runs as it stands: SAE time against the replica column's cell count at the three corners, with T_rbl, the detector-to-SAE chain and its lead over the data path |
+| doc/studies/replica_rule.py | the built replica's timing at one to four pull-down cells on each local wordline and 0, 16 and 32 load cells, at the three corners, against the replica rules, and the timing of a replica with a quarter of its drains |
 | doc/studies/replica_attempts.py | run on the first slice and its bench, whose figures its script reads, so it no longer runs as it stands: three attempts, on the design with 8 pull-down cells, at a replica whose quarter fires SAE before the slowest mux output crosses its threshold, and the margin with mismatch of the first |
 | doc/studies/decision_stage.py | the sense slice's decision threshold and margin against the length of its DB-side nfet, at tt, ss_hot, ff_cold and ss, 1.62 V, -40 C |
 | doc/studies/margin_cold.py | the margin bench with 16 mismatch samples at ss, 1.62 V, -40 C, with a longer cycle, a later first read and a lower bracket |
-| doc/studies/read_topology.py | the read energy by part, access, pattern, wake, leakage and margin with 4 mismatch samples of candidate read paths, each a netlist change to the mixed view (the macro's schematic with the column block's extracted netlist, written by ocaromsizer/rom/mixed.py), and the replica timing of the candidate replicas; it runs `signoff extract` first |
+| doc/studies/read_topology.py | run on the design before the built read path, whose wordlines and replica its candidates change, so it no longer runs as it stands on this tree: the read energy by part, access, pattern, wake, leakage and margin with 4 mismatch samples of candidate read paths, each a netlist change to the mixed view (the macro's schematic with the column block's extracted netlist, written by ocaromsizer/rom/mixed.py), and the replica timing of the candidate replicas; it runs `signoff extract` first |
+| doc/studies/read_path_mixed.py | the built read path on the mixed view: read energy by part on the CI image and with row 0 fully programmed, access at the three corners, pattern, wake, leakage, margin with 4 mismatch samples and replica timing; with `--attempts`, three attempts at the read energy added to its last run's record; it runs `signoff extract` first |

@@ -86,31 +86,31 @@ ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V so
 
 ## Figures on the schematic
 
-The figures below are from `signoff run signoff/rom16x16.toml` at commit ebe9f7c, on four cores. Each row is taken at the corner that the specification gives it.
+The figures below are from `signoff run signoff/rom16x16.toml` in the clean-clone CI run of commit 994f03d, on two cores. Each row is taken at the corner that the specification gives it. The last column is the design before the read path was built, from the signoff run at commit ebe9f7c.
 
-| Figure | Row's corner | Value | The specification's limit | First slice, commit 036e346 |
+| Figure | Row's corner | Value | The specification's limit | Before, commit ebe9f7c |
 |---|---|---|---|---|
-| access_ns | ss_hot | 2.996 ns | at most 4 ns | 2.459 ns |
-| access_ns (stretch row) | tt | 2.012 ns | at most 2 ns, missed | 1.738 ns |
-| wake_ns | ss_hot | 3.088 ns | at most 10 ns | 3.119 ns |
-| read_pj | tt | 1.920 pJ | at most 2 pJ | 1.899 pJ |
-| read_total_pj (stretch row) | tt | 2.957 pJ | at most 2 pJ, missed | 2.936 pJ |
-| pd_na | tt | 0.956 nA | at most 10 nA | 0.956 nA |
+| access_ns | ss_hot | 2.597 ns | at most 4 ns | 2.996 ns |
+| access_ns (stretch row) | tt | 1.701 ns | at most 2 ns, met | 2.012 ns |
+| wake_ns | ss_hot | 2.815 ns | at most 10 ns | 3.088 ns |
+| read_pj | tt | 1.512 pJ | at most 2 pJ | 1.920 pJ |
+| read_total_pj (stretch row) | tt | 2.549 pJ | at most 2 pJ, missed | 2.957 pJ |
+| pd_na | tt | 0.939 nA | at most 10 nA | 0.956 nA |
 | errors | tt, ss_hot, ff_cold | 0 at each | at most 0 | 0 |
 
-The regenerative slice made the read slower: at tt, Q of bit 0 rises 1.791 ns after EN in the read of word 0 and falls 2.012 ns after EN in the read of word 15, because the read of a 0 waits for DB to fall through the 1.5 um nfet before the latch and the Q driver's 0.42 um nfet pull Q down (a run of the read bench at tt with probes on Q0, D and DB, on the tree of commit 3af8879). The access row at ss_hot still has 1 ns of room; the stretch row at tt is missed by 12 ps.
+The built read path reads faster and with less energy on the schematic. The energy parts (Energy parts against a hand count) show where the read saves against the design of commit 3af8879: the bitlines' part fell from 0.336 to 0.218 pJ and the wordline's from 0.120 to 0.058 pJ, since a read charges only its own column group's bitlines and local wordline, and the decoder, replica and control fell from 0.613 to 0.412 pJ. No run has split the access time's gain by stage. The stretch access row at tt, missed by 12 ps before, is met with 299 ps to spare. These are schematic figures; the column block's extraction and the mixed view below show what the wiring adds.
 
 The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) at each corner. The goal is the mean less four sigma, at least 50 mV.
 
 | Corner | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal) |
 |---|---|---|---|---|---|---|
-| tt | 556.7 | 128.1 | 194 | 690 | met | 44.3 mV, missed |
-| ss_hot | 458.7 | 146.0 | 75 | 614 | met | -125.2 mV, missed |
-| ff_cold | 592.5 | 134.0 | 230 | 741 | met | 56.6 mV, met |
+| tt | 698.8 | 21.2 | 670.6 (seed 15) | 749.3 (seed 8) | met | 613.8 mV, met |
+| ss_hot | 664.5 | 18.6 | 634.2 (seed 15) | 692.2 (seed 8) | met | 590.2 mV, met |
+| ff_cold | 737.1 | 21.9 | 693.7 (seed 1) | 786.7 (seed 8) | met | 649.5 mV, met |
 
-Every sample's least margin is a bit of word 0, and samples 9 and 15 set the spread at every corner: in sample 15, bit 0's mux output is still at 496, 610 and 576 mV at tt, ss_hot and ff_cold when SAE rises, against its thresholds of 690, 685 and 806 mV. The sixteen thresholds of one run spread over 51 to 155 mV, while the input at SAE of a slow bit is 400 to 600 mV, where most inputs have fallen below 100 mV, so it is mostly the slow bitline of a sample, not the slice, that costs the margin: SAE fires 73 to 144 ps after the slowest crossing without mismatch (study SAE time against replica cell count), and a weak bitcell delays its bitline by more than that. The two missed goals stay pending until the replica and its chain track a slow bitline better (design review R19). With the first slice, the same run at commit 036e346 gave means of 647.2, 571.6 and 680.0 mV and sigmas of 60.5, 97.7 and 73.1 mV. At commit 3af8879, with the bench stepping at 20 ps, the goals came to 55.5, -129.2 and 31.0 mV, so with 16 samples the tt and ff_cold goals move across 50 mV with the time step alone.
+Before the read path was built, the same run at commit ebe9f7c gave means of 556.7, 458.7 and 592.5 mV with sigmas of 128.1, 146.0 and 134.0 mV, and the goal was missed at tt and ss_hot, because SAE fired before a weak cell's bitline had fallen in samples 9 and 15. The built replica sits on the local wordlines and fires SAE 133.5 ps after the slowest crossing at tt without mismatch, where the design before fired it 105.1 ps after (Margin method check), and the spread fell to about 20 mV. No run has separated the later SAE from the replica cells' sharing of the read's own wordline as the cause. The least sample of each corner was taken from each run's printed margin; which bit and word set it was not read out. The goals are judged by signoff on the extracted macro only, so they stay open until it is tiled.
 
-At ss, 1.62 V, -40 C, which the specification does not hold, the decision pair's threshold drops: 381 mV without mismatch (study Decision stage of the sense slice) and 0.14 to 0.34 V with it. The study Sense margin at ss, 1.62 V, -40 C ran the margin bench there with 16 mismatch samples at commit ebe9f7c, with a longer cycle, a later first read and a lower bracket: the mean is 106.2 mV and the sigma 252.5 mV, and samples 4, 9 and 15 read a bit wrong at the SAE edge. The case is on signoff/pending as a listed miss.
+At ss, 1.62 V, -40 C, which the specification does not hold, the decision pair's threshold drops: 381 mV without mismatch (study Decision stage of the sense slice). The study Sense margin at ss, 1.62 V, -40 C ran the margin bench there with 16 mismatch samples at commit 994f03d, with a longer cycle, a later first read and a lower bracket: the mean is 387.5 mV, the sigma 18.3 mV and the least sample 330.5 mV, so the mean less four sigma is 314.3 mV, and every sample reads every bit right. On the design before the read path was built (commit ebe9f7c) the same study gave a mean of 106.2 mV with a sigma of 252.5 mV, and samples 4, 9 and 15 read a bit wrong at the SAE edge.
 
 The wake study (Wake timing with EN before, at and after PD's release) ran 96 wakes at commit 036e346, at ss_hot and at ss, 1.62 V, -40 C, with EN 1 ns before, at and 1 ns after the release, words 0 and 15 and 8 mismatch samples each: no bit read wrong, no read ran twice, and the worst wake was 4.410 ns, at ss, 1.62 V, -40 C with EN 1 ns after the release.
 
@@ -118,17 +118,17 @@ The first periphery, before the energy changes, was run at commit 5502611 with `
 
 ## Checks of the figures
 
-tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -s tests/test_read_checks.py tests/test_energy_checks.py` at commit 3af8879.
+tests/test_read_checks.py and tests/test_energy_checks.py run the macro at tt with the project's own ngspice runner and the kit's typical models. The results below are from `python -m pytest -p no:xdist -rxX -s tests/test_read_checks.py` and the same for tests/test_energy_checks.py, each on one core, on the tree of commit 994f03d.
 
-| Check | Result at commit 3af8879 |
+| Check | Result at commit 994f03d |
 |---|---|
-| Access time against a sum of stage delays | The read bench gives 2.012 ns and the stage sum 1.758 ns, 14.4% apart (allowed 30%). The sum follows the read of a 1, and the bench's worst is the read of a 0 (Figures on the schematic). |
-| Leakage against the header's off-current | The leak bench gives 0.956 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 12.8% lower (allowed 30%). The rest is the always-on part. |
+| Access time against a sum of stage delays | The read bench gives 1.701 ns and the stage sum 1.423 ns, 19.6% apart (allowed 30%). The sum follows the read of a 1, and the bench's figure is the worst of both reads. |
+| Leakage against the header's off-current | The leak bench gives 0.939 nA. One header finger simulated alone, times fifteen fingers, gives 0.847 nA, 10.8% lower (allowed 30%). The rest is the always-on part. |
 | Two Q bits swapped | In a copy of the netlist with Q[0] and Q[1] exchanged, the pattern bench counts 22 errors, twice the 11 words of the image whose bits 0 and 1 differ. |
-| Energy parts against a hand count of C V squared | Five of the eight parts lie within the allowed 25%, and three do not (below). |
-| Margin method check | Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not (below). |
+| Energy parts against a hand count of C V squared | Six of the eight parts lie within the allowed 25%, and two do not (below). |
+| Margin method check | Word 0 agrees at the design's own timing; word 15, and both words with SAE forced, do not, and the copy of the bench with the planted bug is no longer caught (below). |
 
-The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request flip-flop, the start latch and WLEN, then along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed.
+The stage sum (ocaromsizer/rom/estimate.py) follows the read of word 0 from EN through the request latch, the start latch and WLEN, then through the decoder's row line WL0 and the local driver to WL0_0, along the replica path to SAE and along the data path of bit 0 to its sense inverter, and from SAE through the latch and the Q driver into 20 fF. Each stage's time constant is the Elmore sum of its weakest conducting chain, with an effective resistance of 0.75 VDD over the saturation current, and a load of gate capacitance, drain junction capacitance and the drain overlap capacitance counted twice for the Miller effect. A stage's delay is its step delay (ln 2 times the time constant) and half its input's 10 to 90% time (2.2 time constants of the stage before) added in quadrature. A one-device deck measures the currents and capacitances per um at the same corner. The first form of the sum left out the overlap capacitance. On the netlist of commit f71e0ee it came to 1.112 ns against the bench's 1.461 ns, 31% apart, so the Miller term was added before the check was committed. On the built read path the sum puts WL0_0's rise at 0.851 ns, RBL's fall at 0.920 ns, SAE's rise at 1.085 ns and Q[0]'s rise at 1.423 ns after EN.
 
 ### Energy parts against a hand count
 
@@ -136,34 +136,36 @@ ocaromsizer/rom/handcount.py lists, for each part of the read of word 0 after wo
 
 | Part | Simulated (pJ) | Hand count (pJ) | Difference |
 |---|---|---|---|
-| Q drivers (without the 20 fF loads) | 0.0958 | 0.0803 | +19.3% |
-| bitlines and sense inputs | 0.3356 | 0.3647 | -8.0% |
-| wordline | 0.1197 | 0.0741 | +61.6%, a miss |
-| precharge gate line | 0.1791 | 0.1590 | +12.6% |
-| column select | 0.0397 | 0.0205 | +93.6%, a miss |
-| SAE | 0.0712 | 0.0569 | +25.2%, a miss |
-| sense slices | 0.4662 | 0.4419 | +5.5% |
-| decoder, replica and control | 0.6127 | 0.5321 | +15.2% |
+| Q drivers (without the 20 fF loads) | 0.0963 | 0.0803 | +20.0% |
+| bitlines and sense inputs | 0.2183 | 0.2205 | -1.0% |
+| wordline | 0.0578 | 0.0436 | +32.6%, a miss |
+| precharge gate line | 0.1340 | 0.1176 | +13.9% |
+| column select | 0.0400 | 0.0205 | +95.1%, a miss |
+| SAE | 0.0751 | 0.0605 | +24.1% |
+| sense slices | 0.4781 | 0.4419 | +8.2% |
+| decoder, replica and control | 0.4123 | 0.3877 | +6.4% |
 
-The three misses are each a net driven by one inverter from a NAND output (WL0, CS0 and SAE). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. The sense slices draw 0.466 pJ, against the first slice's 0.497 pJ at commit 036e346; the precharge gate line gained the sixteen slices' PCHB pfets.
+The two misses are each a net driven by one inverter from a NAND output (the local wordline WL0_0 and CS0). The count leaves out the current that flows through both devices of a gate while its input crosses, which would add to these parts most; no run has isolated that current, so the cause is not shown. The misses stay in the tests as expected failures (xfail, strict) and on signoff/pending as listed misses. SAE, a miss at +25.2% before the read path was built, now lies within the check at +24.1%, by a small step, so it may cross the line again with a small change. With divided wordlines the bitline part fell from 0.3356 to 0.2183 pJ and the wordline part from 0.1197 to 0.0578 pJ against the design before (commit 3af8879), since a read now releases and pulls down only its own column group's sixteen bitlines and turns on only its word's sixteen cells.
 
 ### Margin method check
 
 tests/test_margin_method.py checks the margin bench against a second measurement at tt without mismatch. A voltage source in series with the worst bit's sense input is raised by bisection (8 steps between -100 and 1180 mV) until that bit reads wrong: for word 0 the source raises the falling input, for word 15 it lowers the steady one. The offset at the flip must agree with the bench's margin for that read within 20 mV. The check runs at the design's own SAE timing and with SAE driven by a source whose 50% edge comes 10 ps and 30 ps after the worst falling bit's crossing of its threshold, with the design's own SAE ramps and fall. A copy of the bench with a planted bug (tests/cases/margin_late.patch, which takes word 0's inputs 100 ps after the SAE edge) must fail the check at the design's timing.
 
-The figures below are from `python -m pytest -rxX -s tests/test_margin_method.py` at commit ebe9f7c, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
+The figures below are from `python -m pytest -p no:xdist -rxX -s tests/test_margin_method.py` on one core, on the tree of commit 994f03d, at tt without mismatch; times are after the first EN edge, and the worst falling bit's crossing is of its own threshold in that run.
 
 | Case | SAE edge (ps) | Worst crossing (ps) | Bench margin (mV) | Offset at the flip (mV) | Within 20 mV |
 |---|---|---|---|---|---|
-| word 0, design's timing | 1324.1 | 1219.0 | 716.2 | 707.5 | yes |
-| word 15, design's timing | 1324.1 | 1219.0 | 1067.2 | 1017.5 | no, a listed miss |
-| word 0, SAE 10 ps after the crossing | 1229.0 | 1222.4 | 109.3 | 577.5 | no, a listed miss |
-| word 15, SAE 10 ps after the crossing | 1229.0 | 1222.4 | 1070.1 | 1017.5 | no, a listed miss |
-| word 0, SAE 30 ps after the crossing | 1249.0 | 1221.1 | 379.2 | 617.5 | no, a listed miss |
-| word 15, SAE 30 ps after the crossing | 1249.0 | 1221.1 | 1069.9 | 1017.5 | no, a listed miss |
-| word 0, design's timing, bench with the planted bug | 1324.1 | 1219.0 | 742.3 | 707.5 | no, as it must |
+| word 0, design's timing | 1043.4 | 909.9 | 753.9 | 747.5 | yes |
+| word 15, design's timing | 1043.4 | 909.9 | 1127.9 | 1067.5 | no, a listed miss |
+| word 0, SAE 10 ps after the crossing | 919.9 | 913.4 | 130.2 | 617.5 | no, a listed miss |
+| word 15, SAE 10 ps after the crossing | 919.9 | 913.4 | 1131.5 | 1067.5 | no, a listed miss |
+| word 0, SAE 30 ps after the crossing | 939.9 | 912.1 | 445.1 | 652.5 | no, a listed miss |
+| word 15, SAE 30 ps after the crossing | 939.9 | 912.1 | 1131.2 | 1067.5 | no, a listed miss |
+| word 0, design's timing, bench with the planted bug | 1043.4 | 909.9 | 759.0 | 752.5 | yes, so the bug is not caught, a listed miss |
 
-Word 0 agrees at the design's own timing, where the falling input moves slowly at the SAE edge, and the late copy of the bench is caught there. The other five cases disagree and stay in the test as strict expected failures, each a listed miss on signoff/pending. With SAE forced close to the crossing, the input is still falling fast while the pair regenerates, so the bit stands a larger offset than the threshold of a held input gives: the bench's figure is the safe one there. Word 15's offset is 50 to 53 mV below the bench's figure at every timing, so the bench overstates word 15's margin by that much; word 15's margin is about 1 V in these runs, and the row's figure comes from word 0. In the offset run the source shifts the input through the precharge as well, so the input reaches its level from below, where the bench holds a level through the precharge; no run has isolated which of the two the slice follows.
+Word 0 agrees at the design's own timing. The other five cases disagree and stay in the test as strict expected failures, each a listed miss on signoff/pending. With SAE forced close to the crossing, the input is still falling fast while the pair regenerates, so the bit stands a larger offset than the threshold of a held input gives: the bench's figure is the safe one there. Word 15's offset is 60 to 64 mV below the bench's figure at every timing, so the bench overstates word 15's margin by that much; word 15's margin is above 1 V in these runs, and the row's figure comes from word 0. In the offset run the source shifts the input through the precharge as well, so the input reaches its level from below, where the bench holds a level through the precharge; no run has isolated which of the two the slice follows.
+
+The built read path fires SAE 133.5 ps after the worst crossing at tt, where the design before fired it 105.1 ps after (commit ebe9f7c). By then the falling inputs have nearly settled, so taking word 0's inputs 100 ps after the SAE edge, as the planted bug does, moves the bench's margin by only 5.1 mV, and the check no longer catches the copy of the bench with the bug. Its test stays in as a strict expected failure and a listed miss; no planted bug that the check catches at the design's timing has been found yet.
 
 The study Margin method against advancing SAE, which showed the first slice's latch deciding after the SAE edge, was run at commit 036e346 and is replaced by this check.
 
@@ -188,55 +190,70 @@ The column block `rom16x16_column` (the array block and the sixteen sense slices
 
 Extraction adds 0.407 pJ from VDDI at tt and 0.287 pJ on the four driven lines, 0.694 pJ in all. The macro's read_pj on the schematic is 1.899 pJ, and the two add up to 2.59 pJ before the periphery's own wiring is counted, past the specification's 2 pJ. For each driven line, C V squared of the extracted wiring of the line that switches agrees with the simulated rise to within 15%. The margin stays far above 50 mV, but at ff_cold its sigma grows fourfold. In this bench SAE fires at the schematic's time while each extracted mux output carries 1.95 fF of wiring, and in the macro the replica would gain wiring too; the runs did not separate the causes of the spread.
 
-With the regenerative slice, `signoff run` at commit ebe9f7c ran the column block's benches on its extracted netlist at the three corners. The margin bench now bisects each slice's decision threshold as the macro's does, with 4 mismatch samples a corner; the edges of its sources are still the first slice's schematic times.
+On the built read path, `signoff run` in the clean-clone CI run of commit 994f03d ran the column block's benches on its extracted netlist at the three corners. The margin bench bisects each slice's decision threshold as the macro's does, with 4 mismatch samples a corner. Its sources drive the local wordline WL0_0 (or WL3_3), the column selects, PCHB, each group's precharge line and SAE, with the edges that benches/column_edges.py measured on the built macro's schematic at commit 297751b (benches/column_edges.json). The column before, with the whole wordlines and the first slice's edges, is the last column, from the signoff run at commit ebe9f7c.
 
-| Figure, extracted | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| margin mean of 4 samples (mV) | 605.6 | 568.4 | 469.4 |
-| margin sigma (mV) | 13.0 | 5.4 | 58.4 |
-| energy from VDDI, less the loads (pJ) | 1.389 | 1.170 | 1.623 |
-| wordline, charge delivered times VDD (pJ) | 0.167 | 0.132 | 0.209 |
-| column select (pJ) | 0.100 | 0.079 | 0.123 |
-| precharge gate line (pJ) | 0.365 | 0.297 | 0.444 |
-| SAE (pJ) | 0.091 | 0.073 | 0.108 |
-
-The precharge gate line draws 0.123 pJ more at tt than with the first slice, since PCHB now also precharges each slice's D and DB; the energy from VDDI is about the same (1.389 against 1.400 pJ). The schematic's figure of the column block was not run again, so extraction's share of this slice's read is not shown.
-
-## Read path to build
-
-The study Read path topology on the mixed view (run at commit 0cf3cc6) ran the macro with the column block's extracted netlist in place of the array, precharge, mux and slices, and the decoder, replica, control and header as schematics. On that view the present design reads at 2.654 pJ at tt. The schematic's 1.920 pJ plus the 0.799 pJ that extraction adds to the column block's own energy bench comes to 2.719 pJ, 2.4% from the mixed view's figure. With the replica's bitline and dummy wordline given wiring estimated from the extraction, the present design reads at 2.713 pJ, and at 2.850 pJ with every cell of row 0 programmed, against the 1.75 pJ that the architecture holds the mixed view to.
-
-Each candidate of the architecture's Budgets section was written as a netlist change to a study copy of that view, with the wiring of the nets it changes estimated from the extracted capacitance per um. The figures below are at tt for the read energy, at ss_hot for access, and over 4 mismatch samples for the margin; the margin bench ran with longer cycles and a lower bracket than the signed-off bench, as the study says.
-
-| View | read_pj (pJ) | Row 0 fully programmed (pJ) | Access at ss_hot (ns) | Mean margin at tt / ss_hot (mV) |
+| Figure, extracted | tt | ss_hot | ff_cold | tt before, commit ebe9f7c |
 |---|---|---|---|---|
-| present design | 2.713 | 2.850 | 3.425 | 187.1 / -0.3, missed |
-| divided wordlines, precharge split by column group | 2.584 | 2.584 | 3.379 | 44.1, missed / no figure |
-| replica cells on the real wordlines | 2.560 | 2.701 | 3.438 | 469.1 / 290.7 |
-| slice without the sense inverter | 2.539 | 2.677 | 3.624 | 659.6 / 516.4 |
-| control with fewer gates switching | 2.635 | 2.767 | 3.073 | 246.8 / 84.1 |
-| replica, slice and control | 2.306 | 2.444 | 3.260 | 741.6 / 580.9 |
-| all four | 2.189 | 2.189 | 3.317 | 753.4 / 623.6 |
-| all four, two replica cells on each wordline | 2.187 | 2.187 | 3.383 | 806.5 / 714.9 |
+| margin mean of 4 samples (mV) | 631.7 | 532.7 | 698.1 | 605.6 |
+| margin sigma (mV) | 26.1 | 52.2 | 19.4 | 13.0 |
+| energy from VDDI, less the loads (pJ) | 1.298 | 1.082 | 1.532 | 1.389 |
+| local wordline, charge delivered times VDD (pJ) | 0.098 | 0.079 | 0.119 | 0.167 |
+| column select (pJ) | 0.096 | 0.076 | 0.118 | 0.100 |
+| precharge gate line, PCHB and the group's line (pJ) | 0.333 | 0.270 | 0.404 | 0.365 |
+| SAE (pJ) | 0.090 | 0.071 | 0.111 | 0.091 |
 
-No combination reaches 1.75 pJ. The three best attempts are all four candidates with two replica cells on each local wordline (2.187 pJ), all four with three (2.189 pJ), and the replica, slice and control without divided wordlines (2.444 pJ on the fully programmed row). The read energy row stays open with 2.187 pJ as its best figure on the mixed view. The periphery's wiring will add to it, and the 2 pJ of the specification is not met by any view of this study.
+The local wordline draws 0.069 pJ less than the whole wordline at tt, though it carries more wiring a line (17.4 to 21.9 fF, design review R30), because it drives 16 gates in place of 64. The energy from VDDI fell by 0.091 pJ, since only one group's bitlines swing. At ss_hot the sigma of the margin doubled against tt over 4 samples; the runs did not separate its cause.
 
-Divided wordlines save less than the architecture expected, because with the default column map a local wordline and a group's precharge line still run the full width of the array. They save 0.129 pJ on the CI image and 0.266 pJ on a fully programmed row, since the read then no longer depends on the other words of its row. On its own the divided decoder's two levels left the replica's dummy path ahead of the data path, and the margin mean at tt came to 44.1 mV. The present design misses the mean margin at ss_hot on the mixed view as well (a listed miss), because the replica on its schematic timing fires SAE before a weak cell's extracted bitline has fallen.
+## The built read path on the mixed view
 
-The design to build is the best attempt:
+The study Read path topology on the mixed view (run at commit 0cf3cc6) wrote each candidate of the architecture's Budgets section as a netlist change to a study copy of the mixed view: the macro run with the column block's extracted netlist in place of the array, precharge, mux and slices, and the decoder, replica, control and header as schematics. No combination reached the 1.75 pJ that the architecture holds that view to. Its best attempt, all four candidates with two replica cells on each local wordline, read at 2.187 pJ; all four with three cells read at 2.189 pJ, and the replica, slice and control changes without divided wordlines at 2.444 pJ on a fully programmed row.
 
-- Each row has four local wordlines, one for each column group, and the decoder gates a short global row line with the group's predecode into sixteen local drivers. The bitline precharge of each group has its own line, held low for the groups not read, and the mux output and slice precharge stay on PCHB.
-- The replica has two pull-down cells on each local wordline and load cells with their gates on VSS, 48 drains in all. The dummy decoder stage and dummy wordline go. The cells sit at the far end of the local wordlines (design review R26), a placement that the study's views do not model.
-- The slice drops its sense inverter: MO gates the D-side nfet of the regenerative pair, and the latch takes its inputs the other way round, 20 devices in place of 22.
-- The control releases precharge from SAE's fall and sets the done latch from WLEN's fall, with a request latch clocked by EN's inverse alone and a Q clamp latch that SAE reaches only while the clamp is set.
+This release builds that design with one change: the slice keeps its sense inverter, because the slice without it fails the margin method check (design review R25). The build has
 
-The design review of this change (Design review, Review of the read path topology) raised nine findings, and the review table says how each is met. Two are not met by this design as simulated. The slice without an inverter leaves MO on the pair after SAE's edge, which kicks MO down by up to 0.38 V, and in a run of the margin method check's functions (tests/margin_method.py) at tt, on the tree of commit 3cd7fa5 with that slice in place, the series offset that flips word 0's worst bit was 827.5 mV against the bench's 864.0 mV, outside the check's 20 mV. The build must show the check within 20 mV or keep an input stage that SAE cuts off, and the present slice costs about 0.17 pJ more. The replica rules also fail: with two cells the rule of T_rbl and the chain's lead hold at ss_hot and not at tt or ff_cold, and a quarter replica fires SAE 89, 106 and 72 ps after the slowest crossing at tt, ss_hot and ff_cold.
+- four local wordlines in each row, one for each column group, each driven by a local driver that gates the decoder's row line with the group's predecode, and the bitline precharge of each group on a line of its own, held low for the groups not read, while the mux output and slice precharge stay on PCHB;
+- a replica with two pull-down cells on each local wordline and 16 load cells with their gates on VSS, 48 drains in all, with no dummy decoder stage or dummy wordline;
+- the control that releases precharge from SAE's fall and sets the done latch from WLEN's fall, with a request latch clocked by EN's inverse alone and a Q clamp latch that SAE reaches only while the clamp is set.
+
+The study The built read path on the mixed view (doc/studies/read_path_mixed.py, run at commit 994f03d with `taskset -c 5,6,7 python3 doc/studies/read_path_mixed.py --workers 3`) writes the mixed view of the built macro from `signoff extract` of rom16x16_column and gives the replica's bitline and each local wordline's run over the replica's columns wiring estimated from that extraction, since the replica has no layout.
+
+| Figure on the mixed view | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| read_pj, CI image (pJ) | 2.400 | | |
+| read_pj, every cell of row 0 programmed (pJ) | 2.400 | | |
+| read_total_pj (pJ) | 3.437 | | |
+| access (ns) | 2.079 | 3.156 | 1.439 |
+| margin over 4 mismatch samples: mean, sigma, least (mV) | 679.9, 11.3, 671.1 | 623.9, 12.8, 611.9 | 717.2, 17.1, 703.3 |
+
+**read_pj on the mixed view at tt is 2.400 pJ**, 0.650 pJ past the 1.75 pJ that the architecture holds the mixed view to, and past the specification's 2 pJ. A read releases only its own group's bitlines and turns on only its word's cells, so programming every cell of row 0 leaves the figure at 2.400 pJ: the worst row's contents cost no more than the CI image's. The pattern bench read no error at tt, the wake at ss_hot took 3.694 ns and the leakage at tt is 0.939 nA. The margin bench ran there with longer cycles and a lower bracket than the signed-off bench, as the study says.
+
+The read is 0.213 pJ above the topology study's best attempt. The sense inverter costs 0.184 pJ of it on this view (the attempts below), and the local wordlines carry more wiring than the study estimated: the extracted column block gives each one 17.4 to 21.9 fF, against the 13.9 to 14.7 fF of a whole wordline before, from which the study had scaled them (design review R30). By part, on the CI image: sense slices 0.662 pJ, decoder, replica and control 0.481 pJ, bitlines and sense inputs 0.449 pJ, precharge gate line 0.338 pJ, wordline 0.132 pJ, SAE and latch clocks 0.131 pJ, Q drivers 0.106 pJ and column select 0.096 pJ.
+
+Three attempts on the built view were run with `taskset -c 5,6,7 python3 doc/studies/read_path_mixed.py --workers 3 --attempts` at commit 994f03d, on the tree with the attempts added to the study's script:
+
+| Attempt | read_pj at tt (pJ) | Access at ss_hot (ns) |
+|---|---|---|
+| the periphery's read sizes at their lower bounds: w_wordline 0.84 um, one replica cell on each local wordline, no load cell | 2.295 | 3.174 |
+| the slice without its sense inverter | 2.216 | 3.366 |
+| both | 2.112 | 3.398 |
+
+None reaches 1.75 pJ; the best, 2.112 pJ, misses it by 0.362 pJ. The slice without its inverter is also the one that the margin method check does not hold (design review R25), so its margins in the study are not a measure of its read. w_sense, w_q and w_precharge_out are at their lower bounds in the design already. What is left is in the architecture: the precharge gate line and the sense slices together draw 1.0 pJ of the read, and the read energy row stays open with the built design's 2.400 pJ and the best attempt's 2.112 pJ.
+
+The replica on the mixed view, from the margin bench's first read without mismatch (times in ps, from WL0_0's rise):
+
+| Corner | T_rbl | Chain | Data path | Chain lead | SAE after the slowest crossing | Chain lead at least T_rbl/4 | Quarter replica's SAE after the slowest crossing |
+|---|---|---|---|---|---|---|---|
+| tt | 297 | 150 | 225 | 75 | 222 | yes | 67 |
+| ss_hot | 452 | 213 | 370 | 157 | 295 | yes | 63 |
+| ff_cold | 198 | 114 | 145 | 31 | 167 | no | 58 |
+
+On the schematic no count of replica cells or load cells meets the replica rules (study Replica cell counts against the replica rules, run at commit 994f03d over one to four cells and 0, 16 and 32 load cells): the chain leads the data path by 6 to 9 ps at tt and 28 to 36 ps at ss_hot, and trails it by 4 to 6 ps at ff_cold, against a T_rbl/4 of 20 to 65 ps. On the mixed view the bitlines' wiring slows the data path more than the chain, so the rule holds at tt and ss_hot and fails at ff_cold by 19 ps. At every corner of both views a replica with a quarter of its drains fires SAE 54 to 127 ps after the slowest mux output crosses its slice's threshold, so the fault ``replica_quarter`` as the architecture words it would not be caught by the mean margin row; its layout is not drawn yet. The design is not weakened to catch it.
 
 ## Not yet shown
 
 - The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
-- A margin method that agrees with a series source when SAE comes close to the crossing, and for word 15 (Margin method check).
-- A replica whose quarter fires SAE before the slowest mux output crosses its threshold without costing the design's own margin; the studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing show three attempts, none of which does both.
-- The read path chosen on the mixed view (Read path to build) is not built: its generators, layout and figures.
-- The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures above do.
+- A margin method that agrees with a series source when SAE comes close to the crossing, and for word 15, and that catches the copy of the bench with the planted bug (Margin method check).
+- A replica that meets the replica rules at every corner and whose quarter fires SAE before the slowest mux output crosses its threshold; no count of cells or load cells does either on the built schematic (The built read path on the mixed view), and the earlier studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing found none on the design before.
+- A read at 1.75 pJ on the mixed view; the built read path reads at 2.400 pJ there, and the best of three attempts at 2.112 pJ.
+- The slice without its sense inverter, which would save 0.184 pJ on the mixed view, is not built (design review R25).
+- The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures and the mixed view's do, the latter with the replica's wiring estimated.
