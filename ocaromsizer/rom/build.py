@@ -8,6 +8,7 @@ from .config import load_config
 from .netlister import array_netlist, column_netlist, macro_netlist, periphery_cells
 from .leafcells import leaf_cells
 from .tiler import ColumnTiler, Tiler
+from .cells.header import Header, HeaderLayout, header_bound_sizes
 from .cells.sense import SenseLayout, SenseSlice, sense_bound_sizes
 from .draw import new_layout
 
@@ -36,7 +37,7 @@ def build_macro(config, kit, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{config.name}.spice"
     spice.write_text(macro_netlist(config, kit))
-    print(f"  wrote {spice} (schematic only, the periphery has no layout yet)")
+    print(f"  wrote {spice} (schematic only, the periphery is not tiled yet)")
     return spice
 
 
@@ -74,6 +75,28 @@ def build_sense_bounds(kit, folder):
               f"{drawn.width / 1000:g} x {drawn.height / 1000:g} um)")
 
 
+def write_header_cell(kit, name, sizes, folder):
+    """The header's GDS and SPICE at the given sizes; returns its geometry."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = HeaderLayout(kit, name, sizes["w_header"], sizes["l_header"])
+    layout = new_layout()
+    drawn.draw(layout)
+    layout.write(str(folder / f"{name}.gds"))
+    (folder / f"{name}.spice").write_text(f"* {name}, written by its generator\n{Header(kit, sizes, name).spice()}\n")
+    fingers = drawn.plan.fingers
+    print(f"  wrote {name}.gds and {name}.spice (w_header {sizes['w_header']:g} um, l_header {sizes['l_header']:g} um, "
+          f"{fingers} finger{'s' * (fingers > 1)}, {drawn.width / 1000:g} x {drawn.height / 1000:g} um)")
+    return drawn
+
+
+def build_header(config, kit, folder):
+    """The header at the configuration's sizes, and at the lower and upper bounds of w_header and l_header."""
+    write_header_cell(kit, "rom_header", config.sizes, folder)
+    for label, sizes in header_bound_sizes().items():
+        write_header_cell(kit, f"rom_header_{label}", sizes, folder)
+
+
 def build_column(config, kit, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,4 +119,5 @@ def build(config_path, folder, kit_name="sky130"):
     built = build_array(config, kit, Path(folder) / "gds")
     build_column(config, kit, Path(folder) / "gds")
     build_sense_bounds(kit, Path(folder) / "gds")
+    build_header(config, kit, Path(folder) / "gds")
     return built

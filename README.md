@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The decoder, replica, control and header have no layout yet, so the macro's benches run on its schematic, and the sizing engine is not built yet. signoff/pending lists every open item.
+This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The header is drawn as a cell of its own, the decoder, replica and control have no layout yet, and the macro is not tiled, so its benches run on its schematic; the sizing engine is not built yet. signoff/pending lists every open item.
 
 ## Tools you need
 
@@ -32,8 +32,10 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 | build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
 | build/gds/rom16x16_column.gds, build/gds/rom16x16_column.spice | the column block (array block and sixteen sense slices), drawn by the tiler and written by the netlister |
 | build/gds/rom_sense_min.gds, _mid, _max (and .spice) | the sense slice drawn at the lower bounds, the middle and the upper bounds of w_sense and w_q |
+| build/gds/rom_header.gds, build/gds/rom_header.spice | the power-down header at the configuration's w_header and l_header |
+| build/gds/rom_header_min.gds, _max (and .spice) | the header drawn at the lower and the upper bounds of w_header and l_header |
 | build/spice/rom16x16.spice | the macro's schematic: the array block and the periphery, written by the netlister |
-| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS yet) |
+| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS here; the header's is in build/gds) |
 
 The tiler and the netlister both start from the configuration and share only the leaf cell generators. The tiler places and wires the cells, and the netlister connects the same cells by net name, so LVS compares two independent descriptions of the block's wiring.
 
@@ -99,15 +101,26 @@ Inside a slice, local wiring is on li, the signals that pass between rows run on
 
 The block is 49.78 um by 25.96 um, 1292.3 um2 in the area figure of `signoff run signoff/rom16x16.toml` at commit 994f03d, against the 1700 um2 that the architecture's area budget gives the array (350), the precharge and mux (350) and the sense slices (1000); it was 1073.5 um2 before the array's rows took four local wordlines each. The slice row is 12.37 um high at the design's sizes, 615.8 um2, and 19.09 um at the upper bounds, 2.19 um more than the first slice, whose row was 10.18 um high; the 1.5 um nfet of the decision pair has a row of its own. The study Sense slice over its size bounds ran drc and lvs on the slice at 61 sizes.
 
+## The header
+
+`rom_header` is the power-down switch between VDD and VDDI: w_header of pfet_01v8, l_header long, in fingers of at most 2 um with PD on their gates, and a 0.42 um nfet that empties VDDI while PD is high. A width that does not split evenly into fingers gives fingers 5 nm apart, the wider first, so that each lies on the 5 nm grid; the netlist has the same fingers. The fingers stand in one row with vertical poly and share their nodes, which take turns between VDD and VDDI. One poly bar above the row joins the gates under an li strap, and the first gate line carries on past the VDDI rail to the nfet. The pfets sit in an nwell over the VDD rail and its n-tap, and the nfet under the VSS rail and its p-tap. The three supplies run across the cell as rails of metal1 under metal2, VDD and VDDI 1 um wide. The number of fingers and l_header set the cell's width, and the widest finger its height: it is 8 um by 6.135 um (49.08 um2) at the design's 30 um and 0.16 um, 1.13 um wide at the lower bounds and 17.25 um wide at the upper ones, both as high as the design's.
+
+| Port | Layer | Function |
+|---|---|---|
+| PD | metal1, left end of the gate bar | power-down, high turns the header off |
+| VDD | metal2, bottom rail | supply, and the pfets' well |
+| VDDI | metal2, middle rail | switched supply of the read path |
+| VSS | metal2, top rail | ground and substrate |
+
 ## Tests and sign-off
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
 
-For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files.
+For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. For the header, pytest draws it at its bounds, at the design's sizes and at odd sizes within the bounds, and compares every drawn finger and the nfet, width and length, with the header's netlist; it checks that the labels are the ports, that VDD and VDDI lie on rails 1 um wide, that every width on the grid splits into fingers of at most 2 um that add up to it, and that a size off the 5 nm grid or past a bound is refused. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files.
 
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. tests/test_margin_method.py checks the margin bench against a source in series with the worst bit's sense input, bisected until the bit reads wrong, at the design's SAE timing and with SAE forced 10 ps and 30 ps after the worst crossing; the cases that disagree are strict expected failures and listed misses. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column` and the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
