@@ -50,9 +50,8 @@ def commit_named():
     return commit
 
 
-def command_named():
+def command_named(command="python doc/studies/sense_sizes.py"):
     """The study's command, with the taskset that pinned it when it ran on fewer than every core."""
-    command = "python doc/studies/sense_sizes.py"
     cores = sorted(os.sched_getaffinity(0))
     if len(cores) == os.cpu_count():
         return command

@@ -9,6 +9,8 @@ from .netlister import array_netlist, column_netlist, macro_netlist, periphery_c
 from .leafcells import leaf_cells
 from .tiler import ColumnTiler, Tiler
 from .cells.header import Header, HeaderLayout, header_bound_sizes
+from .cells.replica import ReplicaLayout
+from .cells.rowdec import RowDecoderLayout
 from .cells.sense import SenseLayout, SenseSlice, sense_bound_sizes
 from .draw import new_layout
 
@@ -109,6 +111,38 @@ def build_column(config, kit, folder):
     return gds, spice
 
 
+def build_replica(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    replica = ReplicaLayout(config, kit)
+    gds = folder / f"{replica.name}.gds"
+    spice = folder / f"{replica.name}.spice"
+    replica.write(gds)
+    spice.write_text(f"* {replica.name}: replica column of {config.name}, written by its generator\n"
+                     f"{replica.schematic.spice()}\n")
+    print(f"  wrote {gds} and {spice} ({replica.width / 1000:g} x {replica.height / 1000:g} um, "
+          f"{replica.cells} pull-down cells on each local wordline, {replica.loads} load cells)")
+    return gds, spice
+
+
+def build_rowdec(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = RowDecoderLayout(kit, config)
+    name = f"{config.name}_rowdec"
+    layout = new_layout()
+    drawn.draw(layout).name = name
+    gds = folder / f"{name}.gds"
+    spice = folder / f"{name}.spice"
+    layout.write(str(gds))
+    text = drawn.decoder.spice().replace(f".subckt {drawn.name} ", f".subckt {name} ", 1)
+    spice.write_text(f"* {name}: row decoder of {config.name}, written by its generator\n{text}\n")
+    box = drawn.box
+    print(f"  wrote {gds} and {spice} ({box.width() / 1000:g} x {box.height() / 1000:g} um, "
+          f"from {box.bottom / 1000:g} um in the array block's y)")
+    return gds, spice
+
+
 def build(config_path, folder, kit_name="sky130"):
     kit = load_kit(kit_name)
     config = load_config(config_path)
@@ -118,6 +152,8 @@ def build(config_path, folder, kit_name="sky130"):
     build_macro(config, kit, Path(folder) / "spice")
     built = build_array(config, kit, Path(folder) / "gds")
     build_column(config, kit, Path(folder) / "gds")
+    build_replica(config, kit, Path(folder) / "gds")
     build_sense_bounds(kit, Path(folder) / "gds")
     build_header(config, kit, Path(folder) / "gds")
+    build_rowdec(config, kit, Path(folder) / "gds")
     return built

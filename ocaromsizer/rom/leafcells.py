@@ -208,6 +208,47 @@ def metal_track(canvas, pitch, cx, y1, y2):
     canvas.box("met1", cx - pitch.track_half, y1, cx + pitch.track_half, y2)
 
 
+# Gate wiring of turned cells, drawn in the frame of a pair
+def turned_box(canvas, layer, x0, rail, side, x1, y1, x2, y2):
+    """A box given in the pair's frame, where y runs from the rail towards the row's gates."""
+    ya, yb = sorted((rail + side * y1, rail + side * y2))
+    canvas.box(layer, x0 + x1, ya, x0 + x2, yb)
+
+
+def via_stack(canvas, pitch, row, x0, rail, side, cx, y):
+    half = pitch.via_half
+    turned_box(canvas, "via", x0, rail, side, cx - half, y - half, cx + half, y + half)
+    turned_box(canvas, "met2", x0, rail, side, cx - row.pad_half_x, y - row.pad_half,
+               cx + row.pad_half_x, y + row.pad_half)
+
+
+def gate_line(canvas, pitch, row, x0, rail, side, left, track):
+    """Contact a gate stub to its line: the pair's left cell down through a strip, its right cell up."""
+    cx, half = row.column, row.licon // 2
+    licon_x1, licon_y1 = row.gate_licon_x1, row.gate_licon_y1
+
+    def box(layer, x1, y1, x2, y2):
+        turned_box(canvas, layer, x0, rail, side, x1, y1, x2, y2)
+
+    if left:
+        # Run li from the stub's contact to the pair's centre, above the drain and source li
+        top = licon_y1 + row.licon + row.li_enclosure
+        box("li", licon_x1, row.exit_y1, licon_x1 + row.licon, top)
+        box("li", licon_x1, row.exit_y1, cx + half, row.exit_y1 + row.licon)
+        box("mcon", cx - half, row.exit_y1, cx + half, row.exit_y1 + row.licon)
+
+        # Drop a met1 strip over the shared source to the low track
+        box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, row.strip_top)
+    else:
+        # Raise li from the mirrored stub's contact to the high track
+        x2 = 2 * cx - licon_x1
+        box("li", x2 - row.licon, licon_y1 - row.li_enclosure, x2, track + half)
+        box("li", cx - half, track - half, x2, track + half)
+        box("mcon", cx - half, track - half, cx + half, track + half)
+        box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, track + row.pad_half)
+    via_stack(canvas, pitch, row, x0, rail, side, cx, track)
+
+
 def draw_turned_cell(canvas, pitch, row, implant, contacted):
     """The left cell of a pair; the right one is its mirror image about the pair's centre."""
     cx = row.column
@@ -303,10 +344,10 @@ def draw_pfet_slot(canvas, p, row, x0, width):
     drain_contact(canvas, cx, row.drain_y1, p)
 
 
-def draw_precharge_lines(canvas, p, row, span, length):
+def draw_precharge_lines(canvas, p, row, span, length, implant="psdm"):
     canvas.box("li", 0, row.source_y1, span, row.source_y1 + p.licon)
     canvas.box("poly", 0, row.gate_y1, span, row.gate_y1 + length)
-    canvas.box("psdm", 0, row.diff_y1 - p.implant, span, row.diff_y2 + p.implant)
+    canvas.box(implant, 0, row.diff_y1 - p.implant, span, row.diff_y2 + p.implant)
 
 
 class Precharge:

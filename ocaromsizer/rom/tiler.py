@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .cells.sense import SenseLayout
 from .draw import Canvas, new_layout
-from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, leaf_cells, nm_sizes
+from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, gate_line, leaf_cells, nm_sizes
 
 GROUP_COLUMNS = 16
 
@@ -195,6 +195,68 @@ def area_formula_um2(rows, columns, kit):
     return width * height / 1e6
 
 
+# Strap contents, shared with the blocks that continue the array's rows
+def square_contact(canvas, plan, layers, cx, cy):
+    half = plan.pitch.licon // 2
+    for layer in layers:
+        canvas.box(layer, cx - half, cy - half, cx + half, cy + half)
+
+
+def substrate_tap(canvas, plan, x, y1, y2, centers, layers=("licon", "mcon")):
+    """A substrate tap in the strap at x from y1 to y2, contacted at each centre."""
+    s = plan.strap
+    canvas.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
+    canvas.box("psdm", x, y1 - plan.pitch.implant, x + s.implant, y2 + plan.pitch.implant)
+    for y in centers:
+        square_contact(canvas, plan, layers, x + s.tap_center, y)
+
+
+def row_taps(canvas, plan, x):
+    """Substrate taps of the strap at x on every source line of the array's rows."""
+    tap_half = plan.well_below - canvas.kit.rule("nwell.ntap_enclosure")
+    mids = [plan.pair_mid(pair) for pair in range(plan.rows // 2)]
+    substrate_tap(canvas, plan, x, mids[0] - tap_half, mids[-1] + tap_half, mids)
+
+
+def well_tap(canvas, plan, x, base):
+    """Well tap on VDDI of the strap at x, in an output precharge row whose bottom lies at base."""
+    s, row = plan.strap, plan.precharge
+    y1 = base + row.source_y1 - canvas.kit.rule("licon.tap_enclosure_one")
+    y2 = base + row.diff_y2
+    canvas.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
+    canvas.box("nsdm", x, y1 - plan.pitch.implant, x + s.implant, y2 + plan.pitch.implant)
+    square_contact(canvas, plan, ("licon",), x + s.tap_center, base + row.source_center)
+
+
+def landing(canvas, plan, x, y, via=True):
+    s, p = plan.strap, plan.pitch
+    cx = x + s.contact_center
+    square_contact(canvas, plan, ("mcon",), cx, y)
+    canvas.box("met1", x + s.pad_x1, y - p.pad_half, x + s.pad_x2, y + p.pad_half)
+    if via:
+        canvas.box("via", cx - p.via_half, y - p.via_half, cx + p.via_half, y + p.via_half)
+
+
+def gate_contact(canvas, plan, x, y, poly_y1, poly_y2, with_npc=True, via=True):
+    """Poly contact in the strap at x, joined to the gate line from poly_y1 to poly_y2 on its right."""
+    s, p = plan.strap, plan.pitch
+    rule = canvas.kit.rule
+    half = p.licon // 2
+    cx = x + s.contact_center
+    enclosure = rule("licon.poly_enclosure")
+
+    # Poly pad, joined to the gate line of the group on the right
+    canvas.box("licon", cx - half, y - half, cx + half, y + half)
+    canvas.box("poly", x + s.pad_x1, min(y - half - enclosure, poly_y1),
+               x + s.pad_x2, max(y + half + enclosure, poly_y2))
+    canvas.box("poly", x + s.pad_x2 - 2 * rule("grid"), poly_y1, x + s.width, poly_y2)
+    if with_npc:
+        margin = rule("licon.npc_enclosure")
+        canvas.box("npc", x + s.npc_x1, y - half - margin, x + s.npc_x2, y + half + margin)
+    canvas.box("li", x + s.li_x1, y - half, x + s.li_x2, y + half)
+    landing(canvas, plan, x, y, via)
+
+
 class Tiler:
     def __init__(self, config, kit):
         self.config = config
@@ -263,43 +325,8 @@ class Tiler:
                 self._track(cx, plan.precharge.height, plan.mux_y + plan.mux.collector)
 
     # Gate lines
-    def _turned_box(self, layer, x0, rail, side, x1, y1, x2, y2):
-        """A box given in the pair's frame, where y runs from the rail towards the row's gates."""
-        ya, yb = sorted((rail + side * y1, rail + side * y2))
-        self.top.box(layer, x0 + x1, ya, x0 + x2, yb)
-
-    def _via_stack(self, x0, rail, side, cx, y):
-        row = self.plan.cells
-        self._turned_box("via", x0, rail, side, cx - self.plan.pitch.via_half, y - self.plan.pitch.via_half,
-                         cx + self.plan.pitch.via_half, y + self.plan.pitch.via_half)
-        self._turned_box("met2", x0, rail, side, cx - row.pad_half_x, y - row.pad_half, cx + row.pad_half_x, y + row.pad_half)
-
     def _gate_line(self, row, column, rail, side, track):
-        """Contact a gate stub to its line: left cells down through a strip, right cells up."""
-        x0 = self.plan.pair_x(column)
-        cx, half = row.column, row.licon // 2
-        licon_x1, licon_y1 = row.gate_licon_x1, row.gate_licon_y1
-
-        def box(layer, x1, y1, x2, y2):
-            self._turned_box(layer, x0, rail, side, x1, y1, x2, y2)
-
-        if column % 2 == 0:
-            # Run li from the stub's contact to the pair's centre, above the drain and source li
-            top = licon_y1 + row.licon + row.li_enclosure
-            box("li", licon_x1, row.exit_y1, licon_x1 + row.licon, top)
-            box("li", licon_x1, row.exit_y1, cx + half, row.exit_y1 + row.licon)
-            box("mcon", cx - half, row.exit_y1, cx + half, row.exit_y1 + row.licon)
-
-            # Drop a met1 strip over the shared source to the low track
-            box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, row.strip_top)
-        else:
-            # Raise li from the mirrored stub's contact to the high track
-            x2 = 2 * cx - licon_x1
-            box("li", x2 - row.licon, licon_y1 - row.li_enclosure, x2, track + half)
-            box("li", cx - half, track - half, x2, track + half)
-            box("mcon", cx - half, track - half, cx + half, track + half)
-            box("met1", cx - row.pad_half_x, track - row.pad_half, cx + row.pad_half_x, track + row.pad_half)
-        self._via_stack(x0, rail, side, cx, track)
+        gate_line(self.top, self.plan.pitch, row, self.plan.pair_x(column), rail, side, column % 2 == 0, track)
 
     def _draw_gate_lines(self):
         plan = self.plan
@@ -338,9 +365,7 @@ class Tiler:
                      plan.last_strap_x + s.tap_center + plan.pitch.track_half, plan.height)
 
     def _contact(self, layers, cx, cy):
-        half = self.plan.pitch.licon // 2
-        for layer in layers:
-            self.top.box(layer, cx - half, cy - half, cx + half, cy + half)
+        square_contact(self.top, self.plan, layers, cx, cy)
 
     def _draw_taps(self, x):
         plan, s, p = self.plan, self.plan.strap, self.plan.pitch
@@ -350,11 +375,7 @@ class Tiler:
         tap_half = plan.well_below - self.kit.rule("nwell.ntap_enclosure")
 
         # Array substrate taps on every source line
-        y1, y2 = plan.pair_mid(0) - tap_half, plan.pair_mid(plan.rows // 2 - 1) + tap_half
-        top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
-        top.box("psdm", x, y1 - margin, x + s.implant, y2 + margin)
-        for pair in range(plan.rows // 2):
-            self._contact(("licon", "mcon"), tap_cx, plan.pair_mid(pair))
+        row_taps(top, plan, x)
 
         # Mux substrate taps beside the selects' contacts
         y1 = plan.mux_y + plan.mux.center(3) - plan.mux.island_half
@@ -368,12 +389,7 @@ class Tiler:
             top.box("li", tap_cx - p.licon // 2, y - p.licon // 2 - extra, tap_cx + p.licon // 2, y + p.licon // 2 + extra)
 
         # Well taps of both precharge rows on VDDI
-        row, base = plan.precharge, plan.out_precharge_y
-        y1 = base + row.source_y1 - self.kit.rule("licon.tap_enclosure_one")
-        y2 = base + row.diff_y2
-        top.box("tap", x + s.tap_x1, y1, x + s.tap_x2, y2)
-        top.box("nsdm", x, y1 - margin, x + s.implant, y2 + margin)
-        self._contact(("licon",), tap_cx, base + row.source_center)
+        well_tap(top, plan, x, plan.out_precharge_y)
 
         y = plan.precharge_y
         top.box("tap", x + s.tap_x1, y - tap_half, x + s.tap_x2, y + tap_half)
@@ -384,30 +400,10 @@ class Tiler:
         self._track(tap_cx, plan.mux_y, plan.height)
 
     def _gate_contact(self, x, y, poly_y1, poly_y2, with_npc=True):
-        s, p = self.plan.strap, self.plan.pitch
-        rule = self.kit.rule
-        half = p.licon // 2
-        top = self.top
-        cx = x + s.contact_center
-        enclosure = rule("licon.poly_enclosure")
-
-        # Poly pad, joined to the gate line of the group on the right
-        top.box("licon", cx - half, y - half, cx + half, y + half)
-        top.box("poly", x + s.pad_x1, min(y - half - enclosure, poly_y1),
-                x + s.pad_x2, max(y + half + enclosure, poly_y2))
-        top.box("poly", x + s.pad_x2 - 2 * rule("grid"), poly_y1, x + s.width, poly_y2)
-        if with_npc:
-            margin = rule("licon.npc_enclosure")
-            top.box("npc", x + s.npc_x1, y - half - margin, x + s.npc_x2, y + half + margin)
-        top.box("li", x + s.li_x1, y - half, x + s.li_x2, y + half)
-        self._landing(x, y)
+        gate_contact(self.top, self.plan, x, y, poly_y1, poly_y2, with_npc)
 
     def _landing(self, x, y):
-        s, p = self.plan.strap, self.plan.pitch
-        cx = x + s.contact_center
-        self._contact(("mcon",), cx, y)
-        self.top.box("met1", x + s.pad_x1, y - p.pad_half, x + s.pad_x2, y + p.pad_half)
-        self.top.box("via", cx - p.via_half, y - p.via_half, cx + p.via_half, y + p.via_half)
+        landing(self.top, self.plan, x, y)
 
     def _draw_gate_contacts(self, x):
         plan, p, s = self.plan, self.plan.pitch, self.plan.strap

@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns) and the column block, which adds a sense slice under every four columns. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The header is drawn as a cell of its own, the decoder, replica and control have no layout yet, and the macro is not tiled, so its benches run on its schematic; the sizing engine is not built yet. signoff/pending lists every open item.
+This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block, which abuts the array block's right edge, and the row decoder, drawn to sit left of it. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The header is drawn as a cell of its own, the control has no layout yet, and the macro is not tiled, so its benches run on its schematic; the sizing engine is not built yet. signoff/pending lists every open item.
 
 ## Tools you need
 
@@ -31,11 +31,13 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 | build/gds/rom16x16_array.gds | layout of the array block, drawn by the tiler |
 | build/gds/rom16x16_array.spice | hierarchical netlist of the array block, written by the netlister |
 | build/gds/rom16x16_column.gds, build/gds/rom16x16_column.spice | the column block (array block and sixteen sense slices), drawn by the tiler and written by the netlister |
+| build/gds/rom16x16_replica.gds, build/gds/rom16x16_replica.spice | the replica block, drawn and written by its generator (ocaromsizer/rom/cells/replica.py) |
 | build/gds/rom_sense_min.gds, _mid, _max (and .spice) | the sense slice drawn at the lower bounds, the middle and the upper bounds of w_sense and w_q |
 | build/gds/rom_header.gds, build/gds/rom_header.spice | the power-down header at the configuration's w_header and l_header |
 | build/gds/rom_header_min.gds, _max (and .spice) | the header drawn at the lower and the upper bounds of w_header and l_header |
+| build/gds/rom16x16_rowdec.gds, build/gds/rom16x16_rowdec.spice | the row decoder, drawn to sit left of the array block, and its subcircuit |
 | build/spice/rom16x16.spice | the macro's schematic: the array block and the periphery, written by the netlister |
-| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS here; the header's is in build/gds) |
+| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS here; the decoder's, the replica's and the header's are in build/gds) |
 
 The tiler and the netlister both start from the configuration and share only the leaf cell generators. The tiler places and wires the cells, and the netlister connects the same cells by net name, so LVS compares two independent descriptions of the block's wiring.
 
@@ -112,15 +114,48 @@ The block is 49.78 um by 25.96 um, 1292.3 um2 in the area figure of `signoff run
 | VDDI | metal2, middle rail | switched supply of the read path |
 | VSS | metal2, top rail | ground and substrate |
 
+## The replica block
+
+`rom16x16_replica` holds the replica bitline RBL with its cells, its precharge pfet and the detector. Design review R26 puts the replica cells at the far end of the local wordlines, so the block abuts the array block's right edge and is drawn in the array's frame: its local wordlines enter on metal2 at its left edge at the array's heights, and its PCHB and VDDI rails continue the array's output precharge rails, so all three join by abutment. The array's VSS bar stops 0.23 um short of its right edge, so the level above joins the two VSS bars.
+
+Its columns continue the array's rows with the array's turned bitcells and gate wiring, every drain contacted to the column's metal1 track, and the tracks join on a metal1 bar under the rows. Column c of the first 4 x replica_cells columns takes local wordline c mod 4 of every row, as a column of the array does, so each local wordline carries replica_cells cells. The ceil(replica_loads / rows) load columns follow, filled from row 0 up, with each gate tied on li to the source that its pair shares; a cell whose pair has no other cell gets diffusion around that source contact. A tap strap follows every 16 columns. The precharge pfet (0.42 um, on PCHB) and the detector's pfet (1.68 um, four fingers that lvs merges) lie in an nwell on VDDI in line with the array's output precharge row, with its well tap, and the detector's nfet lies above them beside a substrate tap; RBL runs down to them on metal1.
+
+At the design's counts (2 cells, 16 loads) the block is 8.92 um by 13.59 um, 121.22 um2 in the area figure of `signoff run`, and 70.08 um wide at the upper bounds (8 cells, 256 loads). Extraction gives RBL 15.5 fF of wiring, a little under half of it to VSS and most of the rest to the local wordlines it crosses, against the 8.9 fF that the study Read path topology on the mixed view estimated; each local wordline gains 1.9 to 2.6 fF over the replica columns, where the study estimated 2.4 fF.
+
+| Port | Layer | Function |
+|---|---|---|
+| WL0_0 to WL(rows-1)_3 | metal2, left edge | local wordlines, at the array's heights |
+| PCHB | metal2, left edge | precharge control, active low, on the array's output precharge gate rail |
+| VDDI | metal2, left edge | switched supply, on the array's output precharge supply rail |
+| RBL | metal1 | replica bitline |
+| DET | metal1 | detector output |
+| VSS | metal1, top edge | ground, sources, load gates and substrate |
+
+## The row decoder
+
+`rom16x16_rowdec` draws every device of the decoder's subcircuit (232 at 16x16) with the same sizes and nets. It shares the array block's y origin: each local wordline WL{r}_{g}, CS0 to CS3 and PCHB_0 to PCHB_3 leaves its right edge on met2 at the height of the array's label, so the macro joins them by abutment, and VDDI leaves it on the array's VDDI rail above the selects.
+
+Every gate lies across a band one array row high, with horizontal poly, so device widths run along x. Two bands mirrored about their shared source row form a pair, as two rows of the array do. ocaromsizer/rom/cells/gates.py draws an inverter or a NAND of two or three inputs in a band from its list of devices; its strips have at most two gates, but for the row NAND of three inputs at 32 and 64 words. From left to right the block holds the predecode units (a bus of met1 lanes, the address inverters, and a NAND and inverter for each line), four lanes that bring the column lines PC0 to PC3 down to a channel, the row bus, the row gates (the NAND of the row's predecode lines and WLEN, and the inverter to WL{r}), a NAND block and an inverter block. In each row the row line WL{r} is the poly row of its four local NANDs, each NAND's output crosses to its inverter on the track its local wordline leaves by, and the inverter drives that track to the edge. The precharge line drivers and the column select drivers take the two bands below the rows in the same blocks. Each stripe of diffusion has a met1 rail with a tap on every pair's edge (only past its ends for the three-input NAND), and the rails meet the VSS and VDDI buses on met2 below the array's origin. A0 to A(n-1), WLEN and PCHB are met1 lanes labelled at the bottom edge.
+
+The local inverter is drawn as two equal fingers, or as one where w_wordline is an odd count of 5 nm steps. At 16x16 the block is 47.785 um by 15.025 um (from -1.6 um in the array's y), 718.0 um2, at w_wordline 1.26 um; 46.945 um wide at 0.84 um and 58.705 um at 4.2 um. The predecode units sit in six bands at the left, beside the mux rows, and leave room under the drivers unused.
+
+| Port | Layer | Function |
+|---|---|---|
+| A0 to A(n-1), WLEN, PCHB | metal1, bottom edge | address, wordline enable, precharge control |
+| WL{r}_{g}, CS0 to CS3, PCHB_0 to PCHB_3 | metal2, right edge | outputs at the array block's heights |
+| VDDI, VSS | metal2 buses, bottom | supplies; VDDI also at the right edge |
+
 ## Tests and sign-off
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
 
-For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. For the header, pytest draws it at its bounds, at the design's sizes and at odd sizes within the bounds, and compares every drawn finger and the nfet, width and length, with the header's netlist; it checks that the labels are the ports, that VDD and VDDI lie on rails 1 um wide, that every width on the grid splits into fingers of at most 2 um that add up to it, and that a size off the 5 nm grid or past a bound is refused. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files.
+For the column block, pytest draws the sense slice at its bounds and at odd sizes within them, and compares the total drawn gate width of each device kind, and the gate lengths, with the slice's netlist; it checks that the slice is exactly four columns wide, that its labels are its ports, and that a size off the 5 nm grid or past a bound is refused. It tiles the column block at 16x16 and three other sizes and checks the slices' places, the gate count and the labels against the netlist's ports. For the header, pytest draws it at its bounds, at the design's sizes and at odd sizes within the bounds, and compares every drawn finger and the nfet, width and length, with the header's netlist; it checks that the labels are the ports, that VDD and VDDI lie on rails 1 um wide, that every width on the grid splits into fingers of at most 2 um that add up to it, and that a size off the 5 nm grid or past a bound is refused. ocaromsizer/rom/extracted.py reads the wiring capacitance of an extracted netlist by net, and its tests cover a small netlist of known capacitance and garbled, missing and empty files. For the replica block, pytest draws it at the design's counts, at the bounds of replica_cells and replica_loads and at counts between them, follows each gate through its contacts and compares the cells on each local wordline and the load cells with the schematic; it checks that every drain lies on RBL, that the labels are the ports, and that every metal2 rail at its left edge continues one of the array block's at three sizes.
 
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. tests/test_margin_method.py checks the margin bench against a source in series with the worst bit's sense input, bisected until the bit reads wrong, at the design's SAE timing and with SAE forced 10 ps and 30 ps after the worst crossing; the cases that disagree are strict expected failures and listed misses. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
+For the row decoder, pytest compares the drawn gate width and length of each kind with its subcircuit at both bounds of w_wordline, at the design's value and at odd widths, checks the outputs on the right edge at the array's heights, that its labels are its ports at all four word counts, and that a size past a bound or off the grid is refused.
+
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
@@ -164,6 +199,8 @@ doc/studies/sense_sizes.py draws the sense slice at 61 pairs of w_sense and w_q 
 doc/studies/array_sizes.py builds the array block at all twelve sizes, and the 16x16 block also with no bit and with every bit programmed, and runs the drc and lvs of `signoff` on them in a configuration of its own under build/sizes. Its report, doc/studies/array_sizes.md, names the commit that made it. The study runs outside CI and took about 30 s on two cores.
 
 benches/column_edges.py measures the edges of the column benches' sources on the macro's schematic at the three corners and writes benches/column_edges.json; `python benches/make_column_margin.py` and `python benches/make_column_energy.py` then write benches/column_margin.sp and benches/column_energy.sp from that table. Run all three after a change to the periphery, since the column block's benches stand in for it. A test checks that the decks are the ones that the table gives.
+
+doc/studies/replica_sizes.py draws the replica block at eight pairs of counts at 16x16 (the design's, the bounds and counts that leave the last load column part full) and at three other sizes, and joins five of them to their array block in one top cell, with its schematic holding both blocks. It runs the drc and lvs of `signoff` on all of them in a configuration of its own under build/replica_sizes, and its report, doc/studies/replica_sizes.md, names the commit that made it. It took about 15 s on two cores.
 
 The studies below run the macro's schematic with the project's ngspice runner, outside CI. Each writes its report beside its script, naming the command and commit that made it, and takes `--workers` to spread its runs over cores, one thread a run.
 
