@@ -18,7 +18,10 @@ $(BIN)/ocaromsizer: pyproject.toml
 views: $(BIN)/ocaromsizer
 	$(BIN)/ocaromsizer build $(DESIGN) --out build
 
-test: views pytest signoff pending
+# pytest and signoff run side by side: each fault's simulations run one at a time, and pytest fills the other core
+test: views
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
+	$(MAKE) --no-print-directory pending
 
 # Two workers, each test file whole on one of them, so a module's fixtures run once
 pytest: $(BIN)/ocaromsizer

@@ -161,7 +161,7 @@ let taken = start - 0.3e-9
 * Pause at the first step at or past each time: a stop on equality is passed over when no step lands
 * on it, and each pause clears the one before
 stop when time ge $&taken
-tran 25p 1u
+tran 50p 1u
 let supply = v(vddi)[length(v(vddi))-1]
 let half = 0.5*supply
 

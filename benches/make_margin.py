@@ -11,20 +11,22 @@ BITS = 16
 STEPS = 6
 BRACKET = (0.2, 0.7)
 
-# First read after the power-on reset's fall, and the cycle, in ns, at tt, ss and ff. Over the
-# sixteen mismatch samples of sign-off, RST falls at 9.21, 15.07 and 5.77 ns at the latest at tt,
-# ss_hot and ff_cold (sample 5 at each, in runs of sign-off's margin decks cut short after power-up),
-# and an EN edge before that is lost; the first read leaves about 0.8 ns beyond. A read cycle takes
-# 2.6, 3.9 and 2.2 ns at tt, ss_hot and ff_cold, and more than 4.5 ns at ss, 1.62 V, -40 C, where a
-# study must lengthen the slow cycle.
-FIRST = {"typical": 10.0, "slow": 16.0, "fast": 6.5}
-CYCLE = {"typical": 3.0, "slow": 4.5, "fast": 2.5}
+# First read after the power-on reset's fall, and the cycle, in ns, at tt, ss and ff. On the extracted
+# macro without mismatch, RST falls at 9.56, 15.47 and 6.07 ns at tt, ss_hot and ff_cold, and an EN edge
+# before that is lost; the first read starts about 1.4 ns after it, which leaves room for the samples'
+# spread (0.3 to 0.4 ns over sixteen samples on the schematic). A read takes 3.83, 5.57 and 2.70 ns at
+# tt, ss_hot and ff_cold from EN's edge until the detector has seen the replica bitline restored, and
+# the cycle leaves about 0.7 ns beyond that. (Runs of a probe deck with `signoff sim` on the extracted
+# macro, at the commit that tiled it; ss, 1.62 V, -40 C was not run, and a study there must lengthen
+# the slow cycle.)
+FIRST = {"typical": 11.0, "slow": 17.0, "fast": 7.5}
+CYCLE = {"typical": 4.5, "slow": 6.5, "fast": 3.5}
 
-# Largest time step of the transient. Runs of this bench at tt without mismatch, on one core: with 7
-# bisection steps, 152 s at 10 ps and 108 s at 20 ps, with margins 1.4 mV apart and the same
-# thresholds, and 86 s at 20 ps with the KLU solver, with the same figures; with 6 steps and KLU,
-# 72 s at 20 ps and 57 s at 25 ps, with the same thresholds and margins 1.0 mV apart.
-STEP = "25p"
+# Largest time step of the transient. Runs of this bench on the extracted macro at tt without mismatch,
+# on one core, with 6 bisection steps and the KLU solver: 85 s at 25 ps and 59 s at 50 ps, with margins
+# 0.2 mV apart and the same bits; with 5 steps at 50 ps, 57 s and a margin 7 mV apart. (On the
+# schematic, before the macro was tiled: 72 s at 20 ps and 57 s at 25 ps, margins 1.0 mV apart.)
+STEP = "50p"
 
 # Time before the next EN edge at which a read's result is taken and the held levels change, in ns
 SETTLE = 0.3

@@ -8,7 +8,7 @@ rom16x16 margin bench: distance of each sense input at the SAE edge from its sli
 * signoff gives a deck only vdd, so the corner is told by it: 1.62 V is ss, 1.98 V ff, others tt.
 .options klu
 .param slow = {vdd < 1.71} fast = {vdd > 1.89}
-.param tfirst = {slow ? 16.0n : fast ? 6.5n : 10.0n} cycle = {slow ? 4.5n : fast ? 2.5n : 3.0n}
+.param tfirst = {slow ? 17.0n : fast ? 7.5n : 11.0n} cycle = {slow ? 6.5n : fast ? 3.5n : 4.5n}
 .csparam tfirst = {tfirst}
 .csparam cycle = {cycle}
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -79,7 +79,7 @@ let taken = start - 0.3e-9
 * Pause at the first step at or past each time: a stop on equality is passed over when no step lands
 * on it, and each pause clears the one before
 stop when time ge $&taken
-tran 25p 1u
+tran 50p 1u
 let supply = v(vdd)[length(v(vdd))-1]
 let half = 0.5*supply
 

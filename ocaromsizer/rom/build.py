@@ -7,7 +7,9 @@ from ocaromsizer.kit import load_kit
 from .config import load_config
 from .netlister import array_netlist, column_netlist, macro_netlist, periphery_cells
 from .leafcells import leaf_cells
+from .macro import MacroTiler
 from .tiler import ColumnTiler, Tiler
+from .cells.control import ControlLayout
 from .cells.header import Header, HeaderLayout, header_bound_sizes
 from .cells.replica import ReplicaLayout
 from .cells.rowdec import RowDecoderLayout
@@ -39,7 +41,7 @@ def build_macro(config, kit, folder):
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{config.name}.spice"
     spice.write_text(macro_netlist(config, kit))
-    print(f"  wrote {spice} (schematic only, the periphery is not tiled yet)")
+    print(f"  wrote {spice}")
     return spice
 
 
@@ -143,6 +145,33 @@ def build_rowdec(config, kit, folder):
     return gds, spice
 
 
+def build_control(config, kit, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = ControlLayout(kit)
+    name = f"{config.name}_control"
+    layout = new_layout()
+    drawn.draw(layout).name = name
+    gds = folder / f"{name}.gds"
+    spice = folder / f"{name}.spice"
+    layout.write(str(gds))
+    text = drawn.spice().replace(f".subckt {drawn.name} ", f".subckt {name} ", 1)
+    spice.write_text(f"* {name}: control block of {config.name}, written by its generator\n{text}\n")
+    print(f"  wrote {gds} and {spice} ({drawn.width / 1000:g} x {drawn.height / 1000:g} um)")
+    return gds, spice
+
+
+def build_macro_layout(config, kit, folder):
+    """The whole macro drawn by the macro tiler; its schematic is the netlister's macro."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tiler = MacroTiler(config, kit)
+    gds = folder / f"{tiler.name}.gds"
+    tiler.write(gds)
+    print(f"  wrote {gds} ({tiler.width / 1000:g} x {tiler.height / 1000:g} um, {tiler.area_um2:.1f} um2)")
+    return gds
+
+
 def build(config_path, folder, kit_name="sky130"):
     kit = load_kit(kit_name)
     config = load_config(config_path)
@@ -156,4 +185,6 @@ def build(config_path, folder, kit_name="sky130"):
     build_sense_bounds(kit, Path(folder) / "gds")
     build_header(config, kit, Path(folder) / "gds")
     build_rowdec(config, kit, Path(folder) / "gds")
+    build_control(config, kit, Path(folder) / "gds")
+    build_macro_layout(config, kit, Path(folder) / "gds")
     return built

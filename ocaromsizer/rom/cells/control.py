@@ -1,15 +1,27 @@
 """Control: self-timed read sequencer on VDDI, request latch, VDDI-good detector and reset on VDD"""
 
 from .circuit import Circuit
+from ..draw import DrawError
+from .rows import Cell, GateRecorder, Row, RowBlock
 
 # Always-on pfets are drawn longer, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C
 AON_LP = 0.25
 
 # Narrow pfets in the gates that switch on every read, to save read energy
-AON_WP = 0.42
-AON_NOR_WP = 0.42
-SEQ_WP = 0.42
-SEQ_WN = 0.42
+AON_WP = 0.84
+AON_NOR_WP = 1.26
+SEQ_WP = 1.26
+SEQ_WN = 0.84
+
+# Rows bottom up as (name, supply, n strips below the channel, gates left to right by output)
+ROWS = (
+    ("wake", "VDD", True, ["PX", "PX_cap", "POR1", "POR2", "POR", "PDB", "PDD0", "PDD1", "PDD2", "PDD3", "PDP",
+                           "VLOW", "VHIGH", "AWAKE", "SLEEP", "GOOD"]),
+    ("request", "VDD", False, ["GOODB", "RST", "RSTB", "QUIET", "CLR", "ENB", "M", "MB", "S", "REQB", "REQ",
+                               "SAEGB", "CQ", "CQB", "CLAMP"]),
+    ("sequencer", "VDDI", True, ["DETB", "HOLD", "STARTB", "START", "DSETB", "DONE", "DONEB", "ARMB", "ARM",
+                                 "SAEB", "SAE", "WLENB", "WLEN", "PCHBB", "PCHB"]),
+)
 
 
 class Control:
@@ -59,13 +71,13 @@ class Control:
         c.oai21("QUIET", ("RST", "DONEB"), "CLR", "VDD", wp=AON_WP, lp=lp)
 
         # Arm the request while EN is low; only a clear disarms it while EN is high
-        c.inverter("EN", "ENB", "VDD", wp=AON_WP, lp=lp)
+        c.inverter("EN", "ENB", "VDD", wn=0.84, wp=AON_WP, lp=lp)
         c.nor(["MB", "CLR"], "M", "VDD", wp=AON_NOR_WP, lp=lp)
         c.nor(["ENB", "M"], "MB", "VDD", wp=AON_NOR_WP, lp=lp)
 
         # Set the request while EN is high and armed, clear it with CLR
         c.nor(["MB", "ENB"], "S", "VDD", wp=AON_NOR_WP, lp=lp)
-        c.nor(["REQ", "S"], "REQB", "VDD", wp=AON_NOR_WP, lp=lp)
+        c.nor(["REQ", "S"], "REQB", "VDD", wn=0.84, wp=AON_NOR_WP, lp=lp)
         c.nor(["REQB", "CLR"], "REQ", "VDD", wp=AON_NOR_WP, lp=lp)
 
         # Q clamp latch: set in reset, cleared by the first SAE after it
@@ -80,33 +92,33 @@ class Control:
         """SAE from the detector while a read is armed, and WLEN, which falls with SAE."""
 
         # End the sense enable with DONE
-        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.inverter("ARMB", "ARM", "VDDI", wp=SEQ_WP)
-        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=0.84, wp=0.42)
-        c.inverter("SAEB", "SAE", "VDDI", wn=1.26, wp=2.52)
+        c.nand(["START", "DONEB"], "ARMB", "VDDI", wn=1.26, wp=SEQ_WP)
+        c.inverter("ARMB", "ARM", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nand(["DET", "ARM"], "SAEB", "VDDI", wn=1.68, wp=0.84)
+        c.inverter("SAEB", "SAE", "VDDI", wn=2.52, wp=5.04)
 
         # Drop WLEN with SAE
-        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wp=SEQ_WP)
-        c.inverter("WLENB", "WLEN", "VDDI", wn=1.26, wp=1.68)
+        c.nand(["START", "SAEB", "DONEB"], "WLENB", "VDDI", wn=1.68, wp=SEQ_WP)
+        c.inverter("WLENB", "WLEN", "VDDI", wn=1.68, wp=2.52)
 
     def sequencer(self, c):
         # Start latch: set by a request once the replica bitline is restored
         # HOLD follows REQB, not REQ, so the clear cannot end before the request flip-flop has settled clear.
-        c.inverter("DET", "DETB", "VDDI", wp=SEQ_WP)
-        c.nor(["RST", "REQB"], "HOLD", "VDDI", wp=SEQ_WP)
-        c.oai21("HOLD", ("START", "DETB"), "STARTB", "VDDI", wp=SEQ_WP, single_on_top=True)
-        c.inverter("STARTB", "START", "VDDI", wp=0.84)
+        c.inverter("DET", "DETB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nor(["RST", "REQB"], "HOLD", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.oai21("HOLD", ("START", "DETB"), "STARTB", "VDDI", wn=1.26, wp=SEQ_WP, single_on_top=True)
+        c.inverter("STARTB", "START", "VDDI", wn=0.84, wp=1.68)
 
         # Done latch: set once SAE is high and WLEN is falling, cleared with START
-        c.nand(["WLENB", "SAE"], "DSETB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
-        c.nand(["START", "DONE"], "DONEB", "VDDI", wn=SEQ_WN, wp=SEQ_WP)
+        c.nand(["WLENB", "SAE"], "DSETB", "VDDI", wn=1.26, wp=SEQ_WP)
+        c.nand(["DSETB", "DONEB"], "DONE", "VDDI", wn=1.26, wp=SEQ_WP)
+        c.nand(["START", "DONE"], "DONEB", "VDDI", wn=1.26, wp=SEQ_WP)
 
         self.enables(c)
 
         # Precharge off from START until SAE has fallen after DONE
-        c.aoi21(("START", "DONEB"), "SAE", "PCHBB", "VDDI", wn=(0.84, 0.84, SEQ_WN), wp=(SEQ_WP, 0.84, 0.84))
-        c.inverter("PCHBB", "PCHB", "VDDI", wn=1.26, wp=2.52)
+        c.aoi21(("START", "DONEB"), "SAE", "PCHBB", "VDDI", wn=(1.68, 1.68, SEQ_WN), wp=(SEQ_WP, 1.68, 1.68))
+        c.inverter("PCHBB", "PCHB", "VDDI", wn=2.52, wp=5.04)
 
     def circuit(self):
         c = Circuit(self.kit, self.name, self.ports)
@@ -116,3 +128,46 @@ class Control:
 
     def spice(self):
         return self.circuit().spice()
+
+
+class ControlLayout:
+    """The control block as three rows of gates: two always-on rows on VDD, which share their well, and
+    the sequencer's row on VDDI. Ports and rails leave on met2 at the right edge."""
+
+    def __init__(self, kit, name=Control.name, rows=None):
+        self.kit = kit
+        self.name = name
+        self.control = Control(kit)
+        recorder = GateRecorder(kit, name, Control.ports)
+        self.control.always_on(recorder)
+        self.control.sequencer(recorder)
+        self.recorder = recorder
+
+        # Place every gate once, in the rows' order
+        gates = {gate.name: gate for gate in recorder.gates}
+        placed = [gate for *_, names in (rows or ROWS) for gate in names]
+        if sorted(placed) != sorted(gates):
+            raise DrawError(f"{name}: the rows place {sorted(placed)}, the subcircuit has {sorted(gates)}")
+        self.rows = [Row(row, supply, [Cell(gates[gate]) for gate in names], up)
+                     for row, supply, up, names in (rows or ROWS)]
+        for row in self.rows:
+            if any(cell.gate.supply not in (row.supply, "VSS") for cell in row.cells):
+                raise DrawError(f"{name}: row {row.name} on {row.supply} holds a gate of another supply")
+        self.block = RowBlock(kit, name, self.rows, Control.ports)
+
+    @property
+    def width(self):
+        return self.block.width
+
+    @property
+    def height(self):
+        return self.block.height
+
+    def spice(self):
+        return self.recorder.spice()
+
+    def draw(self, layout):
+        return self.block.draw(layout)
+
+    def port_labels(self):
+        return self.block.port_labels()

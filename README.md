@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the array block of a macro (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block, which abuts the array block's right edge, and the row decoder, drawn to sit left of it. It writes the macro's whole read path as a schematic: row decoder, replica column, control, sixteen sense slices and the power-down header. The header is drawn as a cell of its own, the control has no layout yet, and the macro is not tiled, so its benches run on its schematic; the sizing engine is not built yet. signoff/pending lists every open item.
+This release draws the whole 16x16 macro `rom16x16`: the array block (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block at the array's right edge, the row decoder at its left, the control under the decoder and the power-down header under the replica, joined by the macro tiler into one top cell with its pins, straps and labels. The netlister writes the same macro as a schematic, and `signoff` runs the specification's benches on the macro's extracted netlist. The macro misses rows of the specification after extraction (its area, its read energy and its reads at the stated cycle at ss_hot, among others); signoff/pending lists them with their figures, and every other open item. The sizing engine is not built yet.
 
 ## Tools you need
 
@@ -36,8 +36,10 @@ make test     # builds, runs pytest, runs signoff and prints the open items
 | build/gds/rom_header.gds, build/gds/rom_header.spice | the power-down header at the configuration's w_header and l_header |
 | build/gds/rom_header_min.gds, _max (and .spice) | the header drawn at the lower and the upper bounds of w_header and l_header |
 | build/gds/rom16x16_rowdec.gds, build/gds/rom16x16_rowdec.spice | the row decoder, drawn to sit left of the array block, and its subcircuit |
+| build/gds/rom16x16_control.gds, build/gds/rom16x16_control.spice | the control, drawn as rows of gates by its generator (ocaromsizer/rom/cells/control.py and rows.py), and its subcircuit |
+| build/gds/rom16x16.gds | the whole macro, drawn by the macro tiler (ocaromsizer/rom/macro.py) |
 | build/spice/rom16x16.spice | the macro's schematic: the array block and the periphery, written by the netlister |
-| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS here; the decoder's, the replica's and the header's are in build/gds) |
+| build/cells/*.gds, build/cells/*.spice | each leaf cell as its generator writes it (the periphery cells have no GDS here; theirs are in build/gds) |
 
 The tiler and the netlister both start from the configuration and share only the leaf cell generators. The tiler places and wires the cells, and the netlister connects the same cells by net name, so LVS compares two independent descriptions of the block's wiring.
 
@@ -145,6 +147,25 @@ The local inverter is drawn as two equal fingers, or as one where w_wordline is 
 | WL{r}_{g}, CS0 to CS3, PCHB_0 to PCHB_3 | metal2, right edge | outputs at the array block's heights |
 | VDDI, VSS | metal2 buses, bottom | supplies; VDDI also at the right edge |
 
+## The macro
+
+ocaromsizer/rom/macro.py tiles the macro. The column block lies at the right with the array on top; the row decoder sits left of the array in the array's y frame, 0.28 um from the column block, and each output on its right edge crosses that gap on met2 at the array's height. The replica abuts the array's right edge. The control stands under the decoder, on the macro's bottom edge, with four address tracks between it and the decoder and a channel between it and the slices. The header sits under the replica, 1.27 um right of the column block (the nwell space between its well on VDD and the slices' wells on VDDI), mirrored so that its PD pad lies at the macro's right edge.
+
+The blocks join as follows. The decoder's VDDI reaches the array on the array's VDDI rail above the selects, and its VSS bus meets the slices' top VSS rail in the gap. The array's VSS bar stops 0.23 um short of its right edge, so a met1 box joins it to the replica's. The header's VDDI and VSS rails meet the slices' rails of their nets across the nwell space on met2. VDD and VSS run as met3 straps 0.6 um wide along the bottom, under the control and the slices; VSS rises to the slices' lowest VSS rail in every strap column, and VDD to the header's VDD rail.
+
+The control's ports leave its right edge on met2, each at its own height. In the channel each of VSS, VDD, RST, CLAMP, SAE, WLEN and PCHB has a met1 track, 0.5 um from the next, that runs from its port to the slices' rail of its net (RST, CLAMP, SAE and PCHB), to a strap (VSS and VDD), or up to the decoder's lane (WLEN, and PCHB, whose track also joins the decoder's PCHB to the slices' rail). The control's VDDI rail faces the slices' upper VDDI rail and joins it straight across. EN comes from the left edge on met3 over the control and down in the channel; PD comes down in the channel from its met3 track along the top, which runs from the left edge to the header's PD pad; DET rises from the replica's detector drains to met3, runs over the array, and comes down in the channel. Q runs down on met1 to the bottom edge, and the address lanes run down to their tracks and out to the left edge on met1.
+
+| Port | Layer | Function |
+|---|---|---|
+| A[0] to A[n-1] | metal1, left edge | word address |
+| EN | metal3, left edge | read strobe |
+| PD | metal3, left edge | power-down, active high |
+| Q[0] to Q[bits-1] | metal1, bottom edge | read data |
+| VDD, VSS | metal3 straps, bottom | supply and ground |
+| SAE, VDDI, MO0 to MO(bits-1), RBL | labels | probes of the benches |
+
+At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specification's 3000 um2; the control alone is 39.29 um by 23.435 um. It passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in `signoff run signoff/rom16x16.toml`, and its extraction holds 1277 devices and 1160.9 fF of wiring, among it 18.1 fF on DET, 31.8 fF on PD, 52.7 fF on PCHB, 33.0 fF on SAE, 14.5 fF on WLEN and 16.2 fF on RBL (signoff run at the commit that tiled the whole macro).
+
 ## Tests and sign-off
 
 pytest builds the array block at all twelve supported sizes. For each it counts the gates in the drawn layout and the transistors in the netlist, compares the drain contacts found in the layout with the programmed bits of the image, compares the port labels with the netlist's ports, and checks the bounding box against the tiler's closed-form area. Other tests cover the kit description, the configuration and image readers, and the CI image, including the permutation test that must find errors for swapped Q bits, reversed bit order, swapped rows and swapped column selects.
@@ -153,11 +174,13 @@ For the column block, pytest draws the sense slice at its bounds and at odd size
 
 For the macro, pytest checks the ports and the named inner nets, the sizes that reach each device, one SAE gate in each slice, and the row decoder at every size by switch-level evaluation of its netlist. The benches are tested on stand-ins of known behaviour, and the macro's figures at tt are compared with a stage-delay sum, the header's off-current and a copy with two Q bits swapped. tests/test_margin_method.py checks the margin bench against a source in series with the worst bit's sense input, bisected until the bit reads wrong, at the design's SAE timing and with SAE forced 10 ps and 30 ps after the worst crossing; the cases that disagree are strict expected failures and listed misses. These tests run ngspice with the kit's models through the project's runner (ocaromsizer/spice/runner.py), one thread a run.
 
+For the macro tiler, tests/test_macro_tiler.py builds `rom16x16` and checks that the top cell's labels are the ports and the probes, each on its metal, that Q reaches the bottom edge and A, EN and PD the left edge, that VDD and VSS are straps, that no two blocks overlap and each fills its planned box, that each of the control's ports runs on into the channel on met2, that the channel's tracks and drops stand their spaces apart, and the bounding box. Its area test, against the specification's 3000 um2, is a strict expected failure and a listed miss. It also checks that the column block's array offers the replica the same right edge as the bare array block, against which the replica was checked. For the control, tests/test_control_layout.py compares the drawn gates' widths, summed for each kind and length, with the macro schematic's control, checks that its ports leave its right edge on met2, and that rows which leave out or repeat a gate, or put a gate in a row of another supply, are refused.
+
 For the row decoder, pytest compares the drawn gate width and length of each kind with its subcircuit at both bounds of w_wordline, at the design's value and at odd widths, checks the outputs on the right edge at the array's heights, that its labels are its ports at all four word counts, and that a size past a bound or off the grid is refused.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`, and plants the fault bl_wl_short (tests/faults/bl_wl_short.py, which draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0 in the built GDS), which lvs must catch. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's schematic at the corners of their rows, the margin bench with 16 mismatch samples at each corner. Those rows stay open until the macro is laid out and extracted. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, run on its extracted netlist at the three corners, with their sources' edges taken from benches/column_edges.json, which benches/column_edges.py measures on the macro's schematic and benches/make_column_margin.py and benches/make_column_energy.py write into the decks, the margin with 4 mismatch samples at each (16 would not leave CI within its hour on two cores); their rows in signoff/rom16x16.toml are the project's own and are stretch rows, printed without gating. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on the whole macro `rom16x16` and on its blocks as cells of their own: `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, `rom16x16_control`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's extracted netlist at the corners of their rows, the margin bench with 16 mismatch samples at each corner. It plants three faults, each a script under tests/faults/ that damages a copy of the built files: bl_wl_short draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0, in the array cell of the macro's GDS, which lvs must catch; header_min draws the macro and writes its schematic again with the header at the least w_header, which the wake time row must catch; replica_quarter draws the macro and writes its schematic again with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3, half the load cells), which the mean sense margin at ff_cold must catch. A fault that survives stays on signoff/pending with the figures it left. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, drive its extracted netlist from sources whose edges benches/column_edges.py measures on the macro's schematic (benches/column_edges.json), and benches/make_column_margin.py and benches/make_column_energy.py write them; they stood in for the macro's extraction and ran in sign-off as the project's own stretch rows until the macro was tiled, and now only the studies that name them run them (doc/studies/column_extraction.py and doc/studies/read_topology.py), so that CI stays within its hour. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
-While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --schematic --corner ss_hot` prints every figure of the three benches at one corner, and `signoff sim signoff/rom16x16.toml wake energy margin --schematic` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
+While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --corner ss_hot` prints every figure of the three benches at one corner on the extracted macro (with `--schematic`, on the schematic), and `signoff sim signoff/rom16x16.toml wake energy margin` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
 The benches are tested on stand-ins made of sources (tests/test_benches.py and tests/test_benches_more.py): each must report the worst or least case whichever read or bit it comes from, and must print no figure when a run is incomplete. tests/test_energy_checks.py compares each part of the read energy at tt with a hand count of C V squared from the netlist's capacitances. To see the parts, ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters each part's supply; that view is never signed off.
 
@@ -165,7 +188,7 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 994f03d with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies and other tests of this change ran on the machine's other six cores.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, side by side with `signoff run`, whose fault runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 994f03d with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies and other tests of this change ran on the machine's other six cores.
 
 | Stage | Runs | Measured |
 |---|---|---|

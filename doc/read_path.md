@@ -1,6 +1,6 @@
 # Read path of the ROM macro
 
-The macro `rom16x16` joins the array block to a row decoder, a replica column, the control, sixteen sense slices and a power-down header. This release writes the whole macro as a schematic from the netlister (build/spice/rom16x16.spice). The periphery has no layout yet, so signoff holds the macro's benches on this schematic, and the rows stay open until the macro is tiled and extracted.
+The macro `rom16x16` joins the array block to a row decoder, a replica column, the control, sixteen sense slices and a power-down header. The netlister writes the whole macro as a schematic (build/spice/rom16x16.spice), and the macro tiler draws it (build/gds/rom16x16.gds); signoff runs the benches on the macro's extracted netlist.
 
 ## Ports
 
@@ -12,7 +12,7 @@ The macro `rom16x16` joins the array block to a row decoder, a replica column, t
 | Q[15:0] | output | Read data, held from the end of one read until the next read's data is latched. |
 | VDD, VSS | supply | 1.8 V nominal, 1.62 V to 1.98 V. |
 
-The benches also probe these inner nets, which the tiler will label in the top cell:
+The benches also probe these inner nets, which the macro tiler labels in the top cell:
 
 | Net | Meaning |
 |---|---|
@@ -65,7 +65,7 @@ The first sizes are written directly in designs/rom16x16.toml. The sizing engine
 | l_header | header length | 0.16 um | 0.15 to 0.5 um |
 | w_precharge_out | mux output precharge, one to four 0.42 um fingers | 0.42 um | 0.42, 0.84, 1.26, 1.68 |
 
-The replica's detector is a 0.42 um nfet under a 1.68 um pfet. The row line of the decoder and the group precharge drivers have fixed sizes, as does the sense slice's decision pair, drawn at 0.42 um throughout with its DB-side nfet 1.5 um long. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit (the study Read energy by part lists each change). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
+The replica's detector is a 0.42 um nfet under a 1.68 um pfet. The row line of the decoder and the group precharge drivers have fixed sizes, as does the sense slice's decision pair, drawn at 0.42 um throughout with its DB-side nfet 1.5 um long. Widths lie on the 5 nm grid. The first values of w_sense, w_q and w_precharge_out were halved, and the gates that switch on every read were narrowed, to bring the read energy under its limit on the schematic (the study Read energy by part lists each change). When the macro was tiled, the control's wiring slowed each of its stages about twofold at ss_hot, and the read path's gates in the control were widened again (ocaromsizer/rom/cells/control.py): the sequencer's pfets to 1.26 um and nfets to 0.84 to 1.68 um, the request NORs' pfets to 1.26 um, the SAE and PCHB drivers to 2.52 um nfets under 5.04 um pfets, and the WLEN driver to 1.68 and 2.52 um (Figures after extraction). The checks below put the off-current of the 30 um header at 0.85 nA at tt, within the header's 2 nA allocation.
 
 ## Benches
 
@@ -83,6 +83,33 @@ Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}
 The margin bench reaches each mux output by its hierarchical name (xdut.mo0) through a resistor of 1e15 ohm that it sets to 1 ohm from the third read on, so a level source holds the input there. For a trial from word 0's state the input is held at VDD through the precharge and stepped to its level at the time, after EN, at which word 0's last input crossed half the supply; for a trial from word 15's state the level is held through the precharge. A read that leaves a slice in the wrong state for its next trial is spent restoring it. Every trial is in the same run, so the kit's mismatch sample is the same for the inputs and the thresholds. The run prints no figure when a search does not end or a threshold lies outside the bracket. It steps at 25 ps at most and uses the KLU solver. The read cycle is 3.0, 4.5 and 2.5 ns at tt, ss and ff.
 
 ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters the supply of each part of the read energy, and adds lines to the energy bench that print each part for the read of word 0. The view is never signed off.
+
+## Figures after extraction
+
+The figures below are from `signoff run signoff/rom16x16.toml` at the commit that tiled the whole macro, on the macro's extracted netlist (wiring capacitance, no wire resistance), each at the corner that the specification gives its row. The schematic's figures, from the clean-clone CI run of commit 994f03d, are beside them; the control's read path was widened between the two (Sizes).
+
+| Figure | Row's corner | Extracted | The specification's limit | Schematic, commit 994f03d |
+|---|---|---|---|---|
+| access_ns | ss_hot | 3.726 ns | at most 4 ns, met | 2.597 ns |
+| access_ns (stretch row) | tt | 2.484 ns | at most 2 ns, missed | 1.701 ns |
+| wake_ns | ss_hot | 5.492 ns | at most 10 ns, met | 2.815 ns |
+| read_pj | tt | 3.259 pJ | at most 2 pJ, missed | 1.512 pJ |
+| read_total_pj (stretch row) | tt | 4.296 pJ | at most 2 pJ, missed | 2.549 pJ |
+| pd_na | tt | 0.928 nA | at most 10 nA, met | 0.939 nA |
+| errors | tt, ss_hot, ff_cold | 0, 56 and 0 | at most 0, missed at ss_hot | 0 at each |
+| area_um2 | | 4292.6 um2 | at most 3000 um2, missed | no layout |
+
+| Corner | Mean (mV) | Sigma (mV) | Mean row (at least 50 mV) | Mean less 4 sigma (goal, at least 50 mV) |
+|---|---|---|---|---|
+| tt | 697.0 | 21.5 | met | 611.2 mV, met |
+| ss_hot | 672.3 | 21.0 | met | 588.5 mV, met |
+| ff_cold | 735.6 | 24.8 | met | 636.4 mV, met |
+
+The margin bench ran with 16 mismatch samples (seeds 1 to 16) at each corner, at a longer cycle and a later first read than on the schematic, since the extracted macro reads and restores more slowly (benches/make_margin.py gives the times it was set from).
+
+The wiring slows every stage. A probe deck run with `signoff sim` at ss_hot, before the control was widened, put WLEN's rise 1.82 ns after EN on the extracted macro against 0.85 ns on the schematic, and SAE's at 3.18 against 1.49 ns; each of the control's stages took about twice its schematic time, since its nets carry 5 to 12 fF of wiring against gates of 0.42 um. Widening the control's read path brought the access at ss_hot from 4.496 ns (the read bench in a signoff run of the same tree before the widening) to 3.726 ns and cost 0.345 pJ of read energy (2.914 pJ before, in a signoff run of the same tree). At ss_hot the replica bitline is restored, and the detector lets the next read start, 5.57 ns after EN, past the stated 5 ns cycle, and a read that starts late lets the next request be lost while the clear of the read before still holds the request latch: 56 bits of the pattern read wrong. The read energy on the extracted macro is 3.259 pJ against 2.400 pJ on the mixed view, which had only the column block's wiring. signoff/pending gives each missed row with what is planned.
+
+The same signoff run plants three faults. bl_wl_short, a bitline shorted to a local wordline in the macro's GDS, fails lvs. header_min, the macro drawn with the header at the least w_header (2 um), wakes in 11.666 ns at ss_hot against the row's 10 ns, so the wake time row catches it. replica_quarter, the macro drawn with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3 and half the load cells), survives: the mean sense margin at ff_cold is 722.4 mV over the 16 samples, the least 665.3 mV, against 735.6 mV as built, since the weaker replica fires SAE later.
 
 ## Figures on the schematic
 
@@ -246,7 +273,7 @@ The replica on the mixed view, from the margin bench's first read without mismat
 | ss_hot | 452 | 213 | 370 | 157 | 295 | yes | 63 |
 | ff_cold | 198 | 114 | 145 | 31 | 167 | no | 58 |
 
-On the schematic no count of replica cells or load cells meets the replica rules (study Replica cell counts against the replica rules, run at commit 994f03d over one to four cells and 0, 16 and 32 load cells): the chain leads the data path by 6 to 9 ps at tt and 28 to 36 ps at ss_hot, and trails it by 4 to 6 ps at ff_cold, against a T_rbl/4 of 20 to 65 ps. On the mixed view the bitlines' wiring slows the data path more than the chain, so the rule holds at tt and ss_hot and fails at ff_cold by 19 ps. At every corner of both views a replica with a quarter of its drains fires SAE 54 to 127 ps after the slowest mux output crosses its slice's threshold, so the fault ``replica_quarter`` as the architecture words it would not be caught by the mean margin row; its layout is not drawn yet. The design is not weakened to catch it.
+On the schematic no count of replica cells or load cells meets the replica rules (study Replica cell counts against the replica rules, run at commit 994f03d over one to four cells and 0, 16 and 32 load cells): the chain leads the data path by 6 to 9 ps at tt and 28 to 36 ps at ss_hot, and trails it by 4 to 6 ps at ff_cold, against a T_rbl/4 of 20 to 65 ps. On the mixed view the bitlines' wiring slows the data path more than the chain, so the rule holds at tt and ss_hot and fails at ff_cold by 19 ps. At every corner of both views a replica with a quarter of its drains fires SAE 54 to 127 ps after the slowest mux output crosses its slice's threshold, so the fault ``replica_quarter`` as the architecture words it would not be caught by the mean margin row. Planted in the macro's layout, it survives on the extracted macro too (Figures after extraction). The design is not weakened to catch it.
 
 ## Not yet shown
 
@@ -256,4 +283,5 @@ On the schematic no count of replica cells or load cells meets the replica rules
 - A replica that meets the replica rules at every corner and whose quarter fires SAE before the slowest mux output crosses its threshold; no count of cells or load cells does either on the built schematic (The built read path on the mixed view), and the earlier studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing found none on the design before.
 - A read at 1.75 pJ on the mixed view; the built read path reads at 2.400 pJ there, and the best of three attempts at 2.112 pJ.
 - The slice without its sense inverter, which would save 0.184 pJ on the mixed view, is not built (design review R25).
-- The decoder, replica, control and header have no layout, so no figure of the macro includes wiring capacitance; only the column block's figures and the mixed view's do, the latter with the replica's wiring estimated.
+- Reads at the stated 5 ns cycle at ss_hot on the extracted macro, a read energy under 2 pJ after extraction, and a macro within 3000 um2 (Figures after extraction).
+- Wire resistance: the extraction gives wiring capacitance only.
