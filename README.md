@@ -186,6 +186,10 @@ The benches are tested on stand-ins made of sources (tests/test_benches.py and t
 
 signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
 
+## Figures record
+
+`python3 -m ocaromsizer.record build/signoff/rom16x16/report.json doc/figures/rom16x16.json` reads the report of a `signoff run` and the per-corner values beside it (spec/values.csv), and writes the sign-off figures as a record: each row of the specification with its corners and values, the worst value, its status and whether it is open, each goal and each fault, with signoff's version, the verdict and the commit (`--commit`, or the work tree's HEAD). It fails on a missing or garbled report, a missing section, a verdict it does not know, a row that printed no figure, and a missing or garbled values file, and never leaves a partial record. doc/figures/rom16x16.json is the committed record, and names the run that it was written from. tests/test_record.py covers each failure and the record of a small report.
+
 ## CI
 
 .ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, side by side with `signoff run`, whose fault runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 994f03d with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies and other tests of this change ran on the machine's other six cores.
@@ -216,6 +220,8 @@ The sum on two cores agrees with the spec check's 1818 s. The run has 18 minutes
 The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
 
 ## Studies
+
+doc/studies/crossings.py runs every bench once on the extracted macro at two crossings that the specification's corners leave out, ss, 1.62 V, -40 C and ff, 1.62 V, 125 C, with `signoff sim` on a scratch configuration under build/crossings, and runs the ss_hot and ff_cold runs again in ngspice with every extracted capacitor scaled by 0.85, 1 and 1.15. Its report, doc/studies/crossings.md, names the command and commit; the crossings that miss a row stand on signoff/pending. It took about 25 minutes on five cores.
 
 doc/studies/sense_sizes.py draws the sense slice at 61 pairs of w_sense and w_q within their bounds and runs drc and lvs on each in a configuration of its own under build/sense_sizes. doc/studies/column_extraction.py runs the column block's benches on its schematic and on its extracted netlist at the three corners, and names the nets that carry the added capacitance. Both run outside CI and name the commit that made their reports.
 
