@@ -17,8 +17,8 @@ BRACKET = (0.2, 0.7)
 # spread (0.3 to 0.4 ns over sixteen samples on the schematic). A read takes 3.83, 5.57 and 2.70 ns at
 # tt, ss_hot and ff_cold from EN's edge until the detector has seen the replica bitline restored, and
 # the cycle leaves about 0.7 ns beyond that. (Runs of a probe deck with `signoff sim` on the extracted
-# macro, at the commit that tiled it; ss, 1.62 V, -40 C was not run, and a study there must lengthen
-# the slow cycle.)
+# macro of commit 4670f14; at ss, 1.62 V, -40 C the bench reads with these times too, study Corner
+# crossings of the extracted macro.)
 FIRST = {"typical": 11.0, "slow": 17.0, "fast": 7.5}
 CYCLE = {"typical": 4.5, "slow": 6.5, "fast": 3.5}
 

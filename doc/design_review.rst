@@ -201,8 +201,8 @@ Extraction of the column block put the read past its limit, so the read path's t
    * - R26 Replica at the near end
      - Replica cells beside the decoder see a local wordline's rise before its far end does, and the margin bench reads only word 0 as a falling read, so a word of another group with its replica cells strong in a mismatch sample can fire SAE early at its far bit without the bench seeing it.
      - medium
-     - The replica cells are to sit at the far end of the local wordlines. The replica has no layout yet, so the place is not drawn. The study of the built read path on the mixed view gives each local wordline the wiring of its run over the replica's columns. Reading a falling word of each column group in the margin bench is a change to the architecture's bench table, not made yet.
-     - Planned: the replica's layout at the far end, the margin bench with a falling read in each column group, and the corner crossings study with the wiring at plus 15%.
+     - The replica cells sit at the far end of the local wordlines: the replica block abuts the array's right edge, and the decoder drives the wordlines from the left (commit c0eaead), so the signed-off figures of the extracted macro include each wordline's run to the replica. Reading a falling word of each column group in the margin bench is a change to the architecture's bench table, not made yet.
+     - The replica's layout at the far end, and the macro's extracted benches (clean-clone CI of commit 4670f14); the corner crossings study ran the wiring at 0.85 and 1.15 times its extracted value (study Corner crossings of the extracted macro, commit 4670f14). Planned: the margin bench with a falling read in each column group.
    * - R27 Done latch reset and the request clear
      - If the done latch's reset were not tied to START, the request clear could hold every later EN off, clear a request made in power-down, or let a request set again while EN is held high.
      - medium

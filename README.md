@@ -164,7 +164,7 @@ The control's ports leave its right edge on met2, each at its own height. In the
 | VDD, VSS | metal3 straps, bottom | supply and ground |
 | SAE, VDDI, MO0 to MO(bits-1), RBL | labels | probes of the benches |
 
-At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specification's 3000 um2; the control alone is 39.29 um by 23.435 um. It passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in `signoff run signoff/rom16x16.toml`, and its extraction holds 1277 devices and 1160.9 fF of wiring, among it 18.1 fF on DET, 31.8 fF on PD, 52.7 fF on PCHB, 33.0 fF on SAE, 14.5 fF on WLEN and 16.2 fF on RBL (signoff run at the commit that tiled the whole macro).
+At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specification's 3000 um2; the control alone is 39.29 um by 23.435 um. It passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in `signoff run signoff/rom16x16.toml`, and its extraction holds 1277 devices and 1160.9 fF of wiring, among it 18.1 fF on DET, 31.8 fF on PD, 52.7 fF on PCHB, 33.0 fF on SAE, 14.5 fF on WLEN and 16.2 fF on RBL (signoff run in the clean-clone CI of commit 4670f14).
 
 ## Tests and sign-off
 
@@ -188,36 +188,36 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## Figures record
 
-`python3 -m ocaromsizer.record build/signoff/rom16x16/report.json doc/figures/rom16x16.json` reads the report of a `signoff run` and the per-corner values beside it (spec/values.csv), and writes the sign-off figures as a record: each row of the specification with its corners and values, the worst value, its status and whether it is open, each goal and each fault, with signoff's version, the verdict and the commit (`--commit`, or the work tree's HEAD). It fails on a missing or garbled report, a missing section, a verdict it does not know, a row that printed no figure, and a missing or garbled values file, and never leaves a partial record. doc/figures/rom16x16.json is the committed record, and names the run that it was written from. tests/test_record.py covers each failure and the record of a small report.
+`python3 -m ocaromsizer.record build/signoff/rom16x16/report.json doc/figures/rom16x16.json` reads the report of a `signoff run` and the per-corner values beside it (spec/values.csv), and writes the sign-off figures as a record: each row of the specification with its corners and values, the worst value, its status and whether it is open, each goal and each fault, with signoff's version, the verdict and the commit (`--commit`, or the work tree's HEAD). It fails on a missing or garbled report, a missing section, a verdict it does not know, a row that printed no figure, and a missing or garbled values file, and never leaves a partial record. doc/figures/rom16x16.json is the committed record, written from the report of the clean-clone CI run of commit 2d686cc. tests/test_record.py covers each failure and the record of a small report.
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, side by side with `signoff run`, whose fault runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 994f03d with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies and other tests of this change ran on the machine's other six cores.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, beside `signoff run` at the lowest priority (`nice -n 19`), so that it takes the core that the faults leave idle while their runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 2d686cc with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies ran on the machine's other cores.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, under a minute |
-| pytest, two workers | 414 tests and 8 expected failures | 671 s |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, one fault) | 1 | about 1830 s (it prints spec 1818 s, drc 6 s, lvs 36 s, pex 36 s and the fault 4 s, which overlap) |
-| whole `.ci/run` | 1 | 2522 s, 42.0 minutes |
+| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, about 25 s |
+| pytest, two workers at the lowest priority, beside signoff | 502 tests and 9 expected failures | 2963 s, most of it waiting for the cores |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, goals, three faults) | 1 | about 2930 s: it prints spec 1873 s, the faults 974 s, drc 10 s, lvs 12 s and pex 12 s |
+| whole `.ci/run` | 1 | 2986 s, 49.8 minutes |
 
-The spec check runs 56 ngspice runs of the macro's schematic and 15 of the column block's extracted netlist, two at a time on two cores. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with the other core running the next run; the margin benches are most of it, since each run bisects all sixteen thresholds over about 15 reads.
+Before pytest ran at the lowest priority, the same CI took 3648 s (clean clone of commit 4670f14), over its hour: pytest and the spec check shared the cores, and the faults' runs, one at a time, left the second core idle for 16 minutes at the end.
+
+The spec check runs 56 ngspice runs of the macro's extracted netlist, two at a time. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with pytest's processes taking what the runs left; the margin benches are most of it, since each run bisects all sixteen thresholds over about 16 reads.
 
 | Bench | Runs in sign-off | Measured (each run) | Runs times seconds |
 |---|---|---|---|
-| read | 2 (ss_hot, tt) | 33 s and 43 s | 76 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 41 s, 39 s and 43 s | 123 s |
-| leak | 1 (tt) | 3 s | 3 s |
-| wake | 1 (ss_hot) | 36 s | 36 s |
-| energy | 1 (tt) | 57 s | 57 s |
-| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 42 to 59 s at tt, 52 to 100 s at ss_hot, 44 to 65 s at ff_cold | 840 + 1048 + 803 = 2691 s |
-| column_margin | 12 (4 mismatch samples at tt, ss_hot and ff_cold), extracted | 39 to 55 s | 165 + 187 + 163 = 515 s |
-| column_energy | 3 (tt, ss_hot, ff_cold), extracted | 41 s, 41 s and 33 s | 115 s |
-| all | 71 | | 3616 s, 30.1 minutes on two cores |
+| read | 2 (ss_hot, tt) | 54 s and 42 s | 96 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 76 s, 46 s and 68 s | 190 s |
+| leak | 1 (tt) | 4 s | 4 s |
+| wake | 1 (ss_hot) | 59 s | 59 s |
+| energy | 1 (tt) | 95 s | 95 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 57 to 74 s at tt, 66 to 86 s at ss_hot, 51 to 69 s at ff_cold | 1065 + 1196 + 968 = 3229 s |
+| all | 56 | | 3673 s, 30.6 minutes on two cores |
 
-The sum on two cores agrees with the spec check's 1818 s. The run has 18 minutes of room under its hour.
+The faults check then runs bl_wl_short's lvs, header_min's wake bench at ss_hot and replica_quarter's 16 margin runs at ff_cold, each fault's runs one at a time: 974 s. The run has about 10 minutes of room under its hour.
 
-The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro at tt.
+The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt on the schematic, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro's schematic at tt.
 
 ## Studies
 

@@ -86,7 +86,7 @@ ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V so
 
 ## Figures after extraction
 
-The figures below are from `signoff run signoff/rom16x16.toml` at the commit that tiled the whole macro, on the macro's extracted netlist (wiring capacitance, no wire resistance), each at the corner that the specification gives its row. The schematic's figures, from the clean-clone CI run of commit 994f03d, are beside them; the control's read path was widened between the two (Sizes).
+The figures below are from `signoff run signoff/rom16x16.toml` in the clean-clone CI run of commit 4670f14, on the macro's extracted netlist (wiring capacitance, no wire resistance), each at the corner that the specification gives its row. The schematic's figures, from the clean-clone CI run of commit 994f03d, are beside them; the control's read path was widened between the two (Sizes).
 
 | Figure | Row's corner | Extracted | The specification's limit | Schematic, commit 994f03d |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ The margin bench ran with the kit's mismatch models, 16 samples (seeds 1 to 16) 
 | ss_hot | 664.5 | 18.6 | 634.2 (seed 15) | 692.2 (seed 8) | met | 590.2 mV, met |
 | ff_cold | 737.1 | 21.9 | 693.7 (seed 1) | 786.7 (seed 8) | met | 649.5 mV, met |
 
-Before the read path was built, the same run at commit ebe9f7c gave means of 556.7, 458.7 and 592.5 mV with sigmas of 128.1, 146.0 and 134.0 mV, and the goal was missed at tt and ss_hot, because SAE fired before a weak cell's bitline had fallen in samples 9 and 15. The built replica sits on the local wordlines and fires SAE 133.5 ps after the slowest crossing at tt without mismatch, where the design before fired it 105.1 ps after (Margin method check), and the spread fell to about 20 mV. No run has separated the later SAE from the replica cells' sharing of the read's own wordline as the cause. The least sample of each corner was taken from each run's printed margin; which bit and word set it was not read out. The goals are judged by signoff on the extracted macro only, so they stay open until it is tiled.
+Before the read path was built, the same run at commit ebe9f7c gave means of 556.7, 458.7 and 592.5 mV with sigmas of 128.1, 146.0 and 134.0 mV, and the goal was missed at tt and ss_hot, because SAE fired before a weak cell's bitline had fallen in samples 9 and 15. The built replica sits on the local wordlines and fires SAE 133.5 ps after the slowest crossing at tt without mismatch, where the design before fired it 105.1 ps after (Margin method check), and the spread fell to about 20 mV. No run has separated the later SAE from the replica cells' sharing of the read's own wordline as the cause. The least sample of each corner was taken from each run's printed margin; which bit and word set it was not read out. signoff judges the goals on the extracted macro only; there they are met (Figures after extraction).
 
 At ss, 1.62 V, -40 C, which the specification does not hold, the decision pair's threshold drops: 381 mV without mismatch (study Decision stage of the sense slice). The study Sense margin at ss, 1.62 V, -40 C ran the margin bench there with 16 mismatch samples at commit 994f03d, with a longer cycle, a later first read and a lower bracket: the mean is 387.5 mV, the sigma 18.3 mV and the least sample 330.5 mV, so the mean less four sigma is 314.3 mV, and every sample reads every bit right. On the design before the read path was built (commit ebe9f7c) the same study gave a mean of 106.2 mV with a sigma of 252.5 mV, and samples 4, 9 and 15 read a bit wrong at the SAE edge.
 
