@@ -7,7 +7,7 @@ from .rows import Cell, GateRecorder, Row, RowBlock
 # Always-on pfets are drawn longer, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C
 AON_LP = 0.25
 
-# Narrow pfets in the gates that switch on every read, to save read energy
+# Widths of the gates on the read path, which drive the control's own wiring at every read
 AON_WP = 0.84
 AON_NOR_WP = 1.26
 SEQ_WP = 1.26
