@@ -102,7 +102,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
 Cases from a second reading of the architecture
 -----------------------------------------------
 
-The four cases below were found by reading the architecture and the specification only, so each severity is a judgement from that reading. The control and the sense slice now keep each rule in the macro's schematic. The wake sequences have not been simulated yet.
+The four cases below were found by reading the architecture and the specification only, so each severity is a judgement from that reading. The control and the sense slice now keep each rule in the macro's schematic, and the three wake sequence runs are sign-off benches.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ Extraction of the column block put the read past its limit, so the read path's t
      - With precharge released by START and DONEB or SAE, a VDDI ramp with the replica bitline at 0 V would raise SAE through the detector, hold every precharge off, and leave the bitlines and the replica unrestored for the first read.
      - high
      - None needed: SAE is the detector gated by ARM, which START drives, and reset holds START clear, so SAE cannot rise outside a read. The proposal's text left ARM out.
-     - The wake bench at ss_hot ran on every view of the study but the bare mixed view (3.49 to 4.14 ns, the read of word 0 right), and on the same views the pattern bench at tt read every word of the image with no error. The three wake sequence runs are not built and stay in the open row ``rom16x16:spec:wake_time``.
+     - The wake bench at ss_hot ran on every view of the study but the bare mixed view (3.49 to 4.14 ns, the read of word 0 right), and on the same views the pattern bench at tt read every word of the image with no error. The three wake sequence runs (``benches/wake_idle.sp``, ``benches/wake_short.sp`` and ``benches/wake_stale.sp``) run in sign-off at ss_hot on the extracted macro, against rows of the project's own.
    * - R24 Replica load and pull-down alike
      - With three cells on each of sixteen local wordlines, the replica bitline's 48 drains are all pull-down cells, so every cell count gives about 16 drains a pulling cell, and a replica drawn with a quarter of its cells either leaves words without a replica cell or keeps the same ratio, so ``replica_quarter`` cannot be planted as the table words it.
      - high
@@ -207,7 +207,7 @@ Extraction of the column block put the read past its limit, so the read path's t
      - If the done latch's reset were not tied to START, the request clear could hold every later EN off, clear a request made in power-down, or let a request set again while EN is held high.
      - medium
      - None needed: the done latch clears when START falls (DONEB is NAND of START and DONE), so the clear is a pulse that ends with the read, and reset blocks the clear.
-     - The pattern bench's sixteen reads at the stated cycle and the wake bench, on every view of the study with the new control. Planned: the three wake sequence runs, with word 0 requested.
+     - The pattern bench's sixteen reads at the stated cycle and the wake bench, on every view of the study with the new control. The three wake sequence runs, each requesting word 0, in sign-off at ss_hot on the extracted macro.
    * - R28 Q clamp cleared from the VDDI side
      - A clamp latch written through a pass nfet from SAE could be cleared by a glitch while VDDI ramps, or fail to clear at ss, 1.62 V, -40 C and hold Q against its driver.
      - medium

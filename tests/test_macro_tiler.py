@@ -46,7 +46,7 @@ def top_labels(layout, cell):
 
 
 def probes(config):
-    return ["SAE", "VDDI", "RBL"] + [f"MO{bit}" for bit in range(config.bits)]
+    return ["SAE", "RST", "VDDI", "RBL"] + [f"MO{bit}" for bit in range(config.bits)]
 
 
 def piece(region, x, y):

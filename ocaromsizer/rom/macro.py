@@ -381,9 +381,10 @@ class MacroTiler:
         labels += [("met1", f"Q[{bit}]", self.q_x(bit), 100) for bit in range(self.config.bits)]
         labels += [("met3", "VDD", 150, STRAP // 2), ("met3", "VSS", 150, sum(self.vss_strap) // 2)]
 
-        # Probes: sense enable, mux outputs, replica bitline and the switched supply
+        # Probes: sense enable, reset, mux outputs, replica bitline and the switched supply
         x = self.column_x - 100
         labels.append(("met2", "SAE", x, self.channel_end("SAE")))
+        labels.append(("met2", "RST", x, self.channel_end("RST")))
         labels.append(("met2", "VDDI", x, self.control_ports["VDDI"]))
         labels += [("met1", text, self.column_x + lx, self.array_y + ly)
                    for metal, text, lx, ly in self.column.array.port_labels() if text.startswith("MO")]

@@ -162,7 +162,7 @@ The control's ports leave its right edge on met2, each at its own height. In the
 | PD | metal3, left edge | power-down, active high |
 | Q[0] to Q[bits-1] | metal1, bottom edge | read data |
 | VDD, VSS | metal3 straps, bottom | supply and ground |
-| SAE, VDDI, MO0 to MO(bits-1), RBL | labels | probes of the benches |
+| SAE, RST, VDDI, MO0 to MO(bits-1), RBL | labels | probes of the benches |
 
 At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specification's 3000 um2; the control alone is 39.29 um by 23.435 um. It passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in `signoff run signoff/rom16x16.toml`, and its extraction holds 1277 devices and 1160.9 fF of wiring, among it 18.1 fF on DET, 31.8 fF on PD, 52.7 fF on PCHB, 33.0 fF on SAE, 14.5 fF on WLEN and 16.2 fF on RBL (signoff run in the clean-clone CI of commit 4670f14).
 
@@ -178,11 +178,11 @@ For the macro tiler, tests/test_macro_tiler.py builds `rom16x16` and checks that
 
 For the row decoder, pytest compares the drawn gate width and length of each kind with its subcircuit at both bounds of w_wordline, at the design's value and at odd widths, checks the outputs on the right edge at the array's heights, that its labels are its ports at all four word counts, and that a size past a bound or off the grid is refused.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on the whole macro `rom16x16` and on its blocks as cells of their own: `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, `rom16x16_control`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's extracted netlist at the corners of their rows, the margin bench with 16 mismatch samples at each corner. It plants three faults, each a script under tests/faults/ that damages a copy of the built files: bl_wl_short draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0, in the array cell of the macro's GDS, which lvs must catch; header_min draws the macro and writes its schematic again with the header at the least w_header, which the wake time row must catch; replica_quarter draws the macro and writes its schematic again with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3, half the load cells), which the mean sense margin at ff_cold must catch. A fault that survives stays on signoff/pending with the figures it left. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, drive its extracted netlist from sources whose edges benches/column_edges.py measures on the macro's schematic (benches/column_edges.json), and benches/make_column_margin.py and benches/make_column_energy.py write them; they stood in for the macro's extraction and ran in sign-off as the project's own stretch rows until the macro was tiled, and now only the studies that name them run them (doc/studies/column_extraction.py and doc/studies/read_topology.py), so that CI stays within its hour. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on the whole macro `rom16x16` and on its blocks as cells of their own: `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, `rom16x16_control`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's extracted netlist at the corners of their rows, the margin bench with 16 mismatch samples at each corner. It also runs the architecture's three wake sequences at ss_hot, each against rows of the project's own in signoff/rom16x16.toml. benches/wake_idle.sp wakes the macro with EN low and compares the supply current 20 ns after RST falls (reset released, so VDDI is good) with the idle current after a read, and that ratio must stay at most 2, because a read or a Q driver fighting its clamp would draw hundreds of times more than leakage. benches/wake_short.sp requests word 0 with EN 20 ns into a 40 ns power-down that follows a read of word 15, and benches/wake_stale.sp cuts a read of word 15 off with PD 0.5 ns after EN and raises EN 0.7 ns after RST falls once A holds word 0. Each must put word 0 on Q within the specification's wake time of PD falling, and wake_stale counts the Q bits that rise before its EN or miss word 0, which must be none. wake_stale's EN time is fixed in the deck from RST's fall in the extracted macro at ss_hot, and the deck prints how far EN came after it (en_after_good_ns). It plants three faults, each a script under tests/faults/ that damages a copy of the built files: bl_wl_short draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0, in the array cell of the macro's GDS, which lvs must catch; header_min draws the macro and writes its schematic again with the header at the least w_header, which the wake time row must catch; replica_quarter draws the macro and writes its schematic again with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3, half the load cells), which the mean sense margin at ff_cold must catch. A fault that survives stays on signoff/pending with the figures it left. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, drive its extracted netlist from sources whose edges benches/column_edges.py measures on the macro's schematic (benches/column_edges.json), and benches/make_column_margin.py and benches/make_column_energy.py write them; they stood in for the macro's extraction and ran in sign-off as the project's own stretch rows until the macro was tiled, and now only the studies that name them run them (doc/studies/column_extraction.py and doc/studies/read_topology.py), so that CI stays within its hour. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --corner ss_hot` prints every figure of the three benches at one corner on the extracted macro (with `--schematic`, on the schematic), and `signoff sim signoff/rom16x16.toml wake energy margin` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
-The benches are tested on stand-ins made of sources (tests/test_benches.py and tests/test_benches_more.py): each must report the worst or least case whichever read or bit it comes from, and must print no figure when a run is incomplete. tests/test_energy_checks.py compares each part of the read energy at tt with a hand count of C V squared from the netlist's capacitances. To see the parts, ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters each part's supply; that view is never signed off.
+The benches are tested on stand-ins made of sources (tests/test_benches.py, tests/test_benches_more.py and tests/test_wake_sequences.py): each must report the worst or least case whichever read or bit it comes from, and must print no figure when a run is incomplete. tests/test_energy_checks.py compares each part of the read energy at tt with a hand count of C V squared from the netlist's capacitances. To see the parts, ocaromsizer/rom/energy.py writes a study view of the schematic in which a 0 V source meters each part's supply; that view is never signed off.
 
 signoff/rom16x16.limits.toml is a copy of the locked specification and is never edited here.
 

@@ -77,6 +77,9 @@ Every bench instantiates `rom16x16` with 20 fF on each Q and feeds it from {vdd}
 | benches/pattern.sp | errors | Reads the sixteen words of the CI image once each at the stated 5 ns cycle, word 12 right after word 0, samples Q 0.5 ns before the next EN and counts the bits that differ from the image. benches/make_pattern.py writes the deck from tests/cases/rom16x16_ci.hex. |
 | benches/leak.sp | pd_na | The current into VDD at DC with PD high and EN and A low. |
 | benches/wake.sp | wake_ns | Reads word 15, holds PD high from 25 ns to 45 ns, and releases PD with EN rising at the same time and the address of word 0. The figure is PD at 50% to the last rise of the last Q through 50% of VDD. The run prints no figure unless VDDI is below 0.1 V at the release and every Q ends high. |
+| benches/wake_idle.sp | idle_after_wake_ratio | Reads word 0, holds PD high from 45 ns to 65 ns and releases it with EN low. The figure is the supply current averaged over 5 ns from 20 ns after RST falls (reset released once VDDI is good) over that from 38 ns to 43 ns, after the read. The run prints no figure unless RST falls in time and every Q is still low. |
+| benches/wake_short.sp | wake_short_pd_ns | Reads word 15, holds PD high from 30 ns to 70 ns and raises EN at 50 ns with the address of word 0. The figure is PD at 50% to the last rise of the last Q, and the run prints none unless every Q ends high. |
+| benches/wake_stale.sp | wake_stale_ns, wake_stale_errors | Raises EN for word 15 at 20 ns and PD 0.5 ns later, sets the address of word 0 while PD is high, releases PD at 45 ns and raises EN at 48.05 ns, 0.7 ns after RST fell in the extracted macro at ss_hot. wake_stale_errors counts the Q bits high before that EN or low at the end, and wake_stale_ns, printed only when every Q ends high, is PD at 50% to the last Q's rise. |
 | benches/energy.sp | read_pj, read_total_pj, address_pj | Reads word 15, then word 0 at 30 ns (every Q rises) and word 15 at 40 ns. For each read, the charge drawn from VDD from EN rising until the next address change 9 ns later, less the idle current measured from 26 ns to 28.9 ns, times VDD. read_total_pj is the worst of the two, and read_pj the worst after taking off C V squared of each 20 fF load that rose. address_pj is the energy of the address change in the nanosecond before EN, which the specification's read cycle leaves out. The run prints no figure unless every mux output and the replica bitline are above 98% of VDD at the end of each window. |
 | benches/margin.sp | sense_margin_mv | Reads word 0 once the power-on reset has fallen in every one of the sixteen mismatch samples (10.0, 16.0 and 6.5 ns at tt, ss and ff) and word 15 one cycle later, and takes each mux output at each read's SAE edge (SAE at 50%). Later reads in the same run find each slice's decision threshold: the held input level at which the slice, fired by its own SAE pulse, changes its result, bisected in 6 steps between 20% and 70% of VDD, so each threshold lies within 7 mV at tt, once from the state before word 0 and once from the state before word 15. The figure is the least over the sixteen bits of the threshold less the input for word 0 and the input less the threshold for word 15. benches/make_margin.py writes the deck. |
 
@@ -277,7 +280,6 @@ On the schematic no count of replica cells or load cells meets the replica rules
 
 ## Not yet shown
 
-- The three wake sequence runs: a wake with no EN (supply current must fall to leakage), an EN inside a short power-down, and a read cut off by PD.
 - The cycle bench, which must find the least cycle at every corner and at ss, 1.62 V, -40 C.
 - A margin method that agrees with a series source when SAE comes close to the crossing, and for word 15, and that catches the copy of the bench with the planted bug (Margin method check).
 - A replica that meets the replica rules at every corner and whose quarter fires SAE before the slowest mux output crosses its threshold; no count of cells or load cells does either on the built schematic (The built read path on the mixed view), and the earlier studies SAE time against replica cell count and Attempts at a replica whose quarter fires SAE before the slowest crossing found none on the design before.
