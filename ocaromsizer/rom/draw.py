@@ -39,15 +39,19 @@ class Canvas:
 
     def place(self, child, x, y, mirror_y=False, mirror_x=False):
         self._check(x, y)
-        # Mirror about the x axis so that two rows share the source line, about the y axis so that two columns do
-        rotation = {
-            (False, False): db.Trans.R0,
-            (False, True): db.Trans.M0,
-            (True, False): db.Trans.M90,
-            (True, True): db.Trans.R180,
-        }[(mirror_x, mirror_y)]
-        trans = db.Trans(rotation, x, y)
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), placement(x, y, mirror_y, mirror_x)))
+
+
+def placement(x, y, mirror_y=False, mirror_x=False):
+    """The transformation of a child placed at (x, y), mirrored as Canvas.place mirrors it."""
+    # Mirror about the x axis so that two rows share the source line, about the y axis so that two columns do
+    rotation = {
+        (False, False): db.Trans.R0,
+        (False, True): db.Trans.M0,
+        (True, False): db.Trans.M90,
+        (True, True): db.Trans.R180,
+    }[(mirror_x, mirror_y)]
+    return db.Trans(rotation, x, y)
 
 
 def new_layout():

@@ -20,10 +20,11 @@ CHANNEL_PITCH = 500
 CHANNEL_EDGE = 400
 CHANNEL_END = 700
 MET3_DROPS = ("EN", "PD", "DET")
-
-# Nets that the channel joins to the slices' rails
-SLICE_NETS = ("RST", "CLAMP", "SAE", "PCHB")
 MET3_PITCH = 1000
+
+# Nets that the channel joins to the slices' rails, and the track that the decoder's lane meets on met1
+SLICE_NETS = ("RST", "CLAMP", "SAE", "PCHB")
+MET1_END = "PCHB"
 
 # Address tracks under the decoder, and the met3 straps and tracks
 TRACK_PITCH = 300
@@ -300,7 +301,8 @@ class MacroTiler:
             end = self.channel_end(net)
             self._stub(net, x + 160)
             self._via1(x, port)
-            self._via1(x, end)
+            if net != MET1_END:
+                self._via1(x, end)
             top.box("met1", x - 130, min(port, end), x + 130, max(port, end))
             if net in SLICE_NETS:
                 y = self.rail_y(net)

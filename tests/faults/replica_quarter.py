@@ -21,15 +21,16 @@ sys.path.insert(0, str(root))
 from ocaromsizer.kit import load_kit
 from ocaromsizer.rom.build import build_macro, build_macro_layout
 from ocaromsizer.rom.cells import replica
+from ocaromsizer.rom.cells.rowdec import local_lines
 from ocaromsizer.rom.config import load_config
+from ocaromsizer.rom.draw import placement
 
 # The lines whose pull-down cells keep their drain contacts, as (row, column group)
 KEPT = {(0, 0), (3, 3)}
 
 config = load_config(root / "designs" / "rom16x16.toml")
 kit = load_kit()
-lines = [f"WL{row}_{group}" for row in range(config.rows) for group in range(config.mux)]
-built = replica.Replica(kit, config.sizes, lines)
+built = replica.Replica(kit, config.sizes, local_lines(config.rows, config.mux))
 loads = built.drains // 4 - len(KEPT) * built.cells
 quarter = dataclasses.replace(config, sizes={**config.sizes, "replica_loads": loads})
 
@@ -37,15 +38,15 @@ quarter = dataclasses.replace(config, sizes={**config.sizes, "replica_loads": lo
 def circuit(self):
     """The schematic's replica as drawn: the dropped cells' drains float."""
     c = replica.Circuit(self.kit, self.name, self.ports)
+    kept = [f"WL{row}_{group}" for row, group in sorted(KEPT) for _ in range(self.cells)]
+    replica.replica_bitline(c, kept + ["VSS"] * self.loads)
+
+    # Leave the other pull-down cells with floating drains
     for row in range(config.rows):
         for group in range(config.mux):
-            for cell in range(self.cells):
-                drain = "RBL" if (row, group) in KEPT else f"RD{row}_{group}_{cell}"
-                c.nfet(drain, f"WL{row}_{group}", "VSS", 0.42)
-    for _ in range(self.loads):
-        c.nfet("RBL", "VSS", "VSS", 0.42)
-    c.pfet("RBL", "PCHB", "VDDI", 0.42, body="VDDI")
-    c.inverter("RBL", "DET", "VDDI", wn=replica.DETECTOR_N, wp=replica.DETECTOR_P)
+            if (row, group) not in KEPT:
+                for cell in range(self.cells):
+                    c.nfet(f"RD{row}_{group}_{cell}", f"WL{row}_{group}", "VSS", 0.42)
     return c
 
 
@@ -61,9 +62,7 @@ for column in range(drawn.pulldowns):
     for row in range(config.rows):
         rail, side = plan.row_rail(row)
         left = column % 2 == 0
-        turn = {(False, False): db.Trans.R0, (False, True): db.Trans.M0,
-                (True, False): db.Trans.M90, (True, True): db.Trans.R180}[(not left, side < 0)]
-        spot = db.Trans(turn, drawn.column_x(column) + (0 if left else pitch.column), rail)
+        spot = placement(drawn.column_x(column) + (0 if left else pitch.column), rail, side < 0, not left)
         where[str(spot)] = (column, row)
 layout = db.Layout()
 layout.read(str(gds))

@@ -120,10 +120,13 @@ class Control:
         c.aoi21(("START", "DONEB"), "SAE", "PCHBB", "VDDI", wn=(1.68, 1.68, SEQ_WN), wp=(SEQ_WP, 1.68, 1.68))
         c.inverter("PCHBB", "PCHB", "VDDI", wn=2.52, wp=5.04)
 
-    def circuit(self):
-        c = Circuit(self.kit, self.name, self.ports)
+    def add_gates(self, c):
         self.always_on(c)
         self.sequencer(c)
+
+    def circuit(self):
+        c = Circuit(self.kit, self.name, self.ports)
+        self.add_gates(c)
         return c
 
     def spice(self):
@@ -139,8 +142,7 @@ class ControlLayout:
         self.name = name
         self.control = Control(kit)
         recorder = GateRecorder(kit, name, Control.ports)
-        self.control.always_on(recorder)
-        self.control.sequencer(recorder)
+        self.control.add_gates(recorder)
         self.recorder = recorder
 
         # Place every gate once, in the rows' order
