@@ -2,7 +2,7 @@
 
 import pytest
 
-from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, figures, run
+from ocaromsizer.spice.runner import CORNERS, SpiceError, compose, figures, render, run
 
 DIVIDER = """divider
 V1 a 0 2
@@ -46,6 +46,32 @@ def test_a_non_finite_figure_fails(tmp_path):
 def test_a_broken_deck_fails(tmp_path):
     with pytest.raises(SpiceError):
         run("broken\nR1 a\n.end\n", tmp_path, ["half_v"])
+
+
+def test_a_template_fills_its_values():
+    deck = render("divider\nV1 a 0 {{ volts }}\n{% for k in range(2) %}R{{ k }} a 0 {{ ohms }}\n{% endfor %}",
+                  {"volts": 2, "ohms": "1k"})
+    assert deck == "divider\nV1 a 0 2\nR0 a 0 1k\nR1 a 0 1k\n"
+
+
+def test_a_template_name_without_a_value_fails():
+    with pytest.raises(SpiceError, match="'ohms' is undefined"):
+        render("divider\nR1 a 0 {{ ohms }}\n", {"volts": 2})
+    with pytest.raises(SpiceError, match="deck template"):
+        render("divider\n{% for %}\n", {})
+
+
+def test_offsets_sit_in_series_with_the_gates():
+    deck = render('shifted\n{% import "devices.sp.j2" as device %}\n'
+                  '{{ device.nfet("n1", "d", "g", "0", "0", 0.42, 0.15, 0.05) }}\n'
+                  '{{ device.pfet("p1", "d", "g", "vdd", "vdd", 0.84, 0.15, 0.05) }}\n', {})
+    assert deck.splitlines() == [
+        "shifted",
+        "Vn1 g n1_g 0.05",
+        "Xn1 d n1_g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "Vp1 p1_g g 0.05",
+        "Xp1 d p1_g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+    ]
 
 
 def test_a_missing_kit_fails(monkeypatch):

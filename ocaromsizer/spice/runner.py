@@ -8,8 +8,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import jinja2
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 ERROR = re.compile(r"^\s*error\b|fatal error|measure .*failed", re.I)
+TEMPLATES = Path(__file__).parent / "templates"
 
 
 class SpiceError(RuntimeError):
@@ -64,6 +67,22 @@ def compose(bench, corner, includes=(), seed=None):
     title, body = lines[0], lines[1:]
     parts = [title, header(corner, seed)] + [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(parts + body) + "\n"
+
+
+def render(template, values, search=()):
+    """Fill a deck template; a name that the template uses and the values lack fails."""
+    folders = [str(folder) for folder in search] + [str(TEMPLATES)]
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(folders),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    try:
+        return environment.from_string(template).render(values)
+    except jinja2.TemplateError as error:
+        raise SpiceError(f"deck template: {error}") from error
 
 
 def figures(text):

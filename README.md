@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the whole 16x16 macro `rom16x16`: the array block (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block at the array's right edge, the row decoder at its left, the control under the decoder and the power-down header under the replica, joined by the macro tiler into one top cell with its pins, straps and labels. The netlister writes the same macro as a schematic, and `signoff` runs the specification's benches on the macro's extracted netlist. The macro misses rows of the specification after extraction (its area, its read energy and its reads at the stated cycle at ss_hot, among others); signoff/pending lists them with their figures, and every other open item. The sizing engine is not built yet.
+This release draws the whole 16x16 macro `rom16x16`: the array block (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block at the array's right edge, the row decoder at its left, the control under the decoder and the power-down header under the replica, joined by the macro tiler into one top cell with its pins, straps and labels. The netlister writes the same macro as a schematic, and `signoff` runs the specification's benches on the macro's extracted netlist. The macro misses rows of the specification after extraction (its area, its read energy and its reads at the stated cycle at ss_hot, among others); signoff/pending lists them with their figures, and every other open item. The sizing engine samples and fits figures, and its later steps are not built yet.
 
 ## Tools you need
 
@@ -165,6 +165,77 @@ The control's ports leave its right edge on met2, each at its own height. In the
 | SAE, RST, VDDI, MO0 to MO(bits-1), RBL | labels | probes of the benches |
 
 At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specification's 3000 um2; the control alone is 39.29 um by 23.435 um. It passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex in `signoff run signoff/rom16x16.toml`, and its extraction holds 1277 devices and 1160.9 fF of wiring, among it 18.1 fF on DET, 31.8 fF on PD, 52.7 fF on PCHB, 33.0 fF on SAE, 14.5 fF on WLEN and 16.2 fF on RBL (signoff run in the clean-clone CI of commit 4670f14).
+
+## The sizing engine
+
+The first three steps of the sizing engine are built: it samples a problem in ngspice, collects the printed figures into a table, and fits a monomial and a posynomial to each figure, by Algorithms 1 and 2 of "A New Framework for the Robust Design of Analog Blocks using Conic Uncertainty Budgeting", section II.B. The uncertainty, budget and GP steps are not built yet, and the engine does not size the ROM yet. The engine does not import the ROM code.
+
+### Problems
+
+A problem (`Problem` in ocaromsizer/sizing/problem.py) names its design variables with their bounds, its device groups with the sigma of each group's threshold offset in volts, the figures that its deck prints, the corner and a deck template. Declare a figure with a lower limit, such as a margin, a gain or a bandwidth, with `lower_limit=True`. The template is jinja2 text whose first line is the deck's title. It receives each variable by its name, `offsets` (each group's offset in volts, by group name) and `corner` (with `vdd` and `temp`), and the runner adds the corner's models. A name that the template uses and the values lack stops the sampler before any run.
+
+To place a device with an offset, import "devices.sp.j2" in the template and use its `nfet` and `pfet` macros. Each puts a voltage source in series with the gate, so that a positive offset weakens either device. The kit's subcircuits set `delvto` from their own mismatch parameters, so the shift is not passed as an instance parameter. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, +50 mV on the nfet of an inverter into 10 fF slowed its falling output from 63.23 ps to 66.77 ps at tt and left its rising output within 0.1 ps.
+
+ocaromsizer/sizing/inverter_chain.py holds the proof problem: three inverters into 200 fF, whose variables are the nfet widths of the last two stages, w_2 from 0.5 um to 2 um and w_3 from 0.5 um to 4 um, with each pfet twice its nfet. Its groups are all nfets and all pfets, 10 mV each, and its figure, delay_ps, is the mean of the rising and the falling delay from the input to the output.
+
+### Sampling
+
+`sample(problem, points, perturbations, seed, folder, workers=2)` in ocaromsizer/sizing/sampler.py draws `points` design points as a Latin hypercube in the log of each variable within its bounds. At each point it simulates the nominal instance (instance 0, every offset zero) and `perturbations` perturbed instances. The offsets are normal with each group's sigma, drawn through a symmetric square root of their covariance; a problem may give a full covariance matrix over its groups in place of the sigmas. Every draw comes from one numpy Generator seeded with `seed`, so one seed gives the same table every time.
+
+Each run has a folder of its own under `folder` (p003_i01 holds point 3, instance 1, with its run.sp and run.log) and runs ngspice with one thread. The runs go to a local process pool of `workers` processes, or to the concurrent.futures executor that you pass as `executor`, which the sampler leaves open. The sampler runs the first instance alone, prints the run count times its measured seconds, and then prints its progress while the rest run. A run that fails stays in the table with the status `failed`, the runner's message, its log and empty figures.
+
+To sample the proof problem, run:
+
+```
+python -m ocaromsizer.sizing.inverter_chain --points 24 --perturbations 2 --seed 1 --workers 2 --out build/inverter_chain/samples.csv
+```
+
+On this machine, pinned to two cores, that command printed 72 runs x 3.54 s (measured on the first run) and took 2 minutes 13 s.
+
+### Sample tables
+
+`write_samples` in ocaromsizer/sizing/samples.py writes a table as CSV below a header of `#` lines: the problem, the command that made the table, the seed, the corner, the names of the variables, groups and figures, the figures with a lower limit, and the folder of the runs. The columns are:
+
+| Column | Contents |
+|---|---|
+| point, instance | the design point, and the instance at that point (0 is nominal) |
+| one per variable | the variable's value |
+| dvt_GROUP | the group's threshold offset in V, positive weaker |
+| status | ok or failed |
+| error | the runner's message for a failed run, otherwise empty |
+| log | the run's log, relative to the folder of the runs |
+| one per figure | the printed figure, empty for a failed run |
+
+`read_samples` reads a table back, and fails with the file's name and the line on a missing file, a file that is not text or not a sample table, a missing header line or column, a row of the wrong length, a stray quote, a value that is not a number and a status other than ok or failed.
+
+### Fits
+
+ocaromsizer/sizing/fits.py fits each figure against the design variables over every row of a table, so the perturbed instances show as scatter about the fit. The monomial is the least-squares fit of log c plus the sum of alpha_i log x_i to the logarithm of the figure. The posynomial has five terms, each with the coefficient c/5, whose exponents are the monomial's perturbed by a normal draw of standard deviation 0.2 |alpha_i|. Up to 500 trials run, from a Generator of seed 1 unless you give another; the search stops at the first trial at or under 0.9 times the monomial's RMSE, the trial with the least RMSE is kept, and the monomial stands when no trial has a smaller RMSE than it.
+
+RMSE is the root mean square of the relative error, (fitted - sampled) / sampled, of the fitted quantity, for both fits. A relative error weighs the fast and the slow corners of the box alike, and it is close to what the least squares on the logarithms minimises, so both fits are judged on the same terms.
+
+A figure with a lower limit is fitted as its reciprocal, so that its constraint stays a posynomial at most a constant. A figure that is missing, not finite, zero or negative in any row stops its fit with the count of such samples, and says how many of them come from failed runs. A variable that is not finite and positive, fewer samples than one more than the variables, and variables that move together over the samples stop the fit as well.
+
+### ocaromsizer fit
+
+`ocaromsizer fit SAMPLES.csv` prints the monomial and the posynomial of each figure with their RMSE; `--trials` and `--seed` set the posynomial search. A table that cannot be read, or a figure that cannot be fitted, prints its reason, and the command then exits with 1. On the table that the command above wrote, it printed, below three lines that name the table, its command and the search:
+
+```
+delay_ps: 72 samples, fitted as delay_ps
+  monomial    RMSE 5.57%   delay_ps = 543.1 w_2^-0.06806 w_3^-0.761
+  posynomial  RMSE 4.72%   delay_ps = sum of 5 terms, trial 383 after 383 of at most 500 trials:
+    108.6 w_2^-0.06469 w_3^-0.3141
+    108.6 w_2^-0.06791 w_3^-0.6746
+    108.6 w_2^-0.05971 w_3^-0.9955
+    108.6 w_2^-0.0727 w_3^-0.9309
+    108.6 w_2^-0.07641 w_3^-1.016
+```
+
+### Tests of the engine
+
+tests/test_sampler.py runs the sampler on a stand-in simulator of known behaviour (tests/stand_in_spice.py): the strata of the design points, the nominal and perturbed instances, the offsets' sigmas and covariance, bounds and counts just past their limits, equal tables from one seed and new draws from another, failed runs kept with their logs, the printed estimate and progress, a given executor, and damaged tables. tests/test_fits.py checks on synthetic samples that a known monomial comes back within 1% from small noise and not from large noise, that the posynomial's RMSE never exceeds the monomial's, whether a posynomial can help or not, that the better of two trials is kept in either order and the search stops at its target, the reciprocal fit, and that a negative value, a NaN, failed runs, a missing column and garbled CSV each stop `ocaromsizer fit` with a clear message. tests/test_runner.py also covers the deck templates.
+
+tests/test_inverter_chain.py runs ngspice with the kit's models and is marked `spice`; CI runs it with the rest. It checks the offset macros on one run, then samples the proof problem through its command at 4 design points with one perturbed instance each at tt, fits the delay from the written table, and compares both fits with a fresh run at the middle of the box, which they must match within 10%. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, the fresh run gave 391.9 ps against 412.4 ps from the monomial and 411.5 ps from the posynomial. The three engine test files took 24 s on two cores with `pytest -n 2 --dist loadfile`, most of it in the 10 ngspice runs of tests/test_inverter_chain.py, at about 3.5 s a run.
 
 ## Tests and sign-off
 
