@@ -36,12 +36,12 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - The budget was the inverse normal CDF of eta times s_max, with s_max at 3 to 4 for 4 to 8 parameters, so eta = 0.99 protected 7 to 10 sigma. The ``cdf_for_inverse`` fault (0.84 s_max, still near 3 sigma) would then pass all 40 runs.
      - high
      - The budget is the inverse normal CDF of the per-row target in whitened sigma units. The largest sampled excursion only sets a ceiling above which a budget is refused, and eta must lie between 0.5 and 1.
-     - Planned: unit tests of the mapping at eta = 0.5, 0.99 and 0.9999, and the 40-run yield of the proof problem at 0.9 and 0.99.
+     - ``tests/test_budget.py`` (the mapping at 0.5 and 1, refused, 0.9, 0.99 and 0.9999, and budgets just under and over s_max) and the 40-run yield of the proof problem at 0.9 and 0.99 in ``tests/test_proof.py``. The ``cdf_for_inverse`` fault (a budget of 0.84 instead of 2.33 at eta = 0.99) is caught in sign-off: 35 of 40 runs met the delay row where at least 37 must (a run of the patched copy on the tree of the change that added the budget).
    * - R5 GP form
      - A lower limit such as a margin of at least 50 mV gives a constraint that is not convex in log space, and a zero or negative sample has no finite logarithm. A flipped budget sign makes a negative coefficient, so the ``budget_sign`` fault would crash the solver instead of failing the yield check.
      - medium
      - Figures with a lower limit are fitted as reciprocals, and a non-positive or missing sample stops the fit with a count. Posynomial-at-most-posynomial constraints are solved by sequential condensation, so the flipped budget is solved and under-protects.
-     - Planned: a negative-sample test, the test that solves one problem with scipy and with cvxpy and compares the optima, and the ``budget_sign`` fault.
+     - The negative-sample, NaN and missing-column tests of ``tests/test_fits.py`` and ``tests/test_budget.py``, the two problems solved with scipy and with cvxpy in ``tests/test_gp.py`` (within 0.1%), and the ``budget_sign`` fault, whose patched engine solves the flipped row by condensation and then fails the yield check (0 of 40 runs).
    * - R6 CI image
      - With bit b of word w at row w div 4 and column 4b + (w mod 4), a physical checkerboard makes every word 0xFFFF or 0x0000. Reversed Q order and swapped slices, rows or column selects then read zero errors, and LVS cannot tell two identical rows apart.
      - medium
@@ -51,7 +51,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - Whitening one threshold per transistor (about 1,000) needs more than 1,000 runs per design point and corner for the gradients. That comes to about 470 core-hours for the sizing at eta = 0.99.
      - high
      - A few device-group threshold offsets are fit variables, and their gradients come from the fitted posynomial. The engine prints the run count times the measured seconds of one run before it samples.
-     - Planned: a test that compares the group gradients with finite differences on the proof problem.
+     - ``tests/test_proof.py`` compares the proof problem's six group gradients with finite differences in ngspice. The last stage's, which set most of the budget, agree within 7%; the first two stages' small gradients miss by 24% to 146%, a strict expected failure listed as ``miss:proof_small_gradients``.
    * - R8 CI time
      - One read of a 917-transistor stand-in took 31 s on one core, and the planned benches came to 93 core-minutes of ngspice. With DRC, LVS, PEX, rebuilds and pytest added, CI would run past 60 minutes on two cores.
      - high
@@ -61,7 +61,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - With each of m rows sized to 99%, all 40 runs at both ss and ff pass with probability 0.99 to the power 40m. For m = 2 that is 0.45.
      - medium
      - Eta is the joint target, split as (1 - eta)/m per row. The yield check prints the expected probability of zero failures, and a failing run is listed as a miss and not drawn again with another seed.
-     - Planned: the yield check of the proof problem, held within binomial bounds.
+     - The yield check of the proof problem in ``tests/test_proof.py`` and ``ocaromsizer size``, held within the binomial bounds of eta at 0.9 and 0.99 (each tail at most 0.5%). It prints eta to the 40th beside the count and lists each failing run.
    * - R10 Datasheet source
      - The datasheet was to be made from the report.json of the same run. Sign-off empties that report when the run starts, so the datasheet would read an empty report.
      - low

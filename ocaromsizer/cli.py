@@ -20,10 +20,17 @@ def main(argv=None):
     fit.add_argument("samples", help="sample table that the sampler wrote, such as build/inverter_chain/samples.csv")
     fit.add_argument("--trials", type=int, default=TRIALS, help="trials of the posynomial fit")
     fit.add_argument("--seed", type=int, default=TRIAL_SEED, help="seed of the posynomial trials")
+    size = commands.add_parser("size", help="size the engine's proof problem at a joint yield target and check it")
+    size.add_argument("--eta", type=float, required=True, help="joint yield target, between 0.5 and 1")
+    size.add_argument("--samples", help="sample table of the proof problem (default: the committed one)")
+    size.add_argument("--runs", type=int, default=40, help="runs of the Monte Carlo yield check")
+    size.add_argument("--out", default="build/proof", help="folder of the yield check's run")
     args = parser.parse_args(argv)
 
     if args.command == "fit":
         return fit_samples(args.samples, args.trials, args.seed)
+    if args.command == "size":
+        return size_proof(args.eta, args.samples, args.runs, args.out)
 
     from ocaromsizer.rom.build import build as build_views
     try:
@@ -60,6 +67,38 @@ def fit_samples(path, trials, seed):
             continue
         print("\n".join(lines))
     return status
+
+
+def size_proof(eta, samples, runs, out):
+    from ocaromsizer.sizing import proof, size, yieldcheck
+    from ocaromsizer.sizing.budget import BudgetError
+    from ocaromsizer.sizing.fits import FitError
+    from ocaromsizer.sizing.gp import GPError
+    from ocaromsizer.sizing.samples import SampleError
+    from ocaromsizer.sizing.uncertainty import UncertaintyError
+    from ocaromsizer.spice.runner import SpiceError
+
+    # Size the proof problem
+    sizing = proof.sizing(samples or proof.SAMPLES)
+    print(f"sizing {sizing.problem.name} at {sizing.problem.corner} from {sizing.samples}")
+    try:
+        sized = size.size(sizing, eta)
+    except (BudgetError, FitError, GPError, SampleError, UncertaintyError) as error:
+        print(f"ocaromsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(size.report(sized, sizing.objective)))
+
+    # Check it by Monte Carlo with the kit's mismatch models
+    folder = f"{out}/yield_{eta:g}"
+    print(f"Monte Carlo: {runs} runs in one deck at {sizing.problem.corner}, the kit's mismatch models and no "
+          f"group offsets, since the spatial term of the groups' covariance is zero; runs in {folder}")
+    try:
+        result = yieldcheck.check(sizing.problem, sizing.rows, sized.design, eta, folder, runs=runs)
+    except (SpiceError, yieldcheck.YieldError) as error:
+        print(f"ocaromsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(yieldcheck.report(result)))
+    return 0 if result.within else 1
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Inverter chain, the sampler's proof circuit"""
 
 import argparse
-import shlex
 import sys
 from pathlib import Path
 
 from .problem import Figure, Group, Problem, Variable
-from .sampler import sample
-from .samples import write_samples
+from .sampler import sample_command
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -37,14 +35,7 @@ def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(arguments)
 
-    out = Path(args.out)
-    command = shlex.join([*parser.prog.split(), *arguments])
-    table = sample(problem(args.corner), args.points, args.perturbations, args.seed, out.parent / "runs",
-                   workers=args.workers, command=command)
-    write_samples(table, out)
-    print(f"wrote {out}, {int((table['status'] == 'failed').sum())} of {len(table)} runs failed")
-    return 0
-
+    return sample_command(problem(args.corner), parser.prog, arguments, args, Path(args.out).parent / "runs")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -13,7 +13,7 @@ import pandas as pd
 from ocaromsizer.spice.runner import SpiceError, compose, render, run
 
 from .problem import OFFSET
-from .samples import SampleError
+from .samples import SampleError, write_samples
 
 
 @dataclass(frozen=True)
@@ -137,7 +137,7 @@ def sample(problem, points, perturbations, seed, folder, workers=2, executor=Non
     for name in expect:
         table[name] = [outcome.values.get(name, np.nan) for outcome in outcomes]
     table = table[list(problem.columns)]
-    table.attrs.update(describe(problem, seed, command, root))
+    table.attrs.update(describe(problem, seed, command, folder))
     return table
 
 
@@ -176,3 +176,13 @@ def describe(problem, seed, command, root):
         "lower limits": [figure.name for figure in problem.figures if figure.lower_limit],
         "runs": str(root),
     }
+
+
+def sample_command(problem, prog, arguments, args, runs):
+    """Sample a problem for a command line, write the table to args.out with the command, and report."""
+    out = Path(args.out)
+    command = shlex.join([*prog.split(), *arguments])
+    table = sample(problem, args.points, args.perturbations, args.seed, runs, workers=args.workers, command=command)
+    write_samples(table, out)
+    print(f"wrote {out}, {int((table['status'] == 'failed').sum())} of {len(table)} runs failed")
+    return 0

@@ -1,0 +1,104 @@
+"""Robust sizing of a sampled problem at a joint yield target"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .budget import budget, check_budget, fit_largest_excursion, largest_excursion, row_target
+from .gp import Constraint, solve
+from .posy import extend
+from .robust import fit_with_offsets, nominal, robust_constraints
+from .samples import read_samples
+from .uncertainty import group_sigma, load_pelgrom
+
+# Bounds of each row's r variables, as fractions of the row's limit
+RADIUS_BOUNDS = (1e-6, 1e3)
+
+
+@dataclass(frozen=True)
+class Sizing:
+    """A sampled problem, the figure to minimise, the rows to hold and the device groups' areas."""
+
+    problem: object
+    objective: str
+    rows: tuple
+    groups: tuple
+    samples: str
+
+
+@dataclass
+class RowResult:
+    row: object
+    nominal: float
+    budget: float
+    radii: dict = field(default_factory=dict)
+
+
+@dataclass
+class SizedDesign:
+    eta: float
+    s: float
+    target: float
+    s_max: float
+    s_max_fit: object
+    design: dict
+    objective: float
+    rows: list
+    solution: object
+
+
+def size(sizing, eta, samples=None, pelgrom=None, spatial=None):
+    """Fit the samples, budget each row at the joint yield eta, and solve the robust GP."""
+    table = read_samples(samples or sizing.samples)
+    design = tuple(variable.name for variable in sizing.problem.variables)
+    names = [group.name for group in sizing.groups]
+    pelgrom = load_pelgrom() if pelgrom is None else pelgrom
+
+    # Budget every row alike, refused past the samples' reach
+    s = budget(eta, len(sizing.rows))
+    s_max, per_point = largest_excursion(table, sizing.groups, pelgrom, spatial)
+    check_budget(s, s_max)
+    s_max_fit = fit_largest_excursion(per_point[list(design)], per_point["s_max"], design)
+
+    # Fit each figure with the group offsets, and build the rows' robust constraints
+    sigmas = {group.name: group_sigma(group, pelgrom) for group in sizing.groups}
+    objective = nominal(fit_with_offsets(table, sizing.objective, names).posynomial, design)
+    fits, parts, radii = {}, [], {}
+    for row in sizing.rows:
+        fits[row.figure] = fit_with_offsets(table, row.figure, names, lower=row.lower).posynomial
+        constraints, row_radii = robust_constraints(row, fits[row.figure], design, sigmas, s)
+        parts += constraints
+        limit = 1 / row.limit if row.lower else row.limit
+        radii.update({radius: (limit * RADIUS_BOUNDS[0], limit * RADIUS_BOUNDS[1]) for radius in row_radii})
+
+    # Solve over the sizes and every row's r variables
+    variables = design + tuple(radii)
+    bounds = {variable.name: (variable.lower, variable.upper) for variable in sizing.problem.variables}
+    bounds.update(radii)
+    constraints = [Constraint(name, extend(lhs, variables),
+                              rhs if np.isscalar(rhs) else extend(rhs, variables)) for name, lhs, rhs in parts]
+    solution = solve(extend(objective, variables), constraints, bounds)
+
+    # Report each row's nominal value and budget term at the optimum
+    point = {name: solution.values[name] for name in design}
+    rows = []
+    for row in sizing.rows:
+        value = float(nominal(fits[row.figure], design)(np.array([[point[name] for name in design]]))[0])
+        used = {radius: solution.values[radius] for radius in radii if radius.endswith("_" + row.figure)}
+        rows.append(RowResult(row, 1 / value if row.lower else value, s * sum(used.values()), used))
+    return SizedDesign(eta, s, row_target(eta, len(sizing.rows)), s_max, s_max_fit, point, solution.objective,
+                       rows, solution)
+
+
+def report(sized, objective):
+    lines = [f"joint yield target {sized.eta:g}: each of {len(sized.rows)} rows at {sized.target:.6g}, budget "
+             f"s = {sized.s:.4f} whitened sigma; the samples reach s_max = {sized.s_max:.3f}"]
+    lines.append("design: " + ", ".join(f"{name} = {value:.4g}" for name, value in sized.design.items()))
+    lines.append(f"{objective} = {sized.objective:.4g} (fitted, nominal)")
+    for result in sized.rows:
+        row = result.row
+        sense = "at least" if row.lower else "at most"
+        term = "1/" + row.figure if row.lower else row.figure
+        lines.append(f"{row.figure}: nominal {result.nominal:.4g}, {sense} {row.limit:g}; budget term s (r1 + r2) = "
+                     f"{result.budget:.4g} on {term}")
+    return lines

@@ -2,7 +2,7 @@
 
 ocaromsizer compiles small precharged NOR mask ROMs for the SKY130 process. The ROMs serve duty-cycled sensor chips, which read their configuration once on wake and then power the ROM down. You give the compiler a word count, a word width and a ROM image. It draws the layout with klayout.db, writes a netlist from the same configuration, and a sizing engine will choose the device sizes from a yield target.
 
-This release draws the whole 16x16 macro `rom16x16`: the array block (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block at the array's right edge, the row decoder at its left, the control under the decoder and the power-down header under the replica, joined by the macro tiler into one top cell with its pins, straps and labels. The netlister writes the same macro as a schematic, and `signoff` runs the specification's benches on the macro's extracted netlist. The macro misses rows of the specification after extraction (its area, its read energy and its reads at the stated cycle at ss_hot, among others); signoff/pending lists them with their figures, and every other open item. The sizing engine samples and fits figures, and its later steps are not built yet.
+This release draws the whole 16x16 macro `rom16x16`: the array block (bitcells, the bitline precharge row, the 4:1 column mux, the mux output precharge row, substrate and well taps, and strap columns), the column block, which adds a sense slice under every four columns, the replica block at the array's right edge, the row decoder at its left, the control under the decoder and the power-down header under the replica, joined by the macro tiler into one top cell with its pins, straps and labels. The netlister writes the same macro as a schematic, and `signoff` runs the specification's benches on the macro's extracted netlist. The macro misses rows of the specification after extraction (its area, its read energy and its reads at the stated cycle at ss_hot, among others); signoff/pending lists them with their figures, and every other open item. The sizing engine samples, fits and sizes a problem at a joint yield target, and is proved on a small inverter chain of its own; it does not size the ROM yet.
 
 ## Tools you need
 
@@ -168,7 +168,7 @@ At 16x16 the macro is 107.115 um by 40.075 um, 4292.6 um2, against the specifica
 
 ## The sizing engine
 
-The first three steps of the sizing engine are built: it samples a problem in ngspice, collects the printed figures into a table, and fits a monomial and a posynomial to each figure, by Algorithms 1 and 2 of "A New Framework for the Robust Design of Analog Blocks using Conic Uncertainty Budgeting", section II.B. The uncertainty, budget and GP steps are not built yet, and the engine does not size the ROM yet. The engine does not import the ROM code.
+The sizing engine follows the six steps of "A New Framework for the Robust Design of Analog Blocks using Conic Uncertainty Budgeting", section II.B. It samples a problem in ngspice, collects the printed figures into a table, fits a monomial and a posynomial to each figure by the paper's Algorithms 1 and 2, models the uncertainty as device-group threshold offsets, budgets each row from a joint yield target, and solves the robust geometric program. A Monte Carlo in ngspice then checks the sized design. The engine is proved on a small circuit of its own and does not size the ROM yet, and it does not import the ROM code.
 
 ### Problems
 
@@ -176,7 +176,7 @@ A problem (`Problem` in ocaromsizer/sizing/problem.py) names its design variable
 
 To place a device with an offset, import "devices.sp.j2" in the template and use its `nfet` and `pfet` macros. Each puts a voltage source in series with the gate, so that a positive offset weakens either device. The kit's subcircuits set `delvto` from their own mismatch parameters, so the shift is not passed as an instance parameter. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, +50 mV on the nfet of an inverter into 10 fF slowed its falling output from 63.23 ps to 66.77 ps at tt and left its rising output within 0.1 ps.
 
-ocaromsizer/sizing/inverter_chain.py holds the proof problem: three inverters into 200 fF, whose variables are the nfet widths of the last two stages, w_2 from 0.5 um to 2 um and w_3 from 0.5 um to 4 um, with each pfet twice its nfet. Its groups are all nfets and all pfets, 10 mV each, and its figure, delay_ps, is the mean of the rising and the falling delay from the input to the output.
+ocaromsizer/sizing/inverter_chain.py holds the sampler's example problem at tt: three inverters into 200 fF, whose variables are the nfet widths of the last two stages, w_2 from 0.5 um to 2 um and w_3 from 0.5 um to 4 um, with each pfet twice its nfet. Its groups are all nfets and all pfets, 10 mV each, and its figure, delay_ps, is the mean of the rising and the falling delay from the input to the output.
 
 ### Sampling
 
@@ -184,7 +184,7 @@ ocaromsizer/sizing/inverter_chain.py holds the proof problem: three inverters in
 
 Each run has a folder of its own under `folder` (p003_i01 holds point 3, instance 1, with its run.sp and run.log) and runs ngspice with one thread. The runs go to a local process pool of `workers` processes, or to the concurrent.futures executor that you pass as `executor`, which the sampler leaves open. The sampler runs the first instance alone, prints the run count times its measured seconds, and then prints its progress while the rest run. A run that fails stays in the table with the status `failed`, the runner's message, its log and empty figures.
 
-To sample the proof problem, run:
+To sample it, run:
 
 ```
 python -m ocaromsizer.sizing.inverter_chain --points 24 --perturbations 2 --seed 1 --workers 2 --out build/inverter_chain/samples.csv
@@ -231,11 +231,65 @@ delay_ps: 72 samples, fitted as delay_ps
     108.6 w_2^-0.07641 w_3^-1.016
 ```
 
+### Threshold mismatch and the yield budget
+
+The engine treats a few device groups as its uncertain parameters, and each group's threshold offset has a sigma that follows Pelgrom's law, sigma_Vt = A_vt / sqrt(W L). The coefficient A_vt of each fet comes from the kit's own mismatch models and lives in ocaromsizer/sizing/pelgrom.toml. You write that file with `python -m ocaromsizer.sizing.uncertainty --workers 2 --out ocaromsizer/sizing/pelgrom.toml`, which takes about 3.5 minutes on one core. It runs four ngspice decks at tt with the tt_mm models, each drawn from its own seed, and each deck holds 200 copies of sky130_fd_pr__nfet_01v8 and of sky130_fd_pr__pfet_01v8 at W/L of 0.42/0.15, 1/0.15, 2/0.5 and 4/1 um. Every copy gets its own mismatch draw, and the same seed gives the same draws again. Each copy's threshold is the |Vgs| at which |Id| reaches 100 nA times W/L with |Vds| at 0.1 V, read from one DC sweep in 1 mV steps. The fit is a least-squares line through the origin of the sample sigma against 1/sqrt(W L), over the four sizes.
+
+The committed file gives A_vt = 11.57 mV um for the nfet and 5.36 mV um for the pfet, each from 800 samples at each size. The pfet follows the law closely, and its fitted sigma lies within 1% of the sample sigma at L = 0.15 um and 9 to 13% under it at the two longer sizes. The nfet does not, because the kit multiplies the nfet's mismatch term by a size factor of its own. Its sigma times sqrt(W L) falls from 13.6 mV um at 0.42/0.15 to 3.6 mV um at 4/1. The single coefficient therefore gives 15% less than the kit at 0.42/0.15 and 1.4 to 3.2 times more at the larger sizes. The file lists the sample and the fitted sigma at every size, so you can see the gap for the sizes that you use. `load_pelgrom()` reads the file and stops on a missing file, invalid TOML or a missing key.
+
+You describe each group as `DeviceGroup(name, kind, area)`, with kind "nfet" or "pfet" and area the group's gate area in um^2 as a monomial of the design variables. For example, an nfet of width w_3 and length 0.15 um has the area `(0.15, {"w_3": 1})`, and a fixed area is a plain number. `group_sigma(group, pelgrom)` returns the group's sigma in volts as a one-term posynomial of the sizes, so the budget stays a posynomial. `covariance(groups, pelgrom, point, spatial)` gives the covariance of the offsets at one design point. It holds the groups' variances on its diagonal, plus a spatial term that you pass as a matrix in V^2 or as a function of the point. `whitening(covariance)` returns the symmetric square root S, which stays valid for a singular covariance. `whiten(offsets, S)` and `unwhiten(whitened, S)` convert between offsets in volts and whitened offsets in sigma units, with offsets = S w. When S is singular, `whiten` refuses offsets that lie outside its range, because no whitened vector gives them.
+
+The budget maps a yield target to whitened sigma units, as the fifth step of "A New Framework for the Robust Design of Analog Blocks using Conic Uncertainty Budgeting", section II.B, does. The engine reads eta as the joint target of all the active rows. For m rows, each row must meet 1 - (1 - eta)/m, and `budget(eta, m)` returns its budget s = Phi^-1(1 - (1 - eta)/m). At eta = 0.99 this is 2.326 for one row and 2.576 for two. The engine accepts eta only strictly between 0.5 and 1.
+
+`largest_excursion(table, groups, pelgrom, spatial)` whitens each perturbed instance of a sample table with the covariance at its own design point. It returns s_max, the largest 2-norm over the table, and the largest at each design point. `check_budget(s, s_max)` refuses a budget above s_max, because the samples do not reach it. `fit_largest_excursion(points, s_max_per_point)` fits each point's s_max to the quadratic of the same paper's section II.A, equation (10), by least squares, and reports the coefficients and the RMSE in sigma units. The fit leaves out the equation's process cross terms, because whitening at each design point leaves no process parameter for the sizes to cross with. It needs at least 2n + 1 design points for n design variables.
+
+### The geometric-programming solver
+
+The last step of the sizing engine solves the robust geometric program. You build its posynomials with `ocaromsizer.sizing.posy`, which adds, scales, multiplies, squares and simplifies the `Posynomial` of the fits. It also condenses a posynomial to the monomial that touches it at a point, and gives its gradient in log space. Each of these refuses a negative or non-finite coefficient with a `PosynomialError`.
+
+You call `solve(objective, constraints, bounds, start=None)` from `ocaromsizer.sizing.gp`. The objective is a posynomial, and each `Constraint(name, lhs, rhs)` means lhs at most rhs, where lhs is a posynomial and rhs is a positive number or a posynomial. The bounds map every variable to a lower and an upper bound, and the lower bound must be positive. The solver works on the logarithms of the variables with SciPy's SLSQP and analytic gradients of the log-sum-exp forms. It starts from the geometric middle of the box unless you give a start point. The `Solution` holds the values, the objective, and each constraint's lhs, rhs, ratio and multiplier. It also names the constraints that bind (ratio within 1e-6 of 1) and the variables that sit on a bound. `solution.report()` prints all of it.
+
+A constraint whose right side has more than one term is a signomial constraint, as a flipped budget gives. The solver replaces that right side by its condensed monomial at the current point, solves, and repeats from the new point until the objective and the point move by less than 1e-7 in log space. It stops with a `GPError` if that takes more than a fixed count of rounds (100 unless you pass `rounds`). The result is a local optimum, so a second start point can find a lower objective. In the tests, minimising x^2 + 3y^2 with x + y at least 4 reaches x = 3 and y = 1 in 18 rounds from each of three start points, and a fine grid finds no lower point.
+
+Before it optimises, the solver runs a phase one that minimises the worst ratio lhs/rhs over the box. When that least worst ratio stays above 1 + 1e-6, it raises `Infeasible`. The error lists the violated constraints worst first, marks those that reach the least worst ratio as binding, and names the variables at a bound. The error's attributes hold the same facts. For x at least 2 and y at least 3 in a box that ends at 1, it prints this.
+
+```
+no point in the box meets every constraint: the least worst ratio lhs/rhs is 3 (phase one, 1 round)
+  y_floor: ratio 3, binds
+  x_floor: ratio 2, violated
+  x at its upper bound 1
+  y at its upper bound 1
+```
+
+After the last round, a KKT check confirms that every ratio is at most 1 + 1e-6. It also balances the objective's log gradient against the binding constraints and the active bounds by non-negative least squares, and it raises a `GPError` rather than return a point that fails. An SLSQP run that does not converge raises a `GPError` too. The only exception is a stalled line search, which the solver repeats from the same start at tolerances of 1e-9 and then 1e-8.
+
+The tests in tests/test_gp.py solve two problems a second way with cvxpy's geometric programming mode (`solve(gp=True)`). One is a box design whose optimum has a closed form, and the other is a delay budgeted as f + s(r1 + r2) with its two cone constraints. Both agree with this solver within 0.1% in the objective and in every variable, so cvxpy is a test dependency.
+
+### Robust constraints
+
+ocaromsizer/sizing/robust.py turns each row of a sizing problem into the constraints of the method's section II.B. `fit_with_offsets` fits a figure against the design variables and, for each group, z = exp(dvt) with dvt the group's offset in volts, so that the exponent of z is the figure's logarithmic sensitivity to the offset, in 1/V, and z stays positive for an offset of either sign. At zero offset, the derivative of the fitted posynomial with respect to dvt is a sum of signed monomials of the sizes, one a term, and times the group's sigma (itself a monomial of the sizes) each stays a signed monomial. The positive terms of every group form phi+ and the negative ones phi-, and the row becomes f(x) + (r1 + r2) s <= limit with phi+^T phi+ r1^-2 <= 1 and phi-^T phi- r2^-2 <= 1, where f is the fit at zero offset and r1 and r2 are variables of the GP, bounded between 1e-6 and 1e3 times the row's limit. A row with a lower limit is fitted as its reciprocal and held to the reciprocal of its limit. A sign that has no term leaves its r variable out.
+
+`size(sizing, eta)` in ocaromsizer/sizing/size.py reads the sample table, computes the budget for the sizing's rows at the joint target eta, refuses it when it exceeds the samples' s_max, fits s_max against the sizes, fits the objective and every row, builds the robust constraints and solves the GP. Its report gives the budget, s_max, the design, the objective and each row's nominal value and budget term s (r1 + r2) at the optimum.
+
+### Yield check
+
+`check` in ocaromsizer/sizing/yieldcheck.py runs 40 copies of the sized design in one ngspice deck with the kit's mismatch models under one fixed seed (40), so that every copy draws its own mismatch, and counts the copies that meet every row. The group offsets that the Monte Carlo adds on top are those of the spatial term of the groups' covariance, zero until the spatial model lands, because the kit's models already hold the mismatch that the groups' Pelgrom term stands for. The check passes when the count lies within the binomial bounds of eta, the counts that a true yield of eta gives with each tail at most 0.5% (37 to 40 at 0.99 and 30 to 40 at 0.9 for 40 runs). It prints the count, the bounds and the probability that no run fails at the target (eta to the 40th), and lists every failing run with its figures. A failing run is kept as it is and never drawn again with another seed.
+
+### The proof problem
+
+ocaromsizer/sizing/proof.py holds the problem that the engine is proved on: three inverters into 200 fF at ss, 1.62 V, 125 C, the nfet widths w_2 (0.5 to 0.8 um) and w_3 (1.2 to 2.4 um) of the last two stages as the design variables (each pfet twice its nfet, every length 0.15 um), one threshold group for each of the six devices, energy_fj (the energy drawn from VDD over one input cycle, less C V squared of the load) as the objective and delay_ps at most 500 ps as its one row. The box is narrow around the least-energy design, because over a box four times as wide the delay's monomial missed by 6.8% RMSE, more than any budget. Its samples, tests/cases/proof_samples.csv, were written by `python -m ocaromsizer.sizing.proof --points 24 --perturbations 8 --seed 9 --workers 4` (216 runs, offsets drawn at 20 mV for every group); the delay fits to 1.14% RMSE and the energy to 0.51%.
+
+`ocaromsizer size --eta 0.99` sizes the proof problem from the committed samples and runs the yield check, and exits with 1 when the count lies outside its bounds. In a run on the tree of the commit that added it, it gave a budget of s = 2.3263 (s_max 8.929), w_2 = 0.5 and w_3 = 1.685 um, a fitted nominal delay of 485.5 ps and a budget term of 14.5 ps, and 39 of 40 runs met the row, whose Monte Carlo delays had a mean of 485.1 ps and a sigma of 5.74 ps, against the 6.23 ps that the budget term implies. At eta = 0.9 it gave 36 of 40.
+
+signoff/rom16x16.toml plants two faults in a copy of the engine, each as a patch under tests/faults/ whose command is `python3 -m ocaromsizer.cli size --eta 0.99`: budget_sign turns the budget term's sign, so that the row becomes f(x) at most the limit plus (r1 + r2) s, which the solver still solves by condensing its right side, and cdf_for_inverse takes Phi where Phi^-1 belongs, a budget of 0.84 instead of 2.33. Each must size the problem and then print "yield check failed". In runs of the patched copies on the same tree, budget_sign drove w_3 to its lower bound and 0 of 40 runs met the row, and cdf_for_inverse sized a nominal delay of 494.6 ps and 35 of 40 met it.
+
 ### Tests of the engine
 
 tests/test_sampler.py runs the sampler on a stand-in simulator of known behaviour (tests/stand_in_spice.py): the strata of the design points, the nominal and perturbed instances, the offsets' sigmas and covariance, bounds and counts just past their limits, equal tables from one seed and new draws from another, failed runs kept with their logs, the printed estimate and progress, a given executor, and damaged tables. tests/test_fits.py checks on synthetic samples that a known monomial comes back within 1% from small noise and not from large noise, that the posynomial's RMSE never exceeds the monomial's, whether a posynomial can help or not, that the better of two trials is kept in either order and the search stops at its target, the reciprocal fit, and that a negative value, a NaN, failed runs, a missing column and garbled CSV each stop `ocaromsizer fit` with a clear message. tests/test_runner.py also covers the deck templates.
 
-tests/test_inverter_chain.py runs ngspice with the kit's models and is marked `spice`; CI runs it with the rest. It checks the offset macros on one run, then samples the proof problem through its command at 4 design points with one perturbed instance each at tt, fits the delay from the written table, and compares both fits with a fresh run at the middle of the box, which they must match within 10%. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, the fresh run gave 391.9 ps against 412.4 ps from the monomial and 411.5 ps from the posynomial. The three engine test files took 24 s on two cores with `pytest -n 2 --dist loadfile`, most of it in the 10 ngspice runs of tests/test_inverter_chain.py, at about 3.5 s a run.
+tests/test_inverter_chain.py runs ngspice with the kit's models and is marked `spice`; CI runs it with the rest. It checks the offset macros on one run, then samples the example problem through its command at 4 design points with one perturbed instance each at tt, fits the delay from the written table, and compares both fits with a fresh run at the middle of the box, which they must match within 10%. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, the fresh run gave 391.9 ps against 412.4 ps from the monomial and 411.5 ps from the posynomial. The three engine test files took 24 s on two cores with `pytest -n 2 --dist loadfile`, most of it in the 10 ngspice runs of tests/test_inverter_chain.py, at about 3.5 s a run.
+
+tests/test_posy.py and tests/test_gp.py check the algebra and the solver by hand numbers, problems with a closed-form optimum, a signomial problem against a grid, infeasible and barely feasible problems, and garbled inputs, and solve two problems also with cvxpy. tests/test_uncertainty.py and tests/test_budget.py check the whitening against its inverse and against hand cases, the budget mapping at 0.5 and 1 (refused), 0.9, 0.99 and 0.9999 and for two rows, budgets just under and over s_max, the quadratic fit of s_max, and damaged tables and coefficient files, and run a short Monte Carlo of each fet against the committed coefficient. Its nfet cases are strict expected failures, listed as a miss, because the kit's nfet mismatch does not follow one coefficient over size. tests/test_robust.py checks the gradient split and the robust constraints by hand, including the case of one group whose gradient has one sign, where the budget term is s sigma |df/ddvt|, and the fit with offsets on synthetic samples. tests/test_yieldcheck.py checks the binomial bounds, each row's sense, a missing figure and the report. tests/test_proof.py, marked `spice`, compares the fitted delay gradients of the proof problem with finite differences of 10 mV in ngspice (the last stage's within 15%, a strict expected failure for the small ones of the first two stages, listed as a miss), sizes the problem at 0.9 and 0.99 and holds each 40-run yield within its binomial bounds, refuses a delay limit of 150 ps as infeasible, and runs `ocaromsizer size`.
 
 ## Tests and sign-off
 
@@ -249,7 +303,7 @@ For the macro tiler, tests/test_macro_tiler.py builds `rom16x16` and checks that
 
 For the row decoder, pytest compares the drawn gate width and length of each kind with its subcircuit at both bounds of w_wordline, at the design's value and at odd widths, checks the outputs on the right edge at the array's heights, that its labels are its ports at all four word counts, and that a size past a bound or off the grid is refused.
 
-`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on the whole macro `rom16x16` and on its blocks as cells of their own: `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, `rom16x16_control`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's extracted netlist at the corners of their rows, the margin bench with 16 mismatch samples at each corner. It also runs the architecture's three wake sequences at ss_hot, each against rows of the project's own in signoff/rom16x16.toml. benches/wake_idle.sp wakes the macro with EN low and compares the supply current 20 ns after RST falls (reset released, so VDDI is good) with the idle current after a read, and that ratio must stay at most 2, because a read or a Q driver fighting its clamp would draw hundreds of times more than leakage. benches/wake_short.sp requests word 0 with EN 20 ns into a 40 ns power-down that follows a read of word 15, and benches/wake_stale.sp cuts a read of word 15 off with PD 0.5 ns after EN and raises EN 0.7 ns after RST falls once A holds word 0. Each must put word 0 on Q within the specification's wake time of PD falling, and wake_stale counts the Q bits that rise before its EN or miss word 0, which must be none. wake_stale's EN time is fixed in the deck from RST's fall in the extracted macro at ss_hot, and the deck prints how far EN came after it (en_after_good_ns). It plants three faults, each a script under tests/faults/ that damages a copy of the built files: bl_wl_short draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0, in the array cell of the macro's GDS, which lvs must catch; header_min draws the macro and writes its schematic again with the header at the least w_header, which the wake time row must catch; replica_quarter draws the macro and writes its schematic again with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3, half the load cells), which the mean sense margin at ff_cold must catch. A fault that survives stays on signoff/pending with the figures it left. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, drive its extracted netlist from sources whose edges benches/column_edges.py measures on the macro's schematic (benches/column_edges.json), and benches/make_column_margin.py and benches/make_column_energy.py write them; they stood in for the macro's extraction and ran in sign-off as the project's own stretch rows until the macro was tiled, and now only the studies that name them run them (doc/studies/column_extraction.py and doc/studies/read_topology.py), so that CI stays within its hour. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
+`signoff run signoff/rom16x16.toml` runs drc, lvs and pex on the whole macro `rom16x16` and on its blocks as cells of their own: `rom16x16_array`, `rom16x16_column`, `rom16x16_replica`, `rom16x16_rowdec`, `rom16x16_control`, the three slices `rom_sense_min`, `rom_sense_mid` and `rom_sense_max`, and the three headers `rom_header`, `rom_header_min` and `rom_header_max`. It runs the read, pattern, leak, wake, energy and margin benches (benches/) on the macro's extracted netlist at the corners of their rows, the margin bench with 16 mismatch samples at each corner. It also runs the architecture's three wake sequences at ss_hot, each against rows of the project's own in signoff/rom16x16.toml. benches/wake_idle.sp wakes the macro with EN low and compares the supply current 20 ns after RST falls (reset released, so VDDI is good) with the idle current after a read, and that ratio must stay at most 2, because a read or a Q driver fighting its clamp would draw hundreds of times more than leakage. benches/wake_short.sp requests word 0 with EN 20 ns into a 40 ns power-down that follows a read of word 15, and benches/wake_stale.sp cuts a read of word 15 off with PD 0.5 ns after EN and raises EN 0.7 ns after RST falls once A holds word 0. Each must put word 0 on Q within the specification's wake time of PD falling, and wake_stale counts the Q bits that rise before its EN or miss word 0, which must be none. wake_stale's EN time is fixed in the deck from RST's fall in the extracted macro at ss_hot, and the deck prints how far EN came after it (en_after_good_ns). It plants five faults. Three are scripts under tests/faults/ that damage a copy of the built files: bl_wl_short draws metal1 from bitline 0 to the metal1 strip that takes the gate of row 0, column 0 down to its local wordline WL0_0, in the array cell of the macro's GDS, which lvs must catch; header_min draws the macro and writes its schematic again with the header at the least w_header, which the wake time row must catch; replica_quarter draws the macro and writes its schematic again with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3, half the load cells), which the mean sense margin at ff_cold must catch. The other two, budget_sign and cdf_for_inverse, are patches of the sizing engine (The sizing engine, Yield check). A fault that survives stays on signoff/pending with the figures it left. The column block's own benches, benches/column_margin.sp and benches/column_energy.sp, drive its extracted netlist from sources whose edges benches/column_edges.py measures on the macro's schematic (benches/column_edges.json), and benches/make_column_margin.py and benches/make_column_energy.py write them; they stood in for the macro's extraction and ran in sign-off as the project's own stretch rows until the macro was tiled, and now only the studies that name them run them (doc/studies/column_extraction.py and doc/studies/read_topology.py), so that CI stays within its hour. The array block's area figure from signoff (676.51 um2 for `rom16x16_array`) equals the tiler's closed-form area of 49.78 um by 13.59 um.
 
 While you work on the read path, `signoff sim signoff/rom16x16.toml read pattern leak --corner ss_hot` prints every figure of the three benches at one corner on the extracted macro (with `--schematic`, on the schematic), and `signoff sim signoff/rom16x16.toml wake energy margin` runs the other three at the corners of their rows, with the margin's mismatch samples. doc/read_path.md describes the read cycle, the power-down logic, the benches and their figures at the three corners.
 
@@ -263,30 +317,31 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, beside `signoff run` at the lowest priority (`nice -n 19`), so that it takes the core that the faults leave idle while their runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 2d686cc with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while studies ran on the machine's other cores.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, beside `signoff run` at the lowest priority (`nice -n 19`), so that it takes the core that the faults leave idle while their runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 469a013 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while other work ran on the machine's other cores.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, about 25 s |
-| pytest, two workers at the lowest priority, beside signoff | 502 tests and 9 expected failures | 2963 s, most of it waiting for the cores |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, goals, three faults) | 1 | about 2930 s: it prints spec 1873 s, the faults 974 s, drc 10 s, lvs 12 s and pex 12 s |
-| whole `.ci/run` | 1 | 2986 s, 49.8 minutes |
+| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, about 20 s |
+| pytest, two workers at the lowest priority, beside signoff | 517 tests and 9 expected failures | 2508 s, most of it waiting for the cores |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, goals, the three faults of the macro) | 1 | about 2380 s: it prints spec 1548 s, the faults 792 s, drc 9 s, lvs 7 s and pex 7 s |
+| whole `.ci/run` | 1 | 2526 s, 42.1 minutes |
 
-Before pytest ran at the lowest priority, the same CI took 3648 s (clean clone of commit 4670f14), over its hour: pytest and the spec check shared the cores, and the faults' runs, one at a time, left the second core idle for 16 minutes at the end.
+The same CI took 2986 s (clean clone of commit 2d686cc) before the wake sequences joined it, on a machine more loaded by studies, and 3648 s (clean clone of commit 4670f14) before pytest ran at the lowest priority, when pytest and the spec check shared the cores and the faults' runs, one at a time, left the second core idle for 16 minutes at the end.
 
-The spec check runs 56 ngspice runs of the macro's extracted netlist, two at a time. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with pytest's processes taking what the runs left; the margin benches are most of it, since each run bisects all sixteen thresholds over about 16 reads.
+The spec check runs 59 ngspice runs of the macro's extracted netlist, two at a time. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with pytest's processes taking what the runs left; the margin benches are most of it, since each run bisects all sixteen thresholds over about 16 reads.
 
 | Bench | Runs in sign-off | Measured (each run) | Runs times seconds |
 |---|---|---|---|
-| read | 2 (ss_hot, tt) | 54 s and 42 s | 96 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 76 s, 46 s and 68 s | 190 s |
-| leak | 1 (tt) | 4 s | 4 s |
-| wake | 1 (ss_hot) | 59 s | 59 s |
-| energy | 1 (tt) | 95 s | 95 s |
-| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 57 to 74 s at tt, 66 to 86 s at ss_hot, 51 to 69 s at ff_cold | 1065 + 1196 + 968 = 3229 s |
-| all | 56 | | 3673 s, 30.6 minutes on two cores |
+| read | 2 (ss_hot, tt) | 40 s and 53 s | 93 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 42 s, 35 s and 51 s | 128 s |
+| leak | 1 (tt) | 3 s | 3 s |
+| wake | 1 (ss_hot) | 46 s | 46 s |
+| wake_idle, wake_short, wake_stale | 3 (ss_hot) | 65 s, 61 s and 36 s | 162 s |
+| energy | 1 (tt) | 56 s | 56 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 47 to 54 s at tt, 51 to 69 s at ss_hot, 43 to 63 s at ff_cold | 805 + 945 + 835 = 2585 s |
+| all | 59 | | 3074 s, 25.6 minutes on two cores |
 
-The faults check then runs bl_wl_short's lvs, header_min's wake bench at ss_hot and replica_quarter's 16 margin runs at ff_cold, each fault's runs one at a time: 974 s. The run has about 10 minutes of room under its hour.
+The faults check then runs bl_wl_short's lvs, header_min's wake bench at ss_hot and replica_quarter's 16 margin runs at ff_cold, each fault's runs one at a time: 792 s. The sizing engine's two faults, added after that run, each run `ocaromsizer size --eta 0.99` once on a clean copy and once on the patched one, about 17 s each on one core. The run has about 15 minutes of room under its hour.
 
 The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt on the schematic, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro's schematic at tt.
 

@@ -112,6 +112,8 @@ The margin bench ran with 16 mismatch samples (seeds 1 to 16) at each corner, at
 
 The wiring slows every stage. A probe deck run with `signoff sim` at ss_hot, before the control was widened, put WLEN's rise 1.82 ns after EN on the extracted macro against 0.85 ns on the schematic, and SAE's at 3.18 against 1.49 ns; each of the control's stages took about twice its schematic time, since its nets carry 5 to 12 fF of wiring against gates of 0.42 um. Widening the control's read path brought the access at ss_hot from 4.496 ns (the read bench in a signoff run of the same tree before the widening) to 3.726 ns and cost 0.345 pJ of read energy (2.914 pJ before, in a signoff run of the same tree). At ss_hot the replica bitline is restored, and the detector lets the next read start, 5.57 ns after EN, past the stated 5 ns cycle, and a read that starts late lets the next request be lost while the clear of the read before still holds the request latch: 56 bits of the pattern read wrong. The read energy on the extracted macro is 3.259 pJ against 2.400 pJ on the mixed view, which had only the column block's wiring. signoff/pending gives each missed row with what is planned.
 
+The three wake sequences ran in sign-off at ss_hot on the extracted macro for the first time in the clean-clone CI run of commit 469a013, which gave the same figures for every row above. A wake with no EN drew 337.8 nA from VDD 20 ns after RST fell (2.353 ns after PD's release), 0.473 times the 714.4 nA that the macro idled at after a read, so no read started and no Q driver fought its clamp. A read requested 20 ns into a 40 ns power-down put word 0 on Q 5.496 ns after PD fell. After a read of word 15 cut off by PD, no Q rose before the wake's EN, which came 0.698 ns after RST fell, and word 0 was on Q 6.542 ns after PD fell. Each is within the rows that signoff/rom16x16.toml gives them.
+
 The same signoff run plants three faults. bl_wl_short, a bitline shorted to a local wordline in the macro's GDS, fails lvs. header_min, the macro drawn with the header at the least w_header (2 um), wakes in 11.666 ns at ss_hot against the row's 10 ns, so the wake time row catches it. replica_quarter, the macro drawn with a quarter of the replica's drains contacted (the pull-down cells on WL0_0 and WL3_3 and half the load cells), survives: the mean sense margin at ff_cold is 722.4 mV over the 16 samples, the least 665.3 mV, against 735.6 mV as built, since the weaker replica fires SAE later.
 
 ## Figures on the schematic
