@@ -25,12 +25,22 @@ def main(argv=None):
     size.add_argument("--samples", help="sample table of the proof problem (default: the committed one)")
     size.add_argument("--runs", type=int, default=40, help="runs of the Monte Carlo yield check")
     size.add_argument("--out", default="build/proof", help="folder of the yield check's run")
+    compare = commands.add_parser("compare", help="size the proof problem by both methods over a sweep of targets "
+                                  "and limits")
+    compare.add_argument("--etas", type=float, nargs="+", default=[0.8, 0.9, 0.95, 0.99], help="joint yield targets")
+    compare.add_argument("--limits", type=float, nargs="+", default=[380, 400, 440, 470, 500],
+                         help="limits of the proof problem's row (delay in ps)")
+    compare.add_argument("--workers", type=int, default=2, help="Monte Carlo runs at a time, one thread each")
+    compare.add_argument("--runs", type=int, default=40, help="runs of each yield check")
+    compare.add_argument("--out", default="build/compare", help="folder of the yield checks' runs")
     args = parser.parse_args(argv)
 
     if args.command == "fit":
         return fit_samples(args.samples, args.trials, args.seed)
     if args.command == "size":
         return size_proof(args.eta, args.samples, args.runs, args.out)
+    if args.command == "compare":
+        return compare_methods(args.etas, args.limits, args.workers, args.runs, args.out)
 
     from ocaromsizer.rom.build import build as build_views
     try:
@@ -99,6 +109,24 @@ def size_proof(eta, samples, runs, out):
         return 1
     print("\n".join(yieldcheck.report(result)))
     return 0 if result.within else 1
+
+
+def compare_methods(etas, limits, workers, runs, out):
+    from ocaromsizer.sizing import compare, proof
+    from ocaromsizer.sizing.ellipsoid import EllipsoidError
+    from ocaromsizer.sizing.fits import FitError
+    from ocaromsizer.sizing.gp import GPError
+    from ocaromsizer.sizing.samples import SampleError
+    from ocaromsizer.sizing.uncertainty import UncertaintyError
+    from ocaromsizer.spice.runner import SpiceError
+
+    try:
+        cases = compare.compare(proof.sizing(), limits, etas, out, workers, runs)
+    except (EllipsoidError, FitError, GPError, SampleError, SpiceError, UncertaintyError) as error:
+        print(f"ocaromsizer: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(compare.count_lines(cases)))
+    return 0
 
 
 if __name__ == "__main__":

@@ -74,6 +74,24 @@ def split_gradient(fit, design, group, sigma):
     return parts
 
 
+def row_limit(row):
+    """The limit that a row's fitted posynomial is held to: the reciprocal of a lower limit."""
+    limit = 1 / row.limit if row.lower else row.limit
+    if not limit > 0:
+        raise RobustError(f"{row.figure}: limit {row.limit:g} must be positive")
+    return limit
+
+
+def gradient_parts(fit, design, sigmas):
+    """Every group's positive and negative whitened gradient terms, as two lists of posynomials."""
+    plus, minus = [], []
+    for group, sigma in sigmas.items():
+        positive, negative = split_gradient(fit, design, group, sigma)
+        plus += [positive] if positive is not None else []
+        minus += [negative] if negative is not None else []
+    return plus, minus
+
+
 def robust_constraints(row, fit, design, sigmas, s):
     """The row's constraint f(x) + (r1 + r2) s <= limit and the cone constraints on r1 and r2.
 
@@ -82,15 +100,9 @@ def robust_constraints(row, fit, design, sigmas, s):
     over the design variables and the row's r variables, and the names of those r variables. A
     lower-limit row is fitted as its reciprocal and held to the reciprocal of its limit.
     """
-    limit = 1 / row.limit if row.lower else row.limit
-    if not limit > 0:
-        raise RobustError(f"{row.figure}: limit {row.limit:g} must be positive")
+    limit = row_limit(row)
     names = list(design)
-    plus, minus = [], []
-    for group, sigma in sigmas.items():
-        positive, negative = split_gradient(fit, design, group, sigma)
-        plus += [positive] if positive is not None else []
-        minus += [negative] if negative is not None else []
+    plus, minus = gradient_parts(fit, design, sigmas)
 
     # Add r1 for the positive terms and r2 for the negative ones, where there are any
     radii = []

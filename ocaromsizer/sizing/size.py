@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .budget import budget, check_budget, fit_largest_excursion, largest_excursion, row_target
+from .ellipsoid import ellipsoid_constraints, psi
 from .gp import Constraint, solve
 from .posy import extend
 from .robust import fit_with_offsets, nominal, robust_constraints
@@ -13,6 +14,11 @@ from .uncertainty import group_sigma, load_pelgrom
 
 # Bounds of each row's r variables, as fractions of the row's limit
 RADIUS_BOUNDS = (1e-6, 1e3)
+METHODS = ("conic", "ellipsoid")
+
+
+class SizingError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -36,6 +42,7 @@ class RowResult:
 
 @dataclass
 class SizedDesign:
+    method: str
     eta: float
     s: float
     target: float
@@ -47,15 +54,21 @@ class SizedDesign:
     solution: object
 
 
-def size(sizing, eta, samples=None, pelgrom=None, spatial=None):
-    """Fit the samples, budget each row at the joint yield eta, and solve the robust GP."""
+def size(sizing, eta, samples=None, pelgrom=None, spatial=None, method="conic"):
+    """Fit the samples, budget each row at the joint yield eta, and solve the robust GP.
+
+    The conic method budgets each row by Phi^-1 of its share of eta; the ellipsoidal baseline holds
+    every row over the ellipsoid of radius psi that contains a fraction eta of the whitened offsets.
+    """
+    if method not in METHODS:
+        raise SizingError(f"method '{method}' is not one of {', '.join(METHODS)}")
     table = read_samples(samples or sizing.samples)
     design = tuple(variable.name for variable in sizing.problem.variables)
     names = [group.name for group in sizing.groups]
     pelgrom = load_pelgrom() if pelgrom is None else pelgrom
 
     # Budget every row alike, refused past the samples' reach
-    s = budget(eta, len(sizing.rows))
+    s = budget(eta, len(sizing.rows)) if method == "conic" else psi(eta, len(sizing.groups))
     s_max, per_point = largest_excursion(table, sizing.groups, pelgrom, spatial)
     check_budget(s, s_max)
     s_max_fit = fit_largest_excursion(per_point[list(design)], per_point["s_max"], design)
@@ -66,7 +79,8 @@ def size(sizing, eta, samples=None, pelgrom=None, spatial=None):
     fits, parts, radii = {}, [], {}
     for row in sizing.rows:
         fits[row.figure] = fit_with_offsets(table, row.figure, names, lower=row.lower).posynomial
-        constraints, row_radii = robust_constraints(row, fits[row.figure], design, sigmas, s)
+        build = robust_constraints if method == "conic" else ellipsoid_constraints
+        constraints, row_radii = build(row, fits[row.figure], design, sigmas, s)
         parts += constraints
         limit = 1 / row.limit if row.lower else row.limit
         radii.update({radius: (limit * RADIUS_BOUNDS[0], limit * RADIUS_BOUNDS[1]) for radius in row_radii})
@@ -86,19 +100,25 @@ def size(sizing, eta, samples=None, pelgrom=None, spatial=None):
         value = float(nominal(fits[row.figure], design)(np.array([[point[name] for name in design]]))[0])
         used = {radius: solution.values[radius] for radius in radii if radius.endswith("_" + row.figure)}
         rows.append(RowResult(row, 1 / value if row.lower else value, s * sum(used.values()), used))
-    return SizedDesign(eta, s, row_target(eta, len(sizing.rows)), s_max, s_max_fit, point, solution.objective,
-                       rows, solution)
+    target = row_target(eta, len(sizing.rows)) if method == "conic" else eta
+    return SizedDesign(method, eta, s, target, s_max, s_max_fit, point, solution.objective, rows, solution)
 
 
 def report(sized, objective):
-    lines = [f"joint yield target {sized.eta:g}: each of {len(sized.rows)} rows at {sized.target:.6g}, budget "
-             f"s = {sized.s:.4f} whitened sigma; the samples reach s_max = {sized.s_max:.3f}"]
+    if sized.method == "conic":
+        lines = [f"joint yield target {sized.eta:g}: each of {len(sized.rows)} rows at {sized.target:.6g}, budget "
+                 f"s = {sized.s:.4f} whitened sigma; the samples reach s_max = {sized.s_max:.3f}"]
+        budget_text = "s (r1 + r2)"
+    else:
+        lines = [f"joint yield target {sized.eta:g}, ellipsoidal: every row over the ellipsoid of radius psi = "
+                 f"{sized.s:.4f} whitened sigma; the samples reach s_max = {sized.s_max:.3f}"]
+        budget_text = "psi r"
     lines.append("design: " + ", ".join(f"{name} = {value:.4g}" for name, value in sized.design.items()))
     lines.append(f"{objective} = {sized.objective:.4g} (fitted, nominal)")
     for result in sized.rows:
         row = result.row
         sense = "at least" if row.lower else "at most"
         term = "1/" + row.figure if row.lower else row.figure
-        lines.append(f"{row.figure}: nominal {result.nominal:.4g}, {sense} {row.limit:g}; budget term s (r1 + r2) = "
+        lines.append(f"{row.figure}: nominal {result.nominal:.4g}, {sense} {row.limit:g}; budget term {budget_text} = "
                      f"{result.budget:.4g} on {term}")
     return lines
