@@ -283,13 +283,19 @@ ocaromsizer/sizing/proof.py holds the problem that the engine is proved on: thre
 
 signoff/rom16x16.toml plants two faults in a copy of the engine, each as a patch under tests/faults/ whose command is `python3 -m ocaromsizer.cli size --eta 0.99`: budget_sign turns the budget term's sign, so that the row becomes f(x) at most the limit plus (r1 + r2) s, which the solver still solves by condensing its right side, and cdf_for_inverse takes Phi where Phi^-1 belongs, a budget of 0.84 instead of 2.33. Each must size the problem and then print "yield check failed". In runs of the patched copies on the same tree, budget_sign drove w_3 to its lower bound and 0 of 40 runs met the row, and cdf_for_inverse sized a nominal delay of 494.6 ps and 35 of 40 met it.
 
+### Ellipsoidal baseline
+
+`size(sizing, eta, method="ellipsoid")` sizes the same problem on the same fits and gradients with ellipsoidal uncertainty, as in the method's section III. Every row is held over the ellipsoid that holds a fraction eta of the whitened offsets, of radius psi, with psi squared the eta quantile of the chi-squared distribution with one degree of freedom a device group (ocaromsizer/sizing/ellipsoid.py). The row becomes f(x) + psi r <= limit with (phi+^T phi+ + phi-^T phi-) r^-2 <= 1, so that r bounds the norm of the whole whitened gradient. Each component of the gradient is phi+ less phi-, whose square is at most the sum of their squares, so r equals the norm where no group's gradient has terms of both signs, as in the proof problem's committed delay fit, whose offset exponents are all positive. psi refuses an eta outside (0.5, 1), and a row without a fit stops the sizing.
+
+`ocaromsizer compare` sizes the proof problem by both methods over a sweep of yield targets (0.8, 0.9, 0.95 and 0.99 unless you give `--etas`) and delay limits (`--limits`), checks every feasible design with the 40-run yield check on `--workers` cores, and prints, for each method, how many problems are feasible and how many of those meet their target, a count at or above the target's lower binomial bound. The counts are printed, not gated. doc/studies/conic_vs_ellipsoid.py runs the sweep at five limits from 380 to 500 ps and writes the report doc/studies/conic_vs_ellipsoid.md, with every design and count, and the plot doc/studies/conic_vs_ellipsoid.png of the energy against the target at 500 ps. In its run at commit 0c2806f the conic method found all 20 problems feasible, 9 of them meeting their target, and the ellipsoidal baseline 19, 15 of them meeting it, at 0.6 to 1.2 fJ more energy at the 500 ps limit (40.17 to 40.69 fJ against 39.23 to 39.90 fJ). Below 470 ps the designs move toward the upper end of w_3's box, where the Monte Carlo counts show the delay's fit reading low: at 440 ps no conic design met its target, and at 400 ps no design of either method did (0 to 22 of 40 runs passed); the ellipsoid's larger radius (psi from 2.93 to 4.10 against s from 0.84 to 2.33) covers more of that error, so the conic method's lead in feasible designs does not carry over to the designs that meet their target on this problem.
+
 ### Tests of the engine
 
 tests/test_sampler.py runs the sampler on a stand-in simulator of known behaviour (tests/stand_in_spice.py): the strata of the design points, the nominal and perturbed instances, the offsets' sigmas and covariance, bounds and counts just past their limits, equal tables from one seed and new draws from another, failed runs kept with their logs, the printed estimate and progress, a given executor, and damaged tables. tests/test_fits.py checks on synthetic samples that a known monomial comes back within 1% from small noise and not from large noise, that the posynomial's RMSE never exceeds the monomial's, whether a posynomial can help or not, that the better of two trials is kept in either order and the search stops at its target, the reciprocal fit, and that a negative value, a NaN, failed runs, a missing column and garbled CSV each stop `ocaromsizer fit` with a clear message. tests/test_runner.py also covers the deck templates.
 
 tests/test_inverter_chain.py runs ngspice with the kit's models and is marked `spice`; CI runs it with the rest. It checks the offset macros on one run, then samples the example problem through its command at 4 design points with one perturbed instance each at tt, fits the delay from the written table, and compares both fits with a fresh run at the middle of the box, which they must match within 10%. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, the fresh run gave 391.9 ps against 412.4 ps from the monomial and 411.5 ps from the posynomial. The three engine test files took 24 s on two cores with `pytest -n 2 --dist loadfile`, most of it in the 10 ngspice runs of tests/test_inverter_chain.py, at about 3.5 s a run.
 
-tests/test_posy.py and tests/test_gp.py check the algebra and the solver by hand numbers, problems with a closed-form optimum, a signomial problem against a grid, infeasible and barely feasible problems, and garbled inputs, and solve two problems also with cvxpy. tests/test_uncertainty.py and tests/test_budget.py check the whitening against its inverse and against hand cases, the budget mapping at 0.5 and 1 (refused), 0.9, 0.99 and 0.9999 and for two rows, budgets just under and over s_max, the quadratic fit of s_max, and damaged tables and coefficient files, and run a short Monte Carlo of each fet against the committed coefficient. Its nfet cases are strict expected failures, listed as a miss, because the kit's nfet mismatch does not follow one coefficient over size. tests/test_robust.py checks the gradient split and the robust constraints by hand, including the case of one group whose gradient has one sign, where the budget term is s sigma |df/ddvt|, and the fit with offsets on synthetic samples. tests/test_yieldcheck.py checks the binomial bounds, each row's sense, a missing figure and the report. tests/test_proof.py, marked `spice`, compares the fitted delay gradients of the proof problem with finite differences of 10 mV in ngspice (the last stage's within 15%, a strict expected failure for the small ones of the first two stages, listed as a miss), sizes the problem at 0.9 and 0.99 and holds each 40-run yield within its binomial bounds, refuses a delay limit of 150 ps as infeasible, and runs `ocaromsizer size`.
+tests/test_ellipsoid.py checks psi against chi-squared table values, the ellipsoidal and the conic row against each other by hand for one group with a gradient of one sign, the bound of a gradient of both signs, a missing fit and an eta outside its range, and runs a short sweep in ngspice (eta 0.99 at 380 ps, where only the conic design is feasible). tests/test_posy.py and tests/test_gp.py check the algebra and the solver by hand numbers, problems with a closed-form optimum, a signomial problem against a grid, infeasible and barely feasible problems, and garbled inputs, and solve two problems also with cvxpy. tests/test_uncertainty.py and tests/test_budget.py check the whitening against its inverse and against hand cases, the budget mapping at 0.5 and 1 (refused), 0.9, 0.99 and 0.9999 and for two rows, budgets just under and over s_max, the quadratic fit of s_max, and damaged tables and coefficient files, and run a short Monte Carlo of each fet against the committed coefficient. Its nfet cases are strict expected failures, listed as a miss, because the kit's nfet mismatch does not follow one coefficient over size. tests/test_robust.py checks the gradient split and the robust constraints by hand, including the case of one group whose gradient has one sign, where the budget term is s sigma |df/ddvt|, and the fit with offsets on synthetic samples. tests/test_yieldcheck.py checks the binomial bounds, each row's sense, a missing figure and the report. tests/test_proof.py, marked `spice`, compares the fitted delay gradients of the proof problem with finite differences of 10 mV in ngspice (the last stage's within 15%, a strict expected failure for the small ones of the first two stages, listed as a miss), sizes the problem at 0.9 and 0.99 and holds each 40-run yield within its binomial bounds, refuses a delay limit of 150 ps as infeasible, and runs `ocaromsizer size`.
 
 ## Tests and sign-off
 
