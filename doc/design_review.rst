@@ -71,7 +71,7 @@ The numbers in the failing cases come from the probes and counts of the review. 
      - A Cholesky factor of the spatial covariance fails when two devices share a coordinate (for example every device of a standard cell placed at the cell origin).
      - low
      - Devices take the coordinates of their gate centres, and offsets are drawn through a symmetric square root from an eigendecomposition.
-     - Planned: a test with repeated coordinates and a test with two devices at a distance computed by hand.
+     - ``tests/test_spatial.py``: two devices at one place draw the same offset through the eigendecomposition's root, rho at lambda and at twice lambda against hand values, and a copy with the distance and lambda swapped fails that hand test.
    * - R12 Shared drain
      - The first bitcell let two rows share a drain contact, so one contact programmed both bits of the pair. A bit of word w could then not differ from the same bit of word w + 4.
      - high

@@ -7,6 +7,7 @@ from ocaromsizer.kit import load_kit
 from .config import load_config
 from .netlister import array_netlist, column_netlist, macro_netlist, periphery_cells
 from .leafcells import leaf_cells
+from .coordinates import write_centres
 from .macro import MacroTiler
 from .tiler import ColumnTiler, Tiler
 from .cells.control import ControlLayout
@@ -169,6 +170,9 @@ def build_macro_layout(config, kit, folder):
     gds = folder / f"{tiler.name}.gds"
     tiler.write(gds)
     print(f"  wrote {gds} ({tiler.width / 1000:g} x {tiler.height / 1000:g} um, {tiler.area_um2:.1f} um2)")
+    centres = folder / f"{tiler.name}_centres.csv"
+    write_centres(centres, tiler.device_centres(), tiler.name)
+    print(f"  wrote {centres} (the gate centre of each transistor)")
     return gds
 
 

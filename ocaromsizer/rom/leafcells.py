@@ -15,6 +15,20 @@ def snap_up(value, grid):
     return math.ceil(value / grid) * grid
 
 
+def middle(low, high):
+    return (low + high) / 2
+
+
+def mean_centres(devices):
+    """(path, x_um, y_um) of each device given as (path, finger centres in nm): the mean of its fingers."""
+    found = []
+    for path, fingers in devices:
+        x = sum(x for x, _ in fingers) / len(fingers)
+        y = sum(y for _, y in fingers) / len(fingers)
+        found.append((path, x / 1000, y / 1000))
+    return found
+
+
 @dataclass(frozen=True)
 class Pitch:
     """Pitches and contact sizes derived from the kit's rules, in nm."""
@@ -184,6 +198,11 @@ class CellRow:
     def pair(self):
         return 2 * self.row
 
+    @property
+    def gate_centre(self):
+        """Centre of the left cell's gate over its diffusion, in the cell's frame."""
+        return middle(self.gate_x1, self.gate_x1 + self.length), middle(self.diff_y1, self.diff_y2)
+
     @staticmethod
     def variant(upper, pair_in_quad):
         """Track set of a pair: an upper row takes 'near' in the quad's first pair."""
@@ -298,6 +317,10 @@ class Bitcell:
             ".ends",
         ])
 
+    def device_fingers(self):
+        """Each device that spice() writes, in its order, as (name, gate centre of each finger) in nm."""
+        return [("X0", (self.row.gate_centre,))]
+
     def draw(self, layout):
         canvas = Canvas(layout, self.kit, self.name)
         return draw_turned_cell(canvas, self.pitch, self.row, "nsdm", self.contacted)
@@ -377,6 +400,16 @@ class Precharge:
             ".ends",
         ])
 
+    def device_fingers(self):
+        """Each device that spice() writes, in its order, as (name, gate centre of each finger) in nm."""
+        p, row, width = self.pitch, self.row, self.finger
+        y = middle(row.gate_y1, row.gate_y1 + self.length)
+        centres = []
+        for slot in range(self.fingers):
+            cx = slot * p.column + p.center
+            centres.append((middle(cx - width // 2, cx + width - width // 2), y))
+        return [("X0", tuple(centres))]
+
     def draw(self, layout):
         p, row = self.pitch, self.row
         canvas = Canvas(layout, self.kit, self.name)
@@ -398,6 +431,9 @@ class BitlinePrecharge(Precharge):
     def __init__(self, kit, pitch, width, length):
         super().__init__(kit, pitch, "rom_precharge", "BL", 1, width, length)
         self.turned = CellRow.from_kit(kit, width, length, kit.rule("licon.pc_pdiff_space"))
+
+    def device_fingers(self):
+        return [("X0", (self.turned.gate_centre,))]
 
     def draw(self, layout):
         canvas = Canvas(layout, self.kit, self.name)
@@ -463,6 +499,16 @@ class ColumnMux:
             lines.append(f"X{select} BL{select} CS{select} MO VSS {nfet} {size}")
         lines.append(".ends")
         return "\n".join(lines)
+
+    def device_fingers(self):
+        """Each device that spice() writes, in its order, as (name, gate centre of each finger) in nm."""
+        p, mux = self.pitch, self.row
+        found = []
+        for select in range(4):
+            y, cx = mux.center(select), select * p.column + p.center
+            x = middle(cx - self.width // 2, cx + self.width - self.width // 2)
+            found.append((f"X{select}", ((x, middle(y - self.length // 2, y + self.length - self.length // 2)),)))
+        return found
 
     def draw(self, layout):
         p, mux = self.pitch, self.row

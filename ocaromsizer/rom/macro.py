@@ -153,6 +153,27 @@ class MacroTiler:
         layout.write(str(path))
         return layout
 
+    # Gate centres
+    def device_centres(self):
+        """Every transistor of the macro as (instance path, x_um, y_um), at its gate centre in the macro's frame.
+
+        Each block reports its own in the frame of the cell it draws, and the block is moved as build() places
+        it; the header is turned about its left edge, so its x runs back from its right edge.
+        """
+        um = 1e-3
+        shifts = (
+            (self.column, self.column_x, self.column_y, False),
+            (self.decoder, 0, self.array_y, False),
+            (self.replica, self.replica_x, self.array_y, False),
+            (self.control, self.control_left, 0, False),
+            (self.header, self.header_x + self.header.width, self.column_y, True),
+        )
+        centres = []
+        for block, dx, dy, turned in shifts:
+            for path, x, y in block.device_centres():
+                centres.append((path, dx * um - x if turned else dx * um + x, dy * um + y))
+        return centres
+
     # Vias and pads
     def _via1(self, x, y):
         self.top.box("via", x - 75, y - 75, x + 75, y + 75)

@@ -5,10 +5,14 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .cells.sense import SenseLayout
-from .draw import Canvas, new_layout
-from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, gate_line, leaf_cells, nm_sizes
+from .draw import Canvas, new_layout, placement
+from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, gate_line, leaf_cells, mean_centres, nm_sizes
 
 GROUP_COLUMNS = 16
+
+# Instance names of the array and the slices in the column block's and the macro's netlists
+ARRAY_INSTANCE = "Xarray"
+SENSE_INSTANCE = "Xsense"
 
 # Joins of the two precharge rows' VDDI and PCHB at the left edge
 VDDI_X = 365
@@ -288,18 +292,24 @@ class Tiler:
         self.top.box("met1", cx - half, y1, cx + half, y2)
 
     # Cells
-    def _place_turned(self, cell, column, rail, side):
+    def _turned(self, column, rail, side):
+        """Origin and mirrors (x, y, mirror_y, mirror_x) of a turned cell in a column, its gates on the side given."""
         plan = self.plan
         x = plan.column_x(column) + (plan.pitch.column if column % 2 else 0)
-        self.top.place(cell, x, rail, mirror_y=side < 0, mirror_x=column % 2 == 1)
+        return x, rail, side < 0, column % 2 == 1
+
+    def _place_turned(self, cell, column, rail, side):
+        self.top.place(cell, *self._turned(column, rail, side))
 
     def _place_array(self, cells):
         plan, config = self.plan, self.config
         for row in range(config.rows):
             rail, side = plan.row_rail(row)
             for column in range(config.columns):
-                key = "contacted" if config.programmed(row, column) else "open"
-                self._place_turned(cells[key], column, rail, side)
+                self._place_turned(cells[self._bitcell(row, column)], column, rail, side)
+
+    def _bitcell(self, row, column):
+        return "contacted" if self.config.programmed(row, column) else "open"
 
     def _place_periphery(self, cells):
         plan, p = self.plan, self.plan.pitch
@@ -318,11 +328,47 @@ class Tiler:
 
         for bit in range(plan.bits):
             x = plan.column_x(4 * bit)
-            self.top.place(cells["colmux"], x, plan.mux_y)
-            self.top.place(cells["outprecharge"], x, plan.out_precharge_y)
+            self.top.place(cells["colmux"], *self._mux_origin(bit))
+            self.top.place(cells["outprecharge"], *self._out_precharge_origin(bit))
             for slot in range(self.leaves["outprecharge"].fingers):
                 cx = x + slot * p.column + p.center
                 self._track(cx, plan.precharge.height, plan.mux_y + plan.mux.collector)
+
+    def _mux_origin(self, bit):
+        return self.plan.column_x(4 * bit), self.plan.mux_y
+
+    def _out_precharge_origin(self, bit):
+        return self.plan.column_x(4 * bit), self.plan.out_precharge_y
+
+    # Gate centres
+    def device_fingers(self):
+        """Each transistor as (path below the array's subcircuit, gate centre of each finger), in nm in the
+        block's frame."""
+        plan, config, leaves = self.plan, self.config, self.leaves
+        found = []
+
+        def add(instance, leaf, x, y, mirror_y=False, mirror_x=False):
+            trans = placement(x, y, mirror_y, mirror_x).to_dtype(1)
+            for name, fingers in leaf.device_fingers():
+                moved = tuple((point.x, point.y) for point in (trans * db.DPoint(*finger) for finger in fingers))
+                found.append((f"{instance}/{name}", moved))
+
+        # Bitcells row by row, then the bitline precharges, then each bit's mux and output precharge
+        for row in range(config.rows):
+            rail, side = plan.row_rail(row)
+            for column in range(config.columns):
+                add(f"Xr{row}c{column}", leaves[self._bitcell(row, column)], *self._turned(column, rail, side))
+        for column in range(config.columns):
+            add(f"Xpc{column}", leaves["precharge"], *self._turned(column, plan.precharge_y, 1))
+        for bit in range(config.bits):
+            add(f"Xmux{bit}", leaves["colmux"], *self._mux_origin(bit))
+            add(f"Xpo{bit}", leaves["outprecharge"], *self._out_precharge_origin(bit))
+        return found
+
+    def device_centres(self):
+        """Each transistor that this block draws as (path below the array's subcircuit, x_um, y_um), in the frame
+        of the cell it draws."""
+        return mean_centres(self.device_fingers())
 
     # Gate lines
     def _gate_line(self, row, column, rail, side, track):
@@ -533,7 +579,7 @@ class ColumnTiler:
         self.top = Canvas(layout, self.kit, self.name)
         self.top.cell.insert(db.CellInstArray(self.array.top.cell.cell_index(), db.Trans(0, self.array_y)))
         for bit in range(self.config.bits):
-            self.top.place(slice_cell, self.plan.column_x(4 * bit), 0)
+            self.top.place(slice_cell, self.slice_x(bit), 0)
 
         self._draw_rails()
         self._join_supplies()
@@ -545,6 +591,25 @@ class ColumnTiler:
         layout = self.build()
         layout.write(str(path), db.SaveLayoutOptions())
         return layout
+
+    def slice_x(self, bit):
+        return self.plan.column_x(4 * bit)
+
+    # Gate centres
+    def device_fingers(self):
+        """Each transistor as (instance path in the macro, gate centre of each finger), in nm in the block's frame."""
+        found = [(f"{ARRAY_INSTANCE}/{path}", tuple((x, self.array_y + y) for x, y in fingers))
+                 for path, fingers in self.array.device_fingers()]
+        slice_devices = self.sense.device_fingers()
+        for bit in range(self.config.bits):
+            x0 = self.slice_x(bit)
+            found += [(f"{SENSE_INSTANCE}{bit}/{name}", tuple((x0 + x, y) for x, y in fingers))
+                      for name, fingers in slice_devices]
+        return found
+
+    def device_centres(self):
+        """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
+        return mean_centres(self.device_fingers())
 
     def _draw_rails(self):
         rows, plan = self.sense.rows, self.plan

@@ -21,7 +21,7 @@ def psi(eta, parameters):
     return math.sqrt(chi2.ppf(eta, int(parameters)))
 
 
-def ellipsoid_constraints(row, fit, design, sigmas, radius_size):
+def ellipsoid_constraints(row, fit, design, sigmas, radius_size, root=None):
     """The row's constraint f(x) + psi r <= limit with r at least the norm of the whole whitened gradient.
 
     Each group's gradient is phi+ - phi-, so its square is at most phi+^2 + phi-^2, and the cone
@@ -30,7 +30,7 @@ def ellipsoid_constraints(row, fit, design, sigmas, radius_size):
     of the r variables.
     """
     limit = row_limit(row)
-    plus, minus = gradient_parts(fit, design, sigmas)
+    plus, minus = gradient_parts(fit, design, sigmas, root)
     parts = plus + minus
     base = nominal(fit, design)
     if not parts:

@@ -82,17 +82,39 @@ def row_limit(row):
     return limit
 
 
-def gradient_parts(fit, design, sigmas):
-    """Every group's positive and negative whitened gradient terms, as two lists of posynomials."""
+def gradient_parts(fit, design, sigmas, root=None):
+    """Every whitened gradient component's positive and negative terms, as two lists of posynomials.
+
+    Without root, the groups are independent and each component is a group's sigma, a monomial of the
+    sizes, times its gradient. With root, the symmetric square root of the groups' covariance at a
+    design point (in the order of sigmas), component j is the sum over groups g of root[j, g] times
+    group g's gradient, with the root held at that point.
+    """
     plus, minus = [], []
-    for group, sigma in sigmas.items():
-        positive, negative = split_gradient(fit, design, group, sigma)
-        plus += [positive] if positive is not None else []
-        minus += [negative] if negative is not None else []
+    if root is None:
+        for group, sigma in sigmas.items():
+            positive, negative = split_gradient(fit, design, group, sigma)
+            plus += [positive] if positive is not None else []
+            minus += [negative] if negative is not None else []
+        return plus, minus
+
+    groups = list(sigmas)
+    root = np.asarray(root, dtype=float)
+    if root.shape != (len(groups), len(groups)) or not np.all(np.isfinite(root)):
+        raise RobustError(f"the whitening must be a finite {len(groups)} by {len(groups)} matrix")
+    index = [fit.names.index(name) for name in design]
+    alphas = np.column_stack([fit.exponents[:, fit.names.index(offset_variable(group))] for group in groups])
+    for row in root:
+        weights = fit.coefficients * (alphas @ row)
+        for sign, parts in ((1, plus), (-1, minus)):
+            chosen = sign * weights > 0
+            if np.any(chosen):
+                parts.append(simplify(Posynomial(tuple(design), np.abs(weights[chosen]),
+                                                 fit.exponents[chosen][:, index])))
     return plus, minus
 
 
-def robust_constraints(row, fit, design, sigmas, s):
+def robust_constraints(row, fit, design, sigmas, s, root=None):
     """The row's constraint f(x) + (r1 + r2) s <= limit and the cone constraints on r1 and r2.
 
     fit is the row's posynomial over the design variables and the groups' offset variables, and sigmas
@@ -102,7 +124,7 @@ def robust_constraints(row, fit, design, sigmas, s):
     """
     limit = row_limit(row)
     names = list(design)
-    plus, minus = gradient_parts(fit, design, sigmas)
+    plus, minus = gradient_parts(fit, design, sigmas, root)
 
     # Add r1 for the positive terms and r2 for the negative ones, where there are any
     radii = []

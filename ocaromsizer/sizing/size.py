@@ -10,11 +10,15 @@ from .gp import Constraint, solve
 from .posy import extend
 from .robust import fit_with_offsets, nominal, robust_constraints
 from .samples import read_samples
-from .uncertainty import group_sigma, load_pelgrom
+from .uncertainty import covariance, group_sigma, load_pelgrom, whitening
 
 # Bounds of each row's r variables, as fractions of the row's limit
 RADIUS_BOUNDS = (1e-6, 1e3)
 METHODS = ("conic", "ellipsoid")
+
+# Rounds of whitening at the last optimum where a spatial term correlates the groups, and the settling
+SPATIAL_ROUNDS = 20
+SPATIAL_SETTLE = 1e-4
 
 
 class SizingError(ValueError):
@@ -73,25 +77,43 @@ def size(sizing, eta, samples=None, pelgrom=None, spatial=None, method="conic"):
     check_budget(s, s_max)
     s_max_fit = fit_largest_excursion(per_point[list(design)], per_point["s_max"], design)
 
-    # Fit each figure with the group offsets, and build the rows' robust constraints
+    # Fit each figure with the group offsets
     sigmas = {group.name: group_sigma(group, pelgrom) for group in sizing.groups}
     objective = nominal(fit_with_offsets(table, sizing.objective, names).posynomial, design)
-    fits, parts, radii = {}, [], {}
-    for row in sizing.rows:
-        fits[row.figure] = fit_with_offsets(table, row.figure, names, lower=row.lower).posynomial
-        build = robust_constraints if method == "conic" else ellipsoid_constraints
-        constraints, row_radii = build(row, fits[row.figure], design, sigmas, s)
-        parts += constraints
-        limit = 1 / row.limit if row.lower else row.limit
-        radii.update({radius: (limit * RADIUS_BOUNDS[0], limit * RADIUS_BOUNDS[1]) for radius in row_radii})
+    fits = {row.figure: fit_with_offsets(table, row.figure, names, lower=row.lower).posynomial
+            for row in sizing.rows}
+    build = robust_constraints if method == "conic" else ellipsoid_constraints
+    boxes = {variable.name: (variable.lower, variable.upper) for variable in sizing.problem.variables}
 
-    # Solve over the sizes and every row's r variables
-    variables = design + tuple(radii)
-    bounds = {variable.name: (variable.lower, variable.upper) for variable in sizing.problem.variables}
-    bounds.update(radii)
-    constraints = [Constraint(name, extend(lhs, variables),
-                              rhs if np.isscalar(rhs) else extend(rhs, variables)) for name, lhs, rhs in parts]
-    solution = solve(extend(objective, variables), constraints, bounds)
+    def solve_with(root):
+        """The robust GP with the groups independent (root None) or whitened by a root held fixed."""
+        parts, radii = [], {}
+        for row in sizing.rows:
+            constraints, row_radii = build(row, fits[row.figure], design, sigmas, s, root)
+            parts += constraints
+            limit = 1 / row.limit if row.lower else row.limit
+            radii.update({radius: (limit * RADIUS_BOUNDS[0], limit * RADIUS_BOUNDS[1]) for radius in row_radii})
+        variables = design + tuple(radii)
+        bounds = {**boxes, **radii}
+        constraints = [Constraint(name, extend(lhs, variables),
+                                  rhs if np.isscalar(rhs) else extend(rhs, variables)) for name, lhs, rhs in parts]
+        return solve(extend(objective, variables), constraints, bounds), radii
+
+    # Solve once for independent groups; with a spatial term, whiten at the last optimum until it settles
+    if spatial is None:
+        solution, radii = solve_with(None)
+    else:
+        point = {name: float(np.sqrt(lower * upper)) for name, (lower, upper) in boxes.items()}
+        for _ in range(SPATIAL_ROUNDS):
+            root = whitening(covariance(sizing.groups, pelgrom, point, spatial))
+            solution, radii = solve_with(root)
+            moved = max(abs(np.log(solution.values[name] / point[name])) for name in design)
+            point = {name: solution.values[name] for name in design}
+            if moved < SPATIAL_SETTLE:
+                break
+        else:
+            raise SizingError(f"the design still moved by {moved:.2e} in log after {SPATIAL_ROUNDS} rounds of "
+                              "whitening at the last optimum")
 
     # Report each row's nominal value and budget term at the optimum
     point = {name: solution.values[name] for name in design}

@@ -38,15 +38,16 @@ quarter = dataclasses.replace(config, sizes={**config.sizes, "replica_loads": lo
 def circuit(self):
     """The schematic's replica as drawn: the dropped cells' drains float."""
     c = replica.Circuit(self.kit, self.name, self.ports)
-    kept = [f"WL{row}_{group}" for row, group in sorted(KEPT) for _ in range(self.cells)]
-    replica.replica_bitline(c, kept + ["VSS"] * self.loads)
 
-    # Leave the other pull-down cells with floating drains
+    # List the pull-down cells in the drawn order, the dropped ones with floating drains
     for row in range(config.rows):
         for group in range(config.mux):
-            if (row, group) not in KEPT:
-                for cell in range(self.cells):
-                    c.nfet(f"RD{row}_{group}_{cell}", f"WL{row}_{group}", "VSS", 0.42)
+            for cell in range(self.cells):
+                drain = "RBL" if (row, group) in KEPT else f"RD{row}_{group}_{cell}"
+                c.nfet(drain, f"WL{row}_{group}", "VSS", 0.42)
+
+    # Add the kept load cells, the precharge and the detector
+    replica.replica_bitline(c, ["VSS"] * self.loads)
     return c
 
 

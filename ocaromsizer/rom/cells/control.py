@@ -2,6 +2,7 @@
 
 from .circuit import Circuit
 from ..draw import DrawError
+from .gates import mean_centres
 from .rows import Cell, GateRecorder, Row, RowBlock
 
 # Always-on pfets are drawn longer, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C
@@ -137,6 +138,8 @@ class ControlLayout:
     """The control block as three rows of gates: two always-on rows on VDD, which share their well, and
     the sequencer's row on VDDI. Ports and rails leave on met2 at the right edge."""
 
+    instance = "Xcontrol"
+
     def __init__(self, kit, name=Control.name, rows=None):
         self.kit = kit
         self.name = name
@@ -173,3 +176,20 @@ class ControlLayout:
 
     def port_labels(self):
         return self.block.port_labels()
+
+    # Gate centres
+    def finger_centres(self):
+        """Each finger's gate centre as (instance path, x_um, y_um), in the frame of the cell it draws; a device
+        drawn as several fingers appears once for each, in the order that the subcircuit writes the devices."""
+        drawn = {}
+        for name, x, y in self.block.finger_centres():
+            drawn.setdefault(name, []).append((x, y))
+        written = [device.name for device in self.recorder.devices]
+        if sorted(drawn) != sorted(written):
+            raise DrawError(f"{self.name}: devices {sorted(set(written) - set(drawn))} are not drawn, "
+                            f"{sorted(set(drawn) - set(written))} are drawn but not written, or a name is written twice")
+        return [(f"{self.instance}/{name}", x / 1000, y / 1000) for name in written for x, y in drawn[name]]
+
+    def device_centres(self):
+        """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
+        return mean_centres(self.finger_centres())

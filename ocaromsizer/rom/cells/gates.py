@@ -47,6 +47,7 @@ class Sketch:
         self.grid = kit.rule("grid")
         self.regions = defaultdict(db.Region)
         self.labels = []
+        self.gates = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
@@ -250,6 +251,21 @@ class Placed:
             return (self.n_right + self.x_p) // 2 // 5 * 5
         return (self.p_right + self.x_n) // 2 // 5 * 5
 
+    def rows(self, kind):
+        """Each gate row of the n or p strip as (input, x, y), its gate's centre in nm."""
+        x, widths = (self.x_n, self.gate.n_widths) if kind == "n" else (self.x_p, self.gate.p_widths)
+        return [(self.gate.row_input(row), x + widths[row] / 2, self.band.y(GATES[row]))
+                for row in range(self.gate.rows)]
+
+
+def mean_centres(fingers):
+    """Each device's mean finger centre as (path, x, y), in the order that the devices first appear."""
+    grouped = {}
+    for path, x, y in fingers:
+        grouped.setdefault(path, []).append((x, y))
+    return [(path, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for path, points in grouped.items()]
+
 
 def draw_strip(band, x, widths, nets, kind, rail_x):
     """Diffusion, node contacts and supply mcons of one strip; each node's li spans its row."""
@@ -285,6 +301,7 @@ def draw_gate(band, gate, x_n, x_p):
     The caller extends the poly rows to their inputs.
     """
     placed = Placed(gate, band, x_n, x_p)
+    band.sketch.gates.append(placed)
     draw_strip(band, x_n, gate.n_widths, gate.nodes("n"), "n", x_n + RAIL_OFFSET)
     draw_strip(band, x_p, gate.p_widths, gate.nodes("p"), "p", x_p + RAIL_OFFSET)
     for row in range(gate.rows):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from ..config import SIZE_BOUNDS
 from ..draw import Canvas, DrawError
 from .circuit import Circuit
+from .replica import named_centres
 from .sense import SliceCanvas
 
 # Widest header finger, in um
@@ -193,6 +194,8 @@ class HeaderPlan:
 class HeaderLayout:
     """Geometry of the power-down header at the given sizes in um."""
 
+    instance = "Xheader"
+
     def __init__(self, kit, name, w_header, l_header):
         self.kit = kit
         self.name = name
@@ -211,6 +214,7 @@ class HeaderLayout:
             poly_diff=rule("poly.diff_space"),
             met1_space=rule("met1.space"),
         )
+        self.schematic = Header(kit, {"w_header": w_header, "l_header": l_header}, name)
 
     @property
     def width(self):
@@ -232,6 +236,15 @@ class HeaderLayout:
         if labels:
             self._labels(canvas, plan)
         return canvas
+
+    def device_centres(self):
+        """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
+        plan = self.plan
+        drawn = [("pfet", "PD", width, plan.length, plan.gate(index) + plan.length / 2, plan.p_bottom + width / 2)
+                 for index, width in enumerate(plan.widths)]
+        drawn.append(("nfet", "PD", NFET_WIDTH, NFET_LENGTH, plan.gate(0) + NFET_LENGTH / 2,
+                      (plan.n_bottom + plan.n_top) / 2))
+        return named_centres(self.instance, self.schematic.circuit(), drawn)
 
     # The pfet row. A finger 5 nm wider than its neighbour keeps its extra width to one poly space short
     # of the neighbour's gate, so that its own gate has the whole overhang of a pmos on that side.

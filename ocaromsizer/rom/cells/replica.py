@@ -2,7 +2,9 @@
 
 import math
 
-from ..draw import Canvas, new_layout
+import klayout.db as db
+
+from ..draw import Canvas, DrawError, new_layout, placement
 from ..leafcells import (Bitcell, Precharge, PrechargeRow, draw_pfet_slot, draw_precharge_lines, gate_line,
                          metal_track, turned_box)
 from ..tiler import GROUP_COLUMNS, floorplan_for, gate_contact, landing, row_taps, substrate_tap, well_tap
@@ -51,6 +53,33 @@ class Replica:
         return self.circuit().spice()
 
 
+def named_centres(instance, circuit, drawn):
+    """Name drawn devices, given as (kind, gate, width, length, x, y) in nm in the order that the circuit
+    writes its devices, by that order, as (instance path, x_um, y_um)."""
+    # Fail on any device whose kind, gate or size differs from its line, so that a change to either
+    # order cannot pair a coordinate with the wrong device
+    if len(drawn) != len(circuit.lines):
+        raise DrawError(f"{circuit.name}: {len(drawn)} devices drawn, {len(circuit.lines)} in the netlist")
+    kinds = {model: kind for kind, model in circuit.kit.devices.items()}
+    centres = []
+    for line, (kind, gate, width, length, x, y) in zip(circuit.lines, drawn):
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        listed = (kinds.get(words[5]), words[2], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))
+        if listed != (kind, gate, width, length):
+            raise DrawError(f"{circuit.name}: {words[0]} is {listed} in the netlist, but the device drawn in its "
+                            f"place is {(kind, gate, width, length)}")
+        centres.append((f"{instance}/{words[0]}", x / 1000, y / 1000))
+    return centres
+
+
+def slot_gate(p, row, x0, width):
+    """Gate centre of a pfet slot as draw_pfet_slot and draw_precharge_lines draw it, in nm."""
+    cx = x0 + p.center
+    x1, x2 = cx - width // 2, cx + width - width // 2
+    return (x1 + x2) / 2, row.gate_y1 + row.length / 2
+
+
 def gate_tie(canvas, row, x0, rail, side, left):
     """Tie a load cell's gate stub through li to the source that its pair shares."""
     cx, half = row.column, row.licon // 2
@@ -91,6 +120,8 @@ class ReplicaLayout:
     follows every 16 columns. The precharge and the detector lie in the rows of the array's output
     precharge, with the detector's nfet above its pfet.
     """
+
+    instance = "Xreplica"
 
     def __init__(self, config, kit, name=None):
         self.kit = kit
@@ -139,6 +170,12 @@ class ReplicaLayout:
             return column % self.groups
         index = (column - self.pulldowns) * self.rows + row
         return "VSS" if index < self.loads else None
+
+    def cell_placement(self, column, row):
+        """Origin and mirrors (x, y, mirror_y, mirror_x) of a column's cell in a row."""
+        rail, side = self.plan.row_rail(row)
+        left = column % 2 == 0
+        return self.column_x(column) + (0 if left else self.plan.pitch.column), rail, side < 0, not left
 
     # Precharge and detector, left to right: PCHB contact, precharge, strap, detector
     @property
@@ -216,8 +253,7 @@ class ReplicaLayout:
                 if gate is None:
                     continue
                 rail, side = plan.row_rail(row)
-                self.top.place(cell, self.column_x(column) + (0 if left else p.column), rail,
-                               mirror_y=side < 0, mirror_x=not left)
+                self.top.place(cell, *self.cell_placement(column, row))
                 if gate == "VSS":
                     gate_tie(self.top, plan.cells, x0, rail, side, left)
                 else:
@@ -281,30 +317,40 @@ class ReplicaLayout:
         self.top.box("met1", self.precharge_x + p.center - p.track_half, contact - p.pad_half,
                      trunk, contact + p.pad_half)
 
+    def detector_cells(self):
+        """The precharge, the detector's pfet and its nfet, each with its origin and y mirror in the block."""
+        p, row, base = self.plan.pitch, self.plan.precharge, self.plan.out_precharge_y
+        fingers = self.detector_fingers
+        return {
+            "precharge": (Precharge(self.kit, p, f"{self.name}_precharge", "RBL", 1, p.width, row.length),
+                          (self.precharge_x, base, False)),
+            "pfet": (Precharge(self.kit, p, f"{self.name}_detector_p", "DET", fingers, fingers * p.width, row.length),
+                     (self.detector_x, base, False)),
+            "nfet": (DetectorNfet(self.kit, p, f"{self.name}_detector_n"), (self.detector_x, self.detector_rail, True)),
+        }
+
     def _draw_detector(self, layout):
         plan, p, s, row = self.plan, self.plan.pitch, self.plan.strap, self.plan.precharge
         base = plan.out_precharge_y
         gate_y1, gate_y2 = base + row.gate_y1, base + row.gate_y1 + row.length
-        precharge = Precharge(self.kit, p, f"{self.name}_precharge", "RBL", 1, p.width, row.length).draw(layout)
+        cells = self.detector_cells()
+        precharge, pfet, nfet = (cells[key][0].draw(layout) for key in ("precharge", "pfet", "nfet"))
         fingers = self.detector_fingers
-        pfet = Precharge(self.kit, p, f"{self.name}_detector_p", "DET", fingers, fingers * p.width,
-                         row.length).draw(layout)
-        nfet = DetectorNfet(self.kit, p, f"{self.name}_detector_n").draw(layout)
 
         # Precharge on PCHB, and the VDDI landing, as in the array's straps
         gate_contact(self.top, plan, 0, base + row.contact_y, gate_y1, gate_y2)
         landing(self.top, plan, 0, base + row.source_center)
-        self.top.place(precharge, self.precharge_x, base)
+        self.top.place(precharge, *cells["precharge"][1])
 
         # Detector pfet, its gate contacted to RBL beside the well tap
         x = self.detector_strap_x
         well_tap(self.top, plan, x, base)
         gate_contact(self.top, plan, x, base + row.contact_y, gate_y1, gate_y2, via=False)
-        self.top.place(pfet, self.detector_x, base)
+        self.top.place(pfet, *cells["pfet"][1])
 
         # Detector nfet, mirrored above the well, and its substrate tap
         rail = self.detector_rail
-        self.top.place(nfet, self.detector_x, rail, mirror_y=True)
+        self.top.place(nfet, *cells["nfet"][1])
         gate_contact(self.top, plan, x, rail - row.contact_y, rail - row.gate_y1 - row.length, rail - row.gate_y1,
                      via=False)
         tap_half = plan.well_below - self.kit.rule("nwell.ntap_enclosure")
@@ -328,6 +374,38 @@ class ReplicaLayout:
         self.top.box("nwell", 0, base, self.well_right, base + row.height)
         for y in (base + row.contact_y, base + row.source_center):
             self.top.box("met2", 0, y - p.pad_half, s.pad_x2, y + p.pad_half)
+
+    def device_centres(self):
+        """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
+        p = self.plan.pitch
+
+        # Find a cell's gate centre in the cell's own frame
+        turned = Bitcell(self.kit, p, True).row
+        local = db.DPoint(turned.gate_x1 + turned.length / 2, (turned.diff_y1 + turned.diff_y2) / 2)
+
+        # Collect the cells of each local wordline in column order, and the load cells in filling order
+        lines, loads = {}, []
+        for column in range(self.columns):
+            for row in range(self.rows):
+                group = self.gate(column, row)
+                if group is None:
+                    continue
+                centre = db.DTrans(placement(*self.cell_placement(column, row))) * local
+                gate = "VSS" if group == "VSS" else f"WL{row}_{group}"
+                cell = ("nfet", gate, p.width, p.length, centre.x, centre.y)
+                (loads if gate == "VSS" else lines.setdefault(gate, [])).append(cell)
+        drawn = [cell for line in self.lines for cell in lines.get(line, [])] + loads
+
+        # Add the precharge and the detector, a fingered device at the mean of its fingers
+        cells = self.detector_cells()
+        for key, kind, gate in (("precharge", "pfet", "PCHB"), ("pfet", "pfet", "RBL"), ("nfet", "nfet", "RBL")):
+            leaf, (x, y, mirror_y) = cells[key]
+            fingers, finger = (1, leaf.width) if key == "nfet" else (leaf.fingers, leaf.finger)
+            slots = [slot_gate(p, leaf.row, slot * p.column, finger) for slot in range(fingers)]
+            mean = db.DPoint(sum(sx for sx, _ in slots) / fingers, sum(sy for _, sy in slots) / fingers)
+            centre = db.DTrans(placement(x, y, mirror_y)) * mean
+            drawn.append((kind, gate, fingers * finger, leaf.row.length, centre.x, centre.y))
+        return named_centres(self.instance, self.schematic.circuit(), drawn)
 
     def port_labels(self):
         """Each port's label as (metal, text, x, y), in the block's own nm."""

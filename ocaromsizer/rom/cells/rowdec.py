@@ -7,7 +7,7 @@ from ..draw import DrawError
 from ..tiler import floorplan_for
 from .circuit import Circuit
 from .gates import (GAP, GATES, NODES, PAIR, RAIL_HALF, RAIL_OFFSET, ROW, TRACKS, Band, Sketch, draw_gate,
-                    inverter, nand, reach)
+                    inverter, mean_centres, nand, reach)
 
 
 def predecode(c, bits, prefix):
@@ -74,8 +74,7 @@ class RowDecoder:
             c.nand([line, "WLEN"], f"CS{select}B", "VDDI", wn=0.84, wp=0.42)
             c.inverter(f"CS{select}B", f"CS{select}", "VDDI", wn=0.42, wp=0.84)
 
-    def circuit(self):
-        c = Circuit(self.kit, self.name, self.ports)
+    def add_gates(self, c):
         columns, groups = self.predecoded(c)
 
         # Drive the column selects
@@ -94,10 +93,42 @@ class RowDecoder:
         for group, line in enumerate(columns):
             c.nand([line, "PCHB"], f"PCHB_{group}B", "VDDI", wn=0.84, wp=0.42)
             c.inverter(f"PCHB_{group}B", f"PCHB_{group}", "VDDI", wn=0.84, wp=1.68)
+
+    def circuit(self):
+        c = Circuit(self.kit, self.name, self.ports)
+        self.add_gates(c)
         return c
 
     def spice(self):
         return self.circuit().spice()
+
+
+class GateLog(Circuit):
+    """Writes the subcircuit as Circuit does, and keeps each gate's output with its devices as
+    (instance name, kind, input), the name as the written line gives it."""
+
+    def __init__(self, kit, name, ports):
+        super().__init__(kit, name, ports)
+        self.gates = []
+        self.inside = False
+
+    def mos(self, kind, drain, gate, source, body, width, length=0.15):
+        if not self.inside:
+            raise DrawError(f"{self.name}: the {kind} on {gate} is added outside any gate")
+        super().mos(kind, drain, gate, source, body, width, length)
+        self.gates[-1][1].append((self.lines[-1].split()[0], kind[0], gate))
+
+    def _gate(self, y, add):
+        self.gates.append((y, []))
+        self.inside = True
+        add()
+        self.inside = False
+
+    def inverter(self, a, y, supply, **sizes):
+        self._gate(y, lambda: super(GateLog, self).inverter(a, y, supply, **sizes))
+
+    def nand(self, inputs, y, supply, **sizes):
+        self._gate(y, lambda: super(GateLog, self).nand(inputs, y, supply, **sizes))
 
 
 # Layout, in nm. The block shares the array block's y origin, so that each output's met2 leaves its right
@@ -211,6 +242,7 @@ class RowDecoderLayout:
     """Geometry of the row decoder for one configuration, beside the array block's left edge."""
 
     name = RowDecoder.name
+    instance = "Xrowdec"
 
     def __init__(self, kit, config):
         low, high = SIZE_BOUNDS["w_wordline"]
@@ -335,6 +367,11 @@ class RowDecoderLayout:
 
     # Drawing
     def draw(self, layout):
+        cell = self._sketch().write(layout, self.name)
+        self.box = cell.bbox()
+        return cell
+
+    def _sketch(self):
         sketch = Sketch(self.kit)
         self.stripes = []
         self.lane_points = {}
@@ -350,9 +387,7 @@ class RowDecoderLayout:
         self._draw_supplies(sketch)
         for metal, text, x, y in self.port_labels():
             sketch.label(metal, text, x, y)
-        cell = sketch.write(layout, self.name)
-        self.box = cell.bbox()
-        return cell
+        return sketch
 
     def _pad_input(self, band, pad_x, d, lane_x, gate_x, shared=False):
         """A gate row's poly from its pad to the gate, and li from the pad to its lane.
@@ -593,3 +628,46 @@ class RowDecoderLayout:
         flat.via(self.riser, VDDI_Y)
         flat.via(self.riser, y)
         flat.track(self.riser, self.width, y)
+
+    # Gate centres
+    def finger_centres(self):
+        """Each finger's gate centre as (instance path, x_um, y_um), in the frame of the cell it draws; a device
+        drawn as several fingers appears once for each.
+
+        Each device the subcircuit writes is named as written and found by its gate's output, its kind and its
+        input among the gate rows drawn, so that a row drawn for no device or for two fails here.
+        """
+        drawn = {}
+        for placed in self._sketch().gates:
+            if placed.gate.output in drawn:
+                raise DrawError(f"{self.name}: two gates drawn drive {placed.gate.output}")
+            drawn[placed.gate.output] = placed
+        log = GateLog(self.kit, self.name, self.decoder.ports)
+        self.decoder.add_gates(log)
+        outputs = [output for output, _ in log.gates]
+        if sorted(outputs) != sorted(drawn):
+            raise DrawError(f"{self.name}: the subcircuit's gates drive {sorted(set(outputs) - set(drawn))} "
+                            f"that no drawn gate drives, the drawing {sorted(set(drawn) - set(outputs))} that no "
+                            f"gate of the subcircuit drives, or one gate is written twice")
+
+        # Name each drawn gate row by the device on its input
+        fingers = []
+        for output, devices in log.gates:
+            rows = {kind: drawn[output].rows(kind) for kind in "np"}
+            claimed = set()
+            for name, kind, net in devices:
+                found = [index for index, (row_input, _, _) in enumerate(rows[kind]) if row_input == net]
+                if not found or claimed & {(kind, index) for index in found}:
+                    raise DrawError(f"{self.name}: {name}, the {kind}fet of {output} on {net}, has no gate row "
+                                    "of its own")
+                for index in found:
+                    claimed.add((kind, index))
+                    _, x, y = rows[kind][index]
+                    fingers.append((f"{self.instance}/{name}", x / 1000, y / 1000))
+            if len(claimed) != sum(len(found) for found in rows.values()):
+                raise DrawError(f"{self.name}: a gate row drawn for {output} stands for no device")
+        return fingers
+
+    def device_centres(self):
+        """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
+        return mean_centres(self.finger_centres())

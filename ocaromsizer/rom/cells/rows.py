@@ -45,12 +45,15 @@ PAD_REACH = 400
 
 @dataclass(frozen=True)
 class Device:
+    """A device as the subcircuit adds it; each finger drawn of it keeps the instance name that it is written by."""
+
     kind: str
     drain: str
     gate: str
     source: str
     width: int
     length: int
+    name: str = field(default="", compare=False)
 
     def other(self, net):
         return self.source if net == self.drain else self.drain
@@ -82,7 +85,8 @@ class GateRecorder(Circuit):
 
     def mos(self, kind, drain, gate, source, body, width, length=0.15):
         super().mos(kind, drain, gate, source, body, width, length)
-        self.devices.append(Device(kind[0], drain, gate, source, round(width * 1000), round(length * 1000)))
+        self.devices.append(Device(kind[0], drain, gate, source, round(width * 1000), round(length * 1000),
+                                   self.lines[-1].split()[0]))
 
     def _record(self, name, kind, supply, order, add):
         start = len(self.devices)
@@ -141,7 +145,8 @@ def fingered(gate):
                 device = by_kind[kind][0] if by_kind[kind] else None
                 if device:
                     width = split(device.width, fingers)[index]
-                    device = Device(kind, device.drain, device.gate, device.source, width, device.length)
+                    device = Device(kind, device.drain, device.gate, device.source, width, device.length,
+                                    device.name)
                 parts.append(device)
             columns.append((gate.order[0], *parts))
         return columns
@@ -395,6 +400,20 @@ class RowBlock:
     def rail_y(self, row, kind):
         edge, away = self.edge(row, kind)
         return edge + away * (row.depth(kind) + SPACE + TAP_HALF)
+
+    def finger_centres(self):
+        """Each finger's gate centre as (instance name, x, y) in nm, row by row and left to right."""
+        fingers = []
+        for row in self.rows:
+            for cell in row.cells:
+                for column in cell.columns:
+                    for kind in "np":
+                        device = getattr(column, kind)
+                        if not device:
+                            continue
+                        edge, away = self.edge(row, kind)
+                        fingers.append((device.name, column.x, edge + away * device.width / 2))
+        return fingers
 
     # Drawing
     def draw(self, layout):

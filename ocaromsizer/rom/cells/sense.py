@@ -106,6 +106,52 @@ WELL_EDGE = 450
 TAP_HALF = (145, 205)
 FLAT_TAP_HALF = (210, 85)
 
+# Where each device of SenseSlice.circuit() is drawn, in the order that it writes them: its strip and the
+# indices of its gates in the strip, one for each finger
+DRAWN_DEVICES = (
+    ("X0", "a_p", (0,)),
+    ("X1", "a_n", (0,)),
+    ("X2", "b_n", (0,)),
+    ("X3", "b_n", (1,)),
+    ("X4", "b_n", (2,)),
+    ("X5", "e", (0,)),
+    ("X6", "b_p", (2,)),
+    ("X7", "b_p", (1,)),
+    ("X8", "b_p", (3,)),
+    ("X9", "b_p", (0,)),
+    ("X10", "c_n", (0,)),
+    ("X11", "c_n", (1,)),
+    ("X12", "c_p", (0,)),
+    ("X13", "c_p", (1,)),
+    ("X14", "c_n", (3,)),
+    ("X15", "c_n", (2,)),
+    ("X16", "c_p", (3,)),
+    ("X17", "c_p", (2,)),
+    ("X18", "d_n", (0,)),
+    ("X19", "d_p", (0, 1)),
+    ("X20", "d_n", (1,)),
+    ("X21", "d_n", (2,)),
+)
+
+
+@dataclass(frozen=True)
+class Strip:
+    """Devices side by side on one diffusion, aligned on the anchor edge and growing up or down from it, in nm."""
+
+    nodes: tuple
+    gates: tuple
+    widths: tuple
+    anchor: int
+    up: bool
+    lengths: tuple = None
+
+    def gate_centre(self, index):
+        """Middle of a gate's poly across, and of its own device's width along."""
+        x = self.gates[index]
+        length = self.lengths[index] if self.lengths else 150
+        sign = 1 if self.up else -1
+        return (x - length // 2 + x + length - length // 2) / 2, self.anchor + sign * self.widths[index] / 2
+
 
 @dataclass(frozen=True)
 class SliceRows:
@@ -250,6 +296,22 @@ class SliceRows:
         return self.c_p_top + GAP // 2
 
     @property
+    def strips(self):
+        """Each row's strips of devices, by row and kind; all grow up from their anchor but d_n, which grows down."""
+        e_gate = sum(E_NODES) // 2
+        return {
+            "d_n": Strip(NODES[:4], GATES[:3], self.d_n_widths, self.d_n_top, up=False),
+            "d_p": Strip(NODES[1:4], GATES[1:3], self.d_p_widths, self.d_p_bottom, up=True),
+            "c_p": Strip(NODES, GATES, (420,) * 4, self.c_p_bottom, up=True),
+            "c_n": Strip(NODES, GATES, (420,) * 4, self.c_n_bottom, up=True),
+            "e": Strip(E_NODES, (e_gate,), (420,), self.e_bottom, up=True, lengths=(LONG_GATE,)),
+            "b_n": Strip(NODES[:4], GATES[:3], (420,) * 3, self.b_n_bottom, up=True),
+            "b_p": Strip(NODES, GATES, (420,) * 4, self.b_p_bottom, up=True),
+            "a_p": Strip(NODES[:2], GATES[:1], (self.w_sense,), self.a_p_bottom, up=True),
+            "a_n": Strip(NODES[:2], GATES[:1], (self.w_sense,), self.a_n_bottom, up=True),
+        }
+
+    @property
     def rails(self):
         """Met2 rails and supply regions as (net, y1, y2)."""
         return [
@@ -336,6 +398,9 @@ class SliceCanvas:
             far = anchor + sign * height
             spans.append((min(anchor, far), max(anchor, far)))
         return spans
+
+    def lay(self, strip):
+        return self.strip(strip.nodes, strip.gates, strip.widths, strip.anchor, strip.up, strip.lengths)
 
     def node_contacts(self, x, span):
         """Licons up a node, with the li bar over them; returns the licon centres."""
@@ -430,9 +495,10 @@ class SenseLayout:
     # Row D: Q driver, clamp and the L reset, n below p, Q down to the bottom edge
     def _row_d(self, draw, rows):
         n_top, p_bottom = rows.d_n_top, rows.d_p_bottom
-        n_nodes, p_nodes = NODES[:4], NODES[1:4]
-        n_spans = draw.strip(n_nodes, GATES[:3], rows.d_n_widths, n_top, up=False)
-        p_spans = draw.strip(p_nodes, GATES[1:3], rows.d_p_widths, p_bottom, up=True)
+        n_strip, p_strip = rows.strips["d_n"], rows.strips["d_p"]
+        n_nodes, p_nodes = n_strip.nodes, p_strip.nodes
+        n_spans = draw.lay(n_strip)
+        p_spans = draw.lay(p_strip)
         p_far = p_bottom + max(rows.d_p_widths)
         n_contacts = [draw.node_contacts(x, span) for x, span in zip(n_nodes, n_spans)]
         p_contacts = [draw.node_contacts(x, span) for x, span in zip(p_nodes, p_spans)]
@@ -466,8 +532,8 @@ class SenseLayout:
 
     # Row C: the set-reset latch, p below n, each output crossing to the other NAND's gate
     def _row_c(self, draw, rows):
-        p_spans = draw.strip(NODES, GATES, (420,) * 4, rows.c_p_bottom, up=True)
-        n_spans = draw.strip(NODES, GATES, (420,) * 4, rows.c_n_bottom, up=True)
+        p_spans = draw.lay(rows.strips["c_p"])
+        n_spans = draw.lay(rows.strips["c_n"])
         p_contacts = [draw.node_contacts(x, span) for x, span in zip(NODES, p_spans)]
         n_contacts = {index: draw.node_contacts(NODES[index], n_spans[index]) for index in (0, 2, 4)}
         middle = rows.c_gap_middle
@@ -505,8 +571,9 @@ class SenseLayout:
 
     # Row E: the long reference nfet, T on the left, DB on the right, its gate on row C's D line
     def _row_e(self, draw, rows):
-        gate = sum(E_NODES) // 2
-        spans = draw.strip(E_NODES, (gate,), (420,), rows.e_bottom, up=True, lengths=[LONG_GATE])
+        strip = rows.strips["e"]
+        gate = strip.gates[0]
+        spans = draw.lay(strip)
         contacts = [draw.node_contacts(x, span) for x, span in zip(E_NODES, spans)]
         draw.poly(gate, rows.e_bottom - 130, rows.e_top + 130, length=LONG_GATE)
         b_n_contacts = licon_rows(rows.b_n_bottom, rows.b_n_top)
@@ -528,9 +595,9 @@ class SenseLayout:
     # Row B: the regenerative pair, n below p. The n strip is the tail, then SN and DB in series up to D;
     # the p strip holds the cross-coupled pfets between the two precharge pfets.
     def _row_b(self, draw, rows):
-        n_nodes = NODES[:4]
-        n_spans = draw.strip(n_nodes, GATES[:3], (420,) * 3, rows.b_n_bottom, up=True)
-        p_spans = draw.strip(NODES, GATES, (420,) * 4, rows.b_p_bottom, up=True)
+        n_nodes = rows.strips["b_n"].nodes
+        n_spans = draw.lay(rows.strips["b_n"])
+        p_spans = draw.lay(rows.strips["b_p"])
         n_contacts = {index: draw.node_contacts(n_nodes[index], n_spans[index]) for index in (0, 1, 3)}
         p_contacts = [draw.node_contacts(x, span) for x, span in zip(NODES, p_spans)]
         low, high = rows.b_gap_low, rows.b_gap_high
@@ -573,8 +640,8 @@ class SenseLayout:
     # Row A: the sense inverter, p below n, MO from the top edge
     def _row_a(self, draw, rows):
         nodes, gate = NODES[:2], GATES[0]
-        p_spans = draw.strip(nodes, (gate,), (rows.w_sense,), rows.a_p_bottom, up=True)
-        n_spans = draw.strip(nodes, (gate,), (rows.w_sense,), rows.a_n_bottom, up=True)
+        p_spans = draw.lay(rows.strips["a_p"])
+        n_spans = draw.lay(rows.strips["a_n"])
         p_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, p_spans)]
         n_contacts = [draw.node_contacts(x, span) for x, span in zip(nodes, n_spans)]
 
@@ -652,6 +719,11 @@ class SenseLayout:
             for y in centres:
                 draw.via2((x1 + x2) // 2, y)
             draw.box("met3", x1, min(centres) - 165, x2, max(centres) + 165)
+
+    def device_fingers(self):
+        """Each device of the slice's circuit as (name, gate centre of each of its fingers), in nm."""
+        strips = self.rows.strips
+        return [(name, tuple(strips[key].gate_centre(index) for index in gates)) for name, key, gates in DRAWN_DEVICES]
 
     @property
     def q_x(self):

@@ -289,13 +289,23 @@ signoff/rom16x16.toml plants two faults in a copy of the engine, each as a patch
 
 `ocaromsizer compare` sizes the proof problem by both methods over a sweep of yield targets (0.8, 0.9, 0.95 and 0.99 unless you give `--etas`) and delay limits (`--limits`), checks every feasible design with the 40-run yield check on `--workers` cores, and prints, for each method, how many problems are feasible and how many of those meet their target, a count at or above the target's lower binomial bound. The counts are printed, not gated. doc/studies/conic_vs_ellipsoid.py runs the sweep at five limits from 380 to 500 ps and writes the report doc/studies/conic_vs_ellipsoid.md, with every design and count, and the plot doc/studies/conic_vs_ellipsoid.png of the energy against the target at 500 ps. In its run at commit 0c2806f the conic method found all 20 problems feasible, 9 of them meeting their target, and the ellipsoidal baseline 19, 15 of them meeting it, at 0.6 to 1.2 fJ more energy at the 500 ps limit (40.17 to 40.69 fJ against 39.23 to 39.90 fJ). Below 470 ps the designs move toward the upper end of w_3's box, where the Monte Carlo counts show the delay's fit reading low: at 440 ps no conic design met its target, and at 400 ps no design of either method did (0 to 22 of 40 runs passed); the ellipsoid's larger radius (psi from 2.93 to 4.10 against s from 0.84 to 2.33) covers more of that error, so the conic method's lead in feasible designs does not carry over to the designs that meet their target on this problem.
 
+### Spatial variability
+
+ocaromsizer/sizing/spatial.py holds the within-die spatial model of threshold voltage: offsets at two places i and j have the covariance sigma_i sigma_j rho(d_ij), with rho(d) = exp(-d / lambda) and d the distance between them in um. sigma (10 mV unless you give another) and lambda (50 um) are settings of `Spatial`, and `Spatial().settings()` gives the line that every study using the model prints. `draw(points, count, generator)` draws offsets from a numpy Generator that you build from a seed, through the symmetric square root of the covariance from an eigendecomposition, which stays valid where two devices share a place; such devices then draw the same offset.
+
+The macro tiler reports the gate centre of every transistor of the macro in um (`MacroTiler.device_centres()`), keyed by the netlister's instance path, such as Xarray/Xr0c0/X0 or Xsense3/X5, and `ocaromsizer build` writes them to build/gds/rom16x16_centres.csv. Each block reports its own transistors in the frame of the cell it draws, from the numbers its drawing code places them by, and the tiler moves them as it places the block. A transistor drawn as several fingers that the netlist holds as one takes the mean of its fingers' centres. ocaromsizer/rom/coordinates.py reads and writes the file and checks a list of centres against the netlist and the drawn gates.
+
+`python -m ocaromsizer.rom.spatial_view --seed N --out FILE` writes a study view of the macro's netlist with one draw of the spatial offsets: the netlist flattened into one subcircuit, every transistor's gate behind a voltage source of its own offset (positive weakens either kind), on top of the kit's mismatch models when you run it with them. The macro's own nets keep their names, so the benches probe the view as they probe the macro. The view is for studies only. signoff reads build/spice/rom16x16.spice, which holds no such source.
+
+The engine takes the spatial term of its group offsets' covariance as `size(..., spatial=...)`: `group_centres` places each group at the mean of its devices' centres, and `group_covariance` gives the model's covariance between those centres, which the engine adds to the groups' Pelgrom variances. With a spatial term the groups are correlated, so the engine whitens the gradient with the square root of the whole covariance held at a design point, solves, and whitens again at the new optimum until the design moves by less than 1e-4 in log (at most 20 rounds). With a zero spatial term this gives the design and the budget of the independent groups to within 1e-5.
+
 ### Tests of the engine
 
 tests/test_sampler.py runs the sampler on a stand-in simulator of known behaviour (tests/stand_in_spice.py): the strata of the design points, the nominal and perturbed instances, the offsets' sigmas and covariance, bounds and counts just past their limits, equal tables from one seed and new draws from another, failed runs kept with their logs, the printed estimate and progress, a given executor, and damaged tables. tests/test_fits.py checks on synthetic samples that a known monomial comes back within 1% from small noise and not from large noise, that the posynomial's RMSE never exceeds the monomial's, whether a posynomial can help or not, that the better of two trials is kept in either order and the search stops at its target, the reciprocal fit, and that a negative value, a NaN, failed runs, a missing column and garbled CSV each stop `ocaromsizer fit` with a clear message. tests/test_runner.py also covers the deck templates.
 
 tests/test_inverter_chain.py runs ngspice with the kit's models and is marked `spice`; CI runs it with the rest. It checks the offset macros on one run, then samples the example problem through its command at 4 design points with one perturbed instance each at tt, fits the delay from the written table, and compares both fits with a fresh run at the middle of the box, which they must match within 10%. In a run of `pytest tests/test_inverter_chain.py` on the tree of the commit that added the sampler, the fresh run gave 391.9 ps against 412.4 ps from the monomial and 411.5 ps from the posynomial. The three engine test files took 24 s on two cores with `pytest -n 2 --dist loadfile`, most of it in the 10 ngspice runs of tests/test_inverter_chain.py, at about 3.5 s a run.
 
-tests/test_ellipsoid.py checks psi against chi-squared table values, the ellipsoidal and the conic row against each other by hand for one group with a gradient of one sign, the bound of a gradient of both signs, a missing fit and an eta outside its range, and runs a short sweep in ngspice (eta 0.99 at 380 ps, where only the conic design is feasible). tests/test_posy.py and tests/test_gp.py check the algebra and the solver by hand numbers, problems with a closed-form optimum, a signomial problem against a grid, infeasible and barely feasible problems, and garbled inputs, and solve two problems also with cvxpy. tests/test_uncertainty.py and tests/test_budget.py check the whitening against its inverse and against hand cases, the budget mapping at 0.5 and 1 (refused), 0.9, 0.99 and 0.9999 and for two rows, budgets just under and over s_max, the quadratic fit of s_max, and damaged tables and coefficient files, and run a short Monte Carlo of each fet against the committed coefficient. Its nfet cases are strict expected failures, listed as a miss, because the kit's nfet mismatch does not follow one coefficient over size. tests/test_robust.py checks the gradient split and the robust constraints by hand, including the case of one group whose gradient has one sign, where the budget term is s sigma |df/ddvt|, and the fit with offsets on synthetic samples. tests/test_yieldcheck.py checks the binomial bounds, each row's sense, a missing figure and the report. tests/test_proof.py, marked `spice`, compares the fitted delay gradients of the proof problem with finite differences of 10 mV in ngspice (the last stage's within 15%, a strict expected failure for the small ones of the first two stages, listed as a miss), sizes the problem at 0.9 and 0.99 and holds each 40-run yield within its binomial bounds, refuses a delay limit of 150 ps as infeasible, and runs `ocaromsizer size`.
+tests/test_spatial.py checks rho at lambda and at twice lambda by hand, and that a copy of the model with the distance and lambda swapped (tests/cases/spatial_swap.patch, a deliberate test bug) fails that hand test; the sample covariance of 4000 draws of three devices against the model within four standard errors; two devices at one place drawing the same offset; bad settings and garbled, missing or repeated rows of a coordinate file; the study view's sources, their sense and its equality with the schematic in a read at tt in ngspice; that the signed-off netlist holds no source; and the engine's spatial term, whose zero gives the sizing of independent groups and whose term from group centres 4 um apart widens the budget. tests/test_macro_centres.py checks that every one of the macro's 1197 transistors has exactly one centre within 0.5 um of a gate of its kind, that each block's transistors lie in the box it was placed in, that the header is turned with its block, and that a moved block is reported. tests/test_column_centres.py, tests/test_gate_centres.py and tests/test_edge_centres.py check each block's centres more strictly: every single-finger centre inside its own gate, whose width and length are its device's, every fingered one within its fingers' span, and lists with a device moved, swapped, dropped or repeated reported. tests/test_ellipsoid.py checks psi against chi-squared table values, the ellipsoidal and the conic row against each other by hand for one group with a gradient of one sign, the bound of a gradient of both signs, a missing fit and an eta outside its range, and runs a short sweep in ngspice (eta 0.99 at 380 ps, where only the conic design is feasible). tests/test_posy.py and tests/test_gp.py check the algebra and the solver by hand numbers, problems with a closed-form optimum, a signomial problem against a grid, infeasible and barely feasible problems, and garbled inputs, and solve two problems also with cvxpy. tests/test_uncertainty.py and tests/test_budget.py check the whitening against its inverse and against hand cases, the budget mapping at 0.5 and 1 (refused), 0.9, 0.99 and 0.9999 and for two rows, budgets just under and over s_max, the quadratic fit of s_max, and damaged tables and coefficient files, and run a short Monte Carlo of each fet against the committed coefficient. Its nfet cases are strict expected failures, listed as a miss, because the kit's nfet mismatch does not follow one coefficient over size. tests/test_robust.py checks the gradient split and the robust constraints by hand, including the case of one group whose gradient has one sign, where the budget term is s sigma |df/ddvt|, and the fit with offsets on synthetic samples. tests/test_yieldcheck.py checks the binomial bounds, each row's sense, a missing figure and the report. tests/test_proof.py, marked `spice`, compares the fitted delay gradients of the proof problem with finite differences of 10 mV in ngspice (the last stage's within 15%, a strict expected failure for the small ones of the first two stages, listed as a miss), sizes the problem at 0.9 and 0.99 and holds each 40-run yield within its binomial bounds, refuses a delay limit of 150 ps as infeasible, and runs `ocaromsizer size`.
 
 ## Tests and sign-off
 
