@@ -93,5 +93,5 @@ def test_the_size_command_prints_the_design_and_the_count(tmp_path, capsys):
     assert main(["size", "--eta", "0.9", "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     print(out)
-    for text in ("design: w_2 = ", "delay_ps: nominal ", "budget term", "yield check: "):
+    for text in ("s_max fit over 24 design points", "design: w_2 = ", "delay_ps: nominal ", "budget term", "yield check: "):
         assert text in out

@@ -135,6 +135,7 @@ def report(sized, objective):
         lines = [f"joint yield target {sized.eta:g}, ellipsoidal: every row over the ellipsoid of radius psi = "
                  f"{sized.s:.4f} whitened sigma; the samples reach s_max = {sized.s_max:.3f}"]
         budget_text = "psi r"
+    lines += sized.s_max_fit.report()
     lines.append("design: " + ", ".join(f"{name} = {value:.4g}" for name, value in sized.design.items()))
     lines.append(f"{objective} = {sized.objective:.4g} (fitted, nominal)")
     for result in sized.rows:

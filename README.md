@@ -269,7 +269,7 @@ The tests in tests/test_gp.py solve two problems a second way with cvxpy's geome
 
 ocaromsizer/sizing/robust.py turns each row of a sizing problem into the constraints of the method's section II.B. `fit_with_offsets` fits a figure against the design variables and, for each group, z = exp(dvt) with dvt the group's offset in volts, so that the exponent of z is the figure's logarithmic sensitivity to the offset, in 1/V, and z stays positive for an offset of either sign. At zero offset, the derivative of the fitted posynomial with respect to dvt is a sum of signed monomials of the sizes, one a term, and times the group's sigma (itself a monomial of the sizes) each stays a signed monomial. The positive terms of every group form phi+ and the negative ones phi-, and the row becomes f(x) + (r1 + r2) s <= limit with phi+^T phi+ r1^-2 <= 1 and phi-^T phi- r2^-2 <= 1, where f is the fit at zero offset and r1 and r2 are variables of the GP, bounded between 1e-6 and 1e3 times the row's limit. A row with a lower limit is fitted as its reciprocal and held to the reciprocal of its limit. A sign that has no term leaves its r variable out.
 
-`size(sizing, eta)` in ocaromsizer/sizing/size.py reads the sample table, computes the budget for the sizing's rows at the joint target eta, refuses it when it exceeds the samples' s_max, fits s_max against the sizes, fits the objective and every row, builds the robust constraints and solves the GP. Its report gives the budget, s_max, the design, the objective and each row's nominal value and budget term s (r1 + r2) at the optimum.
+`size(sizing, eta)` in ocaromsizer/sizing/size.py reads the sample table, computes the budget for the sizing's rows at the joint target eta, refuses it when it exceeds the samples' s_max, fits s_max against the sizes, fits the objective and every row, builds the robust constraints and solves the GP. Its report gives the budget, s_max and the coefficients and RMSE of its quadratic fit, the design, the objective and each row's nominal value and budget term s (r1 + r2) at the optimum. On the committed samples the largest excursion is 8.929 sigma, and the quadratic fits the 24 points' largest excursions to an RMSE of 1.17 sigma (a run of `ocaromsizer size --eta 0.99` on the tree of the change that printed the fit).
 
 ### Yield check
 
@@ -329,35 +329,35 @@ signoff/rom16x16.limits.toml is a copy of the locked specification and is never 
 
 ## Figures record
 
-`python3 -m ocaromsizer.record build/signoff/rom16x16/report.json doc/figures/rom16x16.json` reads the report of a `signoff run` and the per-corner values beside it (spec/values.csv), and writes the sign-off figures as a record: each row of the specification with its corners and values, the worst value, its status and whether it is open, each goal and each fault, with signoff's version, the verdict and the commit (`--commit`, or the work tree's HEAD). It fails on a missing or garbled report, a missing section, a verdict it does not know, a row that printed no figure, and a missing or garbled values file, and never leaves a partial record. doc/figures/rom16x16.json is the committed record, written from the report of the clean-clone CI run of commit 2d686cc. tests/test_record.py covers each failure and the record of a small report.
+`python3 -m ocaromsizer.record build/signoff/rom16x16/report.json doc/figures/rom16x16.json` reads the report of a `signoff run` and the per-corner values beside it (spec/values.csv), and writes the sign-off figures as a record: each row of the specification with its corners and values, the worst value, its status and whether it is open, each goal and each fault, with signoff's version, the verdict and the commit (`--commit`, or the work tree's HEAD). It fails on a missing or garbled report, a missing section, a verdict it does not know, a row that printed no figure, and a missing or garbled values file, and never leaves a partial record. doc/figures/rom16x16.json is the committed record, written from the report of the clean-clone CI run of commit b9263e8. tests/test_record.py covers each failure and the record of a small report.
 
 ## CI
 
-.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, beside `signoff run` at the lowest priority (`nice -n 19`), so that it takes the core that the faults leave idle while their runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit 469a013 with an empty HOME and the processes pinned to two cores (`taskset -c 0,1`), while other work ran on the machine's other cores.
+.ci/run installs what is missing (make, Python 3.11 with venv, and ngspice from Debian's packages), checks that `signoff` and the kit are installed, and calls `make test`. pytest runs on two workers (pytest-xdist), each test file whole on one worker, beside `signoff run` at the lowest priority (`nice -n 19`), so that it takes the core that the faults leave idle while their runs simulate one at a time. The whole run must end within 60 minutes on two cores. The stage times below were measured on a clean clone of commit b9263e8 with an empty HOME and the processes pinned to two cores (`taskset -c 2,3`), while another CI run and other work used the machine's other cores.
 
 | Stage | Runs | Measured |
 |---|---|---|
-| virtual environment, package install and build of the 16x16 views | 1 | the rest of the whole run, about 20 s |
-| pytest, two workers at the lowest priority, beside signoff | 517 tests and 9 expected failures | 2508 s, most of it waiting for the cores |
-| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, goals, the three faults of the macro) | 1 | about 2380 s: it prints spec 1548 s, the faults 792 s, drc 9 s, lvs 7 s and pex 7 s |
-| whole `.ci/run` | 1 | 2526 s, 42.1 minutes |
+| virtual environment, package install (cvxpy among the test packages) and build of the 16x16 views | 1 | the rest of the whole run, about 25 s |
+| pytest, two workers at the lowest priority, beside signoff | 921 tests and 12 expected failures | 2561 s, most of it waiting for the cores |
+| `signoff run signoff/rom16x16.toml` (drc, lvs, pex, spec, goals, five faults) | 1 | about 2280 s: it prints spec 1523 s, the faults 717 s, drc 12 s, lvs 7 s and pex 7 s |
+| whole `.ci/run` | 1 | 2584 s, 43.1 minutes |
 
-The same CI took 2986 s (clean clone of commit 2d686cc) before the wake sequences joined it, on a machine more loaded by studies, and 3648 s (clean clone of commit 4670f14) before pytest ran at the lowest priority, when pytest and the spec check shared the cores and the faults' runs, one at a time, left the second core idle for 16 minutes at the end.
+The same CI took 2526 s (clean clone of commit 469a013) before the sizing engine's tests and faults joined it, 2986 s (clean clone of commit 2d686cc) before the wake sequences joined it, on a machine more loaded by studies, and 3648 s (clean clone of commit 4670f14) before pytest ran at the lowest priority, when pytest and the spec check shared the cores and the faults' runs, one at a time, left the second core idle for 16 minutes at the end.
 
 The spec check runs 59 ngspice runs of the macro's extracted netlist, two at a time. The times below are each run's own, from the times of the files in its run folder in that `signoff run`, with pytest's processes taking what the runs left; the margin benches are most of it, since each run bisects all sixteen thresholds over about 16 reads.
 
 | Bench | Runs in sign-off | Measured (each run) | Runs times seconds |
 |---|---|---|---|
-| read | 2 (ss_hot, tt) | 40 s and 53 s | 93 s |
-| pattern | 3 (tt, ss_hot, ff_cold) | 42 s, 35 s and 51 s | 128 s |
+| read | 2 (ss_hot, tt) | 47 s and 37 s | 84 s |
+| pattern | 3 (tt, ss_hot, ff_cold) | 47 s, 42 s and 57 s | 146 s |
 | leak | 1 (tt) | 3 s | 3 s |
-| wake | 1 (ss_hot) | 46 s | 46 s |
-| wake_idle, wake_short, wake_stale | 3 (ss_hot) | 65 s, 61 s and 36 s | 162 s |
-| energy | 1 (tt) | 56 s | 56 s |
-| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 47 to 54 s at tt, 51 to 69 s at ss_hot, 43 to 63 s at ff_cold | 805 + 945 + 835 = 2585 s |
-| all | 59 | | 3074 s, 25.6 minutes on two cores |
+| wake | 1 (ss_hot) | 39 s | 39 s |
+| wake_idle, wake_short, wake_stale | 3 (ss_hot) | 50 s, 49 s and 33 s | 132 s |
+| energy | 1 (tt) | 55 s | 55 s |
+| margin | 48 (16 mismatch samples at tt, ss_hot and ff_cold) | 44 to 61 s at tt, 51 to 69 s at ss_hot, 42 to 63 s at ff_cold | 841 + 921 + 784 = 2546 s |
+| all | 59 | | 3005 s, 25.0 minutes on two cores |
 
-The faults check then runs bl_wl_short's lvs, header_min's wake bench at ss_hot and replica_quarter's 16 margin runs at ff_cold, each fault's runs one at a time: 792 s. The sizing engine's two faults, added after that run, each run `ocaromsizer size --eta 0.99` once on a clean copy and once on the patched one, about 17 s each on one core. The run has about 15 minutes of room under its hour.
+The faults check then runs bl_wl_short's lvs, header_min's wake bench at ss_hot, replica_quarter's 16 margin runs at ff_cold, and the sizing engine's two faults, each of which runs `ocaromsizer size --eta 0.99` on a clean copy and on the patched one, each fault's runs one at a time: 717 s. The run has about 17 minutes of room under its hour.
 
 The heaviest pytest module is tests/test_margin_method.py, which runs the margin bench four times and the offset bisection six or seven times at tt on the schematic, two at a time; then tests/test_energy_checks.py and tests/test_read_checks.py, which run the macro's schematic at tt.
 
