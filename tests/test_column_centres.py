@@ -8,8 +8,9 @@ import pytest
 
 from ocaromsizer.kit import SKY130_LABELS, SKY130_LAYERS, load_kit
 from ocaromsizer.rom.config import ConfigError, config_for, load_config
-from ocaromsizer.rom.coordinates import DEVICES, check_centres, gates, transistors
+from ocaromsizer.rom.coordinates import check_centres, gates, transistors
 from ocaromsizer.rom.draw import DrawError
+from ocaromsizer.rom.flat import flatten, subcircuits
 from ocaromsizer.rom.netlister import column_netlist, macro_netlist
 from ocaromsizer.rom.tiler import ColumnTiler, Tiler
 
@@ -87,40 +88,9 @@ def inside_problems(fingers, expected, layout, cell):
 # Netlist side: each transistor's kind, drain, gate and source nets, width and length in um, its internal
 # nets named by their path
 def netlist_devices(text, top):
-    subcircuits, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            name = words[1]
-            subcircuits[name] = (words[2:], [])
-        elif words[0] == ".ends":
-            name = None
-        elif name is not None and words[0].startswith("X"):
-            subcircuits[name][1].append(words)
-
-    found = {}
-
-    def walk(cell, prefix, nets):
-        ports, body = subcircuits[cell]
-        outer = dict(zip(ports, nets))
-
-        def net(local):
-            return outer.get(local, prefix + local)
-
-        for words in body:
-            names = [word for word in words if "=" not in word]
-            sizes = dict(word.split("=") for word in words if "=" in word)
-            model = names[-1]
-            if model in DEVICES:
-                found[prefix + names[0]] = (DEVICES[model], net(names[1]), net(names[2]), net(names[3]),
-                                            float(sizes["w"]), float(sizes["l"]))
-            else:
-                walk(model, f"{prefix}{names[0]}/", [net(local) for local in names[1:-1]])
-
-    walk(top, "", subcircuits[top][0])
-    return found, set(subcircuits[top][0])
+    found = {device.path: (device.kind, device.drain, device.gate, device.source, device.width, device.length)
+             for device in flatten(text, top, "/")}
+    return found, set(subcircuits(text)[top][0])
 
 
 # Layout side: transistors extracted from the drawn block, nets named by its port labels

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from ocaromsizer.kit import SKY130_LAYERS
 
-from .flat import subcircuits
+from .flat import flatten, subcircuits
 
 DEVICES = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 HEADER = "device,x_um,y_um"
@@ -31,30 +31,25 @@ class Transistor:
 
 def transistors(text, top):
     """Every transistor under the subcircuit top, by its instance path (X names joined by '/')."""
-    bodies = subcircuits(text)
-    if top not in bodies:
+    if top not in subcircuits(text):
         raise CoordinateError(f"no subcircuit {top} in the netlist")
-    found = []
+    try:
+        devices = flatten(text, top)
+    except (KeyError, ValueError) as error:
+        raise CoordinateError(f"{top} does not flatten to transistors: {error}") from error
+    unknown = [device.path for device in devices if device.model not in DEVICES]
+    if unknown:
+        raise CoordinateError(f"{', '.join(unknown[:3])} is not a transistor of the kinds the macro draws")
+    return [Transistor(device.path, DEVICES[device.model], device.width, device.length) for device in devices]
 
-    def walk(cell, prefix):
-        for words in bodies[cell][1]:
-            parameters = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
-            names = [word for word in words if "=" not in word]
-            model = names[-1]
-            path = prefix + names[0]
-            if model in DEVICES:
-                try:
-                    width, length = float(parameters["w"]), float(parameters["l"])
-                except (KeyError, ValueError) as error:
-                    raise CoordinateError(f"{path} has no readable w and l") from error
-                found.append(Transistor(path, DEVICES[model], width, length))
-            elif model in bodies:
-                walk(model, path + SEPARATOR)
-            else:
-                raise CoordinateError(f"{path} instantiates {model}, which is neither a subcircuit of the netlist "
-                                      "nor a transistor")
-    walk(top, "")
-    return found
+
+def mean_centres(fingers):
+    """Each device's mean finger centre as (path, x, y), in the order that the devices first appear."""
+    grouped = {}
+    for path, x, y in fingers:
+        grouped.setdefault(path, []).append((x, y))
+    return [(path, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for path, points in grouped.items()]
 
 
 def write_centres(path, centres, source):

@@ -1,6 +1,6 @@
 """Flat device list of a generated netlist"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
@@ -12,6 +12,9 @@ class Device:
     body: str
     width: float
     length: float
+    path: str = field(default="", compare=False)
+    model: str = field(default="", compare=False)
+    parameters: tuple = field(default=(), compare=False)
 
 
 def subcircuits(text):
@@ -31,12 +34,16 @@ def subcircuits(text):
     return bodies
 
 
-def flatten(text, top):
-    """Devices of one subcircuit, flattened, with nets named along the hierarchy."""
+def flatten(text, top, separator="."):
+    """Devices of one subcircuit, flattened, with nets named along the hierarchy.
+
+    Inner nets take their instance path joined by separator; each device keeps its own path, its
+    instance names joined by '/'.
+    """
     bodies = subcircuits(text)
     devices = []
 
-    def walk(name, nets, prefix):
+    def walk(name, nets, prefix, path):
         ports, lines = bodies[name]
         local = dict(zip(ports, nets))
 
@@ -48,12 +55,15 @@ def flatten(text, top):
                 raise ValueError(f"{name}: element {words[0]} is not a subcircuit or a kit device")
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
             if model:
-                parameters = dict(word.split("=") for word in words if "=" in word)
+                settings = tuple(word for word in words if "=" in word)
+                parameters = dict(word.split("=") for word in settings)
                 kind = "pfet" if "pfet" in model else "nfet"
                 devices.append(Device(kind, *(net(word) for word in words[1:5]),
-                                      float(parameters["w"]), float(parameters["l"])))
+                                      float(parameters["w"]), float(parameters["l"]), path + words[0], model,
+                                      settings))
             else:
-                walk(words[-1], [net(word) for word in words[1:-1]], f"{prefix}{words[0]}.")
+                walk(words[-1], [net(word) for word in words[1:-1]], f"{prefix}{words[0]}{separator}",
+                     f"{path}{words[0]}/")
 
-    walk(top, bodies[top][0], "")
+    walk(top, bodies[top][0], "", "")
     return devices

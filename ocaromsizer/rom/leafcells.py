@@ -19,16 +19,6 @@ def middle(low, high):
     return (low + high) / 2
 
 
-def mean_centres(devices):
-    """(path, x_um, y_um) of each device given as (path, finger centres in nm): the mean of its fingers."""
-    found = []
-    for path, fingers in devices:
-        x = sum(x for x, _ in fingers) / len(fingers)
-        y = sum(y for _, y in fingers) / len(fingers)
-        found.append((path, x / 1000, y / 1000))
-    return found
-
-
 @dataclass(frozen=True)
 class Pitch:
     """Pitches and contact sizes derived from the kit's rules, in nm."""

@@ -8,8 +8,8 @@ import numpy as np
 
 from ocaromsizer.sizing.spatial import LAMBDA_UM, SIGMA_V, Spatial
 
-from .coordinates import DEVICES, SEPARATOR, CoordinateError, read_centres, transistors
-from .flat import subcircuits
+from .coordinates import SEPARATOR, CoordinateError, read_centres, transistors
+from .flat import flatten, subcircuits
 
 JOIN = "__"
 SOURCE = "Vdvt"
@@ -37,27 +37,16 @@ def study_view(text, top, offsets):
 
     lines = [f"* {top}: study view with a threshold offset at every gate, written by ocaromsizer; never signed off",
              f".subckt {top} {' '.join(cells[top][0])}"]
-
-    def walk(cell, prefix, nets):
-        for words in cells[cell][1]:
-            names = [word for word in words if "=" not in word]
-            parameters = [word for word in words if "=" in word]
-            model, pins = names[-1], names[1:-1]
-            path = prefix + names[0]
-            mapped = [nets.get(pin, flat_name(prefix) + pin) for pin in pins]
-            if model in DEVICES:
-                drain, gate, source, body = mapped
-                shifted = flat_name(path) + JOIN + "g"
-                offset = offsets[path]
-                if DEVICES[model] == "nfet":
-                    lines.append(f"{SOURCE}{flat_name(path)} {gate} {shifted} {offset:.6g}")
-                else:
-                    lines.append(f"{SOURCE}{flat_name(path)} {shifted} {gate} {offset:.6g}")
-                lines.append(" ".join([f"X{flat_name(path)}", drain, shifted, source, body, model, *parameters]))
-            else:
-                walk(model, path + SEPARATOR, dict(zip(cells[model][0], mapped)))
-
-    walk(top, "", {port: port for port in cells[top][0]})
+    for device in flatten(text, top, JOIN):
+        name = flat_name(device.path)
+        shifted = name + JOIN + "g"
+        offset = offsets[device.path]
+        if device.kind == "nfet":
+            lines.append(f"{SOURCE}{name} {device.gate} {shifted} {offset:.6g}")
+        else:
+            lines.append(f"{SOURCE}{name} {shifted} {device.gate} {offset:.6g}")
+        lines.append(" ".join([f"X{name}", device.drain, shifted, device.source, device.body, device.model,
+                               *device.parameters]))
     lines += [".ends", ""]
     return "\n".join(lines)
 

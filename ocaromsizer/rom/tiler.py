@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .cells.sense import SenseLayout
+from .coordinates import mean_centres
 from .draw import Canvas, new_layout, placement
-from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, gate_line, leaf_cells, mean_centres, nm_sizes
+from .leafcells import CellRow, MuxRow, Pitch, PrechargeRow, gate_line, leaf_cells, nm_sizes
 
 GROUP_COLUMNS = 16
 
@@ -17,6 +18,11 @@ SENSE_INSTANCE = "Xsense"
 # Joins of the two precharge rows' VDDI and PCHB at the left edge
 VDDI_X = 365
 PCHB_X = 835
+
+
+def centres_um(devices):
+    """Each device's mean finger centre in um, from (path, finger centres in nm)."""
+    return mean_centres((path, x / 1000, y / 1000) for path, fingers in devices for x, y in fingers)
 
 
 @dataclass(frozen=True)
@@ -368,7 +374,7 @@ class Tiler:
     def device_centres(self):
         """Each transistor that this block draws as (path below the array's subcircuit, x_um, y_um), in the frame
         of the cell it draws."""
-        return mean_centres(self.device_fingers())
+        return centres_um(self.device_fingers())
 
     # Gate lines
     def _gate_line(self, row, column, rail, side, track):
@@ -609,7 +615,7 @@ class ColumnTiler:
 
     def device_centres(self):
         """Each transistor that this block draws as (instance path, x_um, y_um), in the frame of the cell it draws."""
-        return mean_centres(self.device_fingers())
+        return centres_um(self.device_fingers())
 
     def _draw_rails(self):
         rows, plan = self.sense.rows, self.plan

@@ -14,6 +14,7 @@ from ocaromsizer.spice.runner import SpiceError, compose, render, run
 
 from .problem import OFFSET
 from .samples import SampleError, write_samples
+from .uncertainty import whitening
 
 
 @dataclass(frozen=True)
@@ -42,16 +43,12 @@ def design_points(problem, count, generator):
     return np.exp(lower + fraction * (upper - lower))
 
 
-def symmetric_root(covariance):
-    """Symmetric square root by eigendecomposition, which stays valid for a singular covariance."""
-    values, vectors = np.linalg.eigh(covariance)
-    return vectors @ np.diag(np.sqrt(np.clip(values, 0, None))) @ vectors.T
-
-
 def group_offsets(problem, count, generator):
     """Threshold offsets of the device groups in volts, one row an instance."""
     normal = generator.standard_normal((count, len(problem.groups)))
-    return normal @ symmetric_root(problem.offset_covariance())
+    if not problem.groups:
+        return normal
+    return normal @ whitening(problem.offset_covariance())
 
 
 def plan(problem, points, perturbations, seed):

@@ -8,7 +8,7 @@ from .budget import budget, check_budget, fit_largest_excursion, largest_excursi
 from .ellipsoid import ellipsoid_constraints, psi
 from .gp import Constraint, solve
 from .posy import extend
-from .robust import fit_with_offsets, nominal, robust_constraints
+from .robust import fit_with_offsets, nominal, robust_constraints, row_limit
 from .samples import read_samples
 from .uncertainty import covariance, group_sigma, load_pelgrom, whitening
 
@@ -91,7 +91,7 @@ def size(sizing, eta, samples=None, pelgrom=None, spatial=None, method="conic"):
         for row in sizing.rows:
             constraints, row_radii = build(row, fits[row.figure], design, sigmas, s, root)
             parts += constraints
-            limit = 1 / row.limit if row.lower else row.limit
+            limit = row_limit(row)
             radii.update({radius: (limit * RADIUS_BOUNDS[0], limit * RADIUS_BOUNDS[1]) for radius in row_radii})
         variables = design + tuple(radii)
         bounds = {**boxes, **radii}

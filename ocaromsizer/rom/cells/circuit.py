@@ -1,5 +1,7 @@
 """Transistor-level subcircuit writer for the periphery cells"""
 
+from ..draw import DrawError
+
 # Diffusion reach beyond the gate on a contacted side, in um
 DIFFUSION = 0.29
 
@@ -94,3 +96,23 @@ class Circuit:
 
     def spice(self):
         return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, ".ends"])
+
+
+def named_centres(instance, circuit, drawn):
+    """Name drawn devices, given as (kind, gate, width, length, x, y) in nm in the order that the circuit
+    writes its devices, by that order, as (instance path, x_um, y_um)."""
+    # Fail on any device whose kind, gate or size differs from its line, so that a change to either
+    # order cannot pair a coordinate with the wrong device
+    if len(drawn) != len(circuit.lines):
+        raise DrawError(f"{circuit.name}: {len(drawn)} devices drawn, {len(circuit.lines)} in the netlist")
+    kinds = {model: kind for kind, model in circuit.kit.devices.items()}
+    centres = []
+    for line, (kind, gate, width, length, x, y) in zip(circuit.lines, drawn):
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        listed = (kinds.get(words[5]), words[2], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))
+        if listed != (kind, gate, width, length):
+            raise DrawError(f"{circuit.name}: {words[0]} is {listed} in the netlist, but the device drawn in its "
+                            f"place is {(kind, gate, width, length)}")
+        centres.append((f"{instance}/{words[0]}", x / 1000, y / 1000))
+    return centres

@@ -1,8 +1,8 @@
 """Control: self-timed read sequencer on VDDI, request latch, VDDI-good detector and reset on VDD"""
 
 from .circuit import Circuit
+from ..coordinates import mean_centres
 from ..draw import DrawError
-from .gates import mean_centres
 from .rows import Cell, GateRecorder, Row, RowBlock
 
 # Always-on pfets are drawn longer, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C

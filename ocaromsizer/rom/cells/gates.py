@@ -258,15 +258,6 @@ class Placed:
                 for row in range(self.gate.rows)]
 
 
-def mean_centres(fingers):
-    """Each device's mean finger centre as (path, x, y), in the order that the devices first appear."""
-    grouped = {}
-    for path, x, y in fingers:
-        grouped.setdefault(path, []).append((x, y))
-    return [(path, sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
-            for path, points in grouped.items()]
-
-
 def draw_strip(band, x, widths, nets, kind, rail_x):
     """Diffusion, node contacts and supply mcons of one strip; each node's li spans its row."""
     rows = len(widths)

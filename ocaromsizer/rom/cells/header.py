@@ -5,8 +5,7 @@ from dataclasses import dataclass
 
 from ..config import SIZE_BOUNDS
 from ..draw import Canvas, DrawError
-from .circuit import Circuit
-from .replica import named_centres
+from .circuit import Circuit, named_centres
 from .sense import SliceCanvas
 
 # Widest header finger, in um

@@ -4,11 +4,11 @@ import math
 
 import klayout.db as db
 
-from ..draw import Canvas, DrawError, new_layout, placement
+from ..draw import Canvas, new_layout, placement
 from ..leafcells import (Bitcell, Precharge, PrechargeRow, draw_pfet_slot, draw_precharge_lines, gate_line,
                          metal_track, turned_box)
 from ..tiler import GROUP_COLUMNS, floorplan_for, gate_contact, landing, row_taps, substrate_tap, well_tap
-from .circuit import Circuit
+from .circuit import Circuit, named_centres
 from .rowdec import local_lines
 
 # Detector pfet width, four times its nfet's
@@ -51,26 +51,6 @@ class Replica:
 
     def spice(self):
         return self.circuit().spice()
-
-
-def named_centres(instance, circuit, drawn):
-    """Name drawn devices, given as (kind, gate, width, length, x, y) in nm in the order that the circuit
-    writes its devices, by that order, as (instance path, x_um, y_um)."""
-    # Fail on any device whose kind, gate or size differs from its line, so that a change to either
-    # order cannot pair a coordinate with the wrong device
-    if len(drawn) != len(circuit.lines):
-        raise DrawError(f"{circuit.name}: {len(drawn)} devices drawn, {len(circuit.lines)} in the netlist")
-    kinds = {model: kind for kind, model in circuit.kit.devices.items()}
-    centres = []
-    for line, (kind, gate, width, length, x, y) in zip(circuit.lines, drawn):
-        words = line.split()
-        sizes = dict(word.split("=") for word in words[6:])
-        listed = (kinds.get(words[5]), words[2], round(float(sizes["w"]) * 1000), round(float(sizes["l"]) * 1000))
-        if listed != (kind, gate, width, length):
-            raise DrawError(f"{circuit.name}: {words[0]} is {listed} in the netlist, but the device drawn in its "
-                            f"place is {(kind, gate, width, length)}")
-        centres.append((f"{instance}/{words[0]}", x / 1000, y / 1000))
-    return centres
 
 
 def slot_gate(p, row, x0, width):

@@ -3,11 +3,12 @@
 from dataclasses import dataclass
 
 from ..config import SIZE_BOUNDS
+from ..coordinates import mean_centres
 from ..draw import DrawError
 from ..tiler import floorplan_for
 from .circuit import Circuit
 from .gates import (GAP, GATES, NODES, PAIR, RAIL_HALF, RAIL_OFFSET, ROW, TRACKS, Band, Sketch, draw_gate,
-                    inverter, mean_centres, nand, reach)
+                    inverter, nand, reach)
 
 
 def predecode(c, bits, prefix):
