@@ -42,7 +42,7 @@ class Header:
         for finger in self.widths:
             c.pfet("VDDI", "PD", "VDD", finger, self.length, body="VDD")
 
-        # Empty VDDI in power-down, so a wake starts from a discharged domain
+        # Discharge VDDI while PD is high
         c.nfet("VDDI", "PD", "VSS", 0.42)
         return c
 

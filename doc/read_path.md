@@ -6,7 +6,7 @@ The macro `rom16x16` joins the array block to a row decoder, a replica column, t
 
 | Port | Direction | Function |
 |---|---|---|
-| A[3:0] | input | Word address. A[1:0] select the column group, A[3:2] the row. |
+| A[3:0] | input | Word address. A[1:0] select the column group, A[3:2] the row. The address is not latched: the row decoder, the column selects and the group precharge lines follow A[3:0] while WLEN or PCHB is high, so set A before EN rises and hold it until the read's data is on Q. An address that changes during a read can put another word on Q. The benches set A 1 ns before EN and hold it until the next read. |
 | EN | input | Read strobe. A rising edge requests one self-timed read. |
 | PD | input | Power-down, active high. The header turns off and Q is held low. |
 | Q[15:0] | output | Read data, held from the end of one read until the next read's data is latched. |
@@ -38,7 +38,7 @@ Because a read turns on only its word's cells and releases only its word's bitli
 
 ## Power-down and wake
 
-PD drives the gates of the header fingers (pfet_01v8 from VDD to VDDI) and of a 0.42 um nfet that empties VDDI while PD is high, so a wake always starts from a discharged domain and never runs on stored charge.
+PD drives the gates of the header fingers (pfet_01v8 from VDD to VDDI) and of a 0.42 um nfet that discharges VDDI while PD is high. The wake bench checks that VDDI is below 0.1 V after its 20 ns of power-down at ss_hot; a shorter power-down can leave VDDI partly charged. Reset is held while PD is high, so no read runs on VDDI's stored charge.
 
 The always-on part on VDD holds the request latch, a power-on reset, a pulse on PD's rising edge, the VDDI-good latch, the reset of the VDDI side and the Q clamp latch. Its pfets are 0.25 um long, because a 0.15 um pfet leaks about 0.3 nA per um at 27 C.
 
