@@ -6,7 +6,7 @@ The macro `rom16x16` joins the array block to a row decoder, a replica column, t
 
 | Port | Direction | Function |
 |---|---|---|
-| A[3:0] | input | Word address. A[1:0] select the column group, A[3:2] the row. The address is not latched: the row decoder, the column selects and the group precharge lines follow A[3:0] while WLEN or PCHB is high, so set A before EN rises and hold it until the read's data is on Q. An address that changes during a read can put another word on Q. The benches set A 1 ns before EN and hold it until the next read. |
+| A[3:0] | input | Word address. A[1:0] select the column group, A[3:2] the row. The address is not latched: the row decoder, the column selects and the group precharge lines follow A[3:0] while WLEN or PCHB is high, so set A before EN rises and hold it until the read's data is on Q. An address that changes during a read can put another word on Q. The read, pattern, energy and margin benches change A only 1 ns before an EN rises, and the wake benches change it while PD is high. |
 | EN | input | Read strobe. A rising edge requests one self-timed read. |
 | PD | input | Power-down, active high. The header turns off and Q is held low. |
 | Q[15:0] | output | Read data, held from the end of one read until the next read's data is latched. |
